@@ -1,0 +1,38 @@
+# nenwakefilter
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/nenwakefilter.toml
+BENCH ?= trim
+CORNER ?= tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup trim test bench signoff pending clean
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.done
+
+# main job: untrimmed f0, picked code, trimmed f0, Q and gain at tt
+trim: setup
+	signoff sim $(CONFIG) trim --corner tt
+
+test: setup
+	python -m pytest
+
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: setup
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config || exit $$?; done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
