@@ -3,7 +3,7 @@
 .include ../ip/channel.spice
 .include ../ip/nenwakefilter.spice
 .include top_tb.inc
-.param vdd=0.5 code=8
+.param vdd=0.5 code=6
 
 * source returned to VSS through 20 kohm, its DC set from VCM after a first op
 VSRC src 0 dc {vdd/2} ac 1
@@ -17,8 +17,7 @@ alter vsrc dc = $vin_value
 op
 let in_offset_mv = (v(in) - v(vcm))*1000
 print in_offset_mv
-noise v(out) vsrc dec 50 1k 10k
-setplot noise2
+noise v(out) vsrc dec 50 1k 10k 1
 let vout_uvrms = onoise_total*1e6
 print vout_uvrms
 print all

@@ -3,7 +3,7 @@
 .include ../ip/channel.spice
 .include ../ip/nenwakefilter.spice
 .include top_tb.inc
-.param vdd=0.5 code=8
+.param vdd=0.5 code=6
 
 VSRC src 0 dc {vdd/2}
 RSRC src in 20k

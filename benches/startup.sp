@@ -2,7 +2,7 @@
 
 .include ../ip/channel.spice
 .include ../ip/nenwakefilter.spice
-.param vdd=0.5 code=8
+.param vdd=0.5 code=6
 
 * supply ramp, reference and input source follow it
 VDD vdd 0 pwl(0 0 100u {vdd})

@@ -3,14 +3,14 @@
 .subckt channel VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3
 
 * input resistor and summing conveyor
-XR1 IN XA VSS rhigh w=0.5u l=617u              $ 2 Mohm, low end of the rhigh range for Rz margin
+XR1 IN XA VSS rhigh w=0.5u l=745u              $ 2.41 Mohm, near the low end of the rhigh range for Rz margin
 XA VDD VSS IBA LP XA OUT ccii
 
 * damping resistor and integrating conveyor
-XR2 OUT XB VSS rhigh w=0.5u l=617u             $ equal to R1 for unity gain at f0
+XR2 OUT XB VSS rhigh w=0.5u l=722u             $ 0.97 R1, takes out the gain that CCII A's follower delay adds
 XB VDD VSS IBB VCM XB LP ccii
 
-* C1 on OUT, eight slices
+* C1 on OUT, sixteen slices
 XC1S1 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S2 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S3 OUT VDD VSS T0 T1 T2 T3 capbank
@@ -19,16 +19,26 @@ XC1S5 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S6 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S7 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S8 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S9 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S10 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S11 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S12 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S13 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S14 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S15 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S16 OUT VDD VSS T0 T1 T2 T3 capbank
 
-* C2 on LP, two slices
+* C2 on LP, four slices
 XC2S1 LP VDD VSS T0 T1 T2 T3 capbank
 XC2S2 LP VDD VSS T0 T1 T2 T3 capbank
+XC2S3 LP VDD VSS T0 T1 T2 T3 capbank
+XC2S4 LP VDD VSS T0 T1 T2 T3 capbank
 
 * estimated wire loads
 XWIN IN VSS cparasitic c=20f
 XWXA XA VSS cparasitic c=15f
 XWXB XB VSS cparasitic c=15f
-XWLP LP VSS cparasitic c=60f                   $ runs to both slices of C2 and to CCII A
-XWOUT OUT VSS cparasitic c=120f                $ runs along the eight slices of C1
+XWLP LP VSS cparasitic c=60f                   $ runs to the four slices of C2 and to CCII A
+XWOUT OUT VSS cparasitic c=150f                $ runs along the sixteen slices of C1
 
 .ends channel
