@@ -14,14 +14,14 @@ RB2 ib2 0 10G
 VY ysrc 0 {vdd/2}
 RY ysrc y 20k
 XDUT vdd 0 ib1 y x z ccii
-XRX x vcm 0 rhigh w=0.5u l=617u
+XRX x vcm 0 rhigh w=0.5u l=745u
 CZ z 0 10p
-XRZ z vcm 0 rhigh w=0.5u l=617u
+XRZ z vcm 0 rhigh w=0.5u l=745u
 
 * Rz: Z held by a swept source, X loaded as above
 VY2 y2 0 {vdd/2}
 XRZD vdd 0 ib2 y2 x2 z2 ccii
-XRX2 x2 vcm 0 rhigh w=0.5u l=617u
+XRX2 x2 vcm 0 rhigh w=0.5u l=745u
 VZ z2 0 {vdd/2}
 
 .control
@@ -45,7 +45,7 @@ dc vz $sweeplow $sweephigh 0.005
 meas dc izlow find i(vz) at=$sweeplow
 meas dc izhigh find i(vz) at=$sweephigh
 let rz_mohm = abs(0.1/(izhigh - izlow))/1e6
-let rz_over_r = rz_mohm/2
+let rz_over_r = rz_mohm/2.41
 print rz_mohm rz_over_r
 .endc
 .end

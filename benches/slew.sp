@@ -16,7 +16,7 @@ RYU ysu y_up 20k
 XUP vdd 0 ib1 y_up x_up z_up ccii
 CXU x_up 0 10p
 CZU z_up 0 10p
-XRZU z_up vcm 0 rhigh w=0.5u l=617u
+XRZU z_up vcm 0 rhigh w=0.5u l=745u
 
 * order down: Y steps down at 100 us and back up at 400 us
 VYD ysd 0 dc {vdd/2+0.05} pulse({vdd/2+0.05} {vdd/2-0.05} 100u 1u 1u 300u 1)
@@ -24,7 +24,7 @@ RYD ysd y_down 20k
 XDOWN vdd 0 ib2 y_down x_down z_down ccii
 CXD x_down 0 10p
 CZD z_down 0 10p
-XRZD z_down vcm 0 rhigh w=0.5u l=617u
+XRZD z_down vcm 0 rhigh w=0.5u l=745u
 
 .control
 tran 0.1u 700u 0 0.2u

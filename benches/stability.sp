@@ -14,18 +14,18 @@ RB2 ib2 0 10G
 VY ysrc 0 dc {vdd/2} pulse({vdd/2} {vdd/2+5m} 100u 1u 1u 1 2)
 RY ysrc y 20k
 XDUT vdd 0 ib1 y x z ccii
-XRX x vcm 0 rhigh w=0.5u l=617u
+XRX x vcm 0 rhigh w=0.5u l=745u
 CX x 0 10p
 CZ z 0 10p
-XRZ z vcm 0 rhigh w=0.5u l=617u
+XRZ z vcm 0 rhigh w=0.5u l=745u
 
 * delay: X loaded by R alone, as in the filter
 VY2 ysrc2 0 dc {vdd/2} ac 1
 RY2 ysrc2 y2 20k
 XDLY vdd 0 ib2 y2 x2 z2 ccii
-XRX2 x2 vcm 0 rhigh w=0.5u l=617u
+XRX2 x2 vcm 0 rhigh w=0.5u l=745u
 CZ2 z2 0 10p
-XRZ2 z2 vcm 0 rhigh w=0.5u l=617u
+XRZ2 z2 vcm 0 rhigh w=0.5u l=745u
 
 .control
 tran 0.2u 600u
