@@ -26,8 +26,8 @@ OFFSETS = (("low", -0.025), ("high", 0.025))
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
     deck = write_deck(condition, includes, "tone.sp", "nenwakefilter tone testbench")
-    with Ngspice(deck, condition.folder / "tone.log") as session:
-        code, _ = search(session)
+    with Ngspice(deck, condition.folder / "tone.log") as simulator:
+        code, _ = search(simulator)
 
         # Run both transients at the condition with the picked code
         script = Script()
@@ -39,13 +39,13 @@ def run(condition: Condition, includes) -> list[tuple[str, float]]:
             script.analysis(f"tran {MAXIMUM_STEP:g} {STOP_TIME:g} 0 {MAXIMUM_STEP:g}")
             script.write(f"tone_{name}.dat", "v(in)", "v(out)", "v(vcm)")
         progress(f"running two {STOP_TIME * 1e3:g} ms tones with code {code} at {condition.temp:g} C and {condition.vdd:g} V")
-        session.run(script)
+        simulator.run(script)
 
         gains = {}
         ripple = 0.0
         for name, offset in OFFSETS:
-            session.check_input(f"tone_{name}_dc.dat", offset)
-            table = session.table(f"tone_{name}.dat", minimum_rows=100, columns=4)
+            simulator.check_input(f"tone_{name}_dc.dat", offset)
+            table = simulator.table(f"tone_{name}.dat", minimum_rows=100, columns=4)
             if table.scale[-1] < STOP_TIME * (1 - 1e-6):
                 raise SimulationError(f"tone_{name}.dat ends at {table.scale[-1]:g} s, before {STOP_TIME:g} s")
             try:

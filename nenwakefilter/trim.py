@@ -42,8 +42,8 @@ def add_sweep(script: Script, name: str) -> None:
     script.write(name, "hre", "him")
 
 
-def read_response(session: Ngspice, name: str) -> BandPass:
-    table = session.table(name, minimum_rows=5, columns=3)
+def read_response(simulator: Ngspice, name: str) -> BandPass:
+    table = simulator.table(name, minimum_rows=5, columns=3)
     response = table.column("hre") + 1j * table.column("him")
     try:
         return band_pass(table.scale, response)
@@ -51,7 +51,7 @@ def read_response(session: Ngspice, name: str) -> BandPass:
         raise type(error)(f"{name}: {error}") from None
 
 
-def search(session: Ngspice) -> tuple[int, dict[int, BandPass]]:
+def search(simulator: Ngspice) -> tuple[int, dict[int, BandPass]]:
     """Sweep every code at the search point and pick the one nearest the target f0."""
     script = Script()
     script.set_temperature(SEARCH_TEMP)
@@ -61,38 +61,38 @@ def search(session: Ngspice) -> tuple[int, dict[int, BandPass]]:
         script.align_input(0.0, f"search_dc_{code:02d}.dat")
         add_sweep(script, f"search_ac_{code:02d}.dat")
     progress(f"searching {2 ** TRIM_BITS} trim codes at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V")
-    session.run(script)
+    simulator.run(script)
 
     results = {}
     for code in range(2 ** TRIM_BITS):
-        session.check_input(f"search_dc_{code:02d}.dat", 0.0)
-        results[code] = read_response(session, f"search_ac_{code:02d}.dat")
+        simulator.check_input(f"search_dc_{code:02d}.dat", 0.0)
+        results[code] = read_response(simulator, f"search_ac_{code:02d}.dat")
         progress(f"code {code:2d}: f0 {results[code].f0_hz:.1f} Hz")
     picked = min(results, key=lambda code: abs(results[code].f0_hz - TARGET_HZ))
     progress(f"picked code {picked}")
     return picked, results
 
 
-def measure_at_condition(session: Ngspice, condition: Condition, code: int) -> BandPass:
+def measure_at_condition(simulator: Ngspice, condition: Condition, code: int) -> BandPass:
     script = Script()
     script.set_temperature(condition.temp)
     script.set_supply(condition.vdd, code)
     script.align_input(0.0, "condition_dc.dat")
     add_sweep(script, "condition_ac.dat")
     progress(f"measuring code {code} at {condition.temp:g} C and {condition.vdd:g} V")
-    session.run(script)
-    session.check_input("condition_dc.dat", 0.0)
-    return read_response(session, "condition_ac.dat")
+    simulator.run(script)
+    simulator.check_input("condition_dc.dat", 0.0)
+    return read_response(simulator, "condition_ac.dat")
 
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
     deck = write_deck(condition, includes, "trim.sp", "nenwakefilter trim testbench")
-    with Ngspice(deck, condition.folder / "trim.log") as session:
-        code, results = search(session)
+    with Ngspice(deck, condition.folder / "trim.log") as simulator:
+        code, results = search(simulator)
         if condition.is_search_point:
             trimmed = results[code]
         else:
-            trimmed = measure_at_condition(session, condition, code)
+            trimmed = measure_at_condition(simulator, condition, code)
     return [
         ("f0_hz", trimmed.f0_hz),
         ("gain_db", trimmed.gain_db),
