@@ -124,8 +124,8 @@ class Condition:
         except ValueError:
             raise SetupError(f"SIGNOFF_SEED holds {seed_text!r}, which is not an integer") from None
         cload = _float(environ, "SIGNOFF_CLOAD", DEFAULT_CLOAD)
-        if cload <= 0:
-            raise SetupError(f"SIGNOFF_CLOAD must be positive, not {cload:g}")
+        if cload < 0:
+            raise SetupError(f"SIGNOFF_CLOAD must not be negative, not {cload:g}")
         return cls(
             header=header.resolve(),
             netlist=netlist.resolve(),
@@ -220,7 +220,7 @@ def write_deck(condition: Condition, includes: list[Path], name: str, title: str
         "* Signal source and load",
         f"VSRC src 0 dc {SEARCH_VDD / 2:g} ac 1 sin({SEARCH_VDD / 2:g} {TONE_AMPLITUDE:g} {TONE_HZ:g})",
         f"RSRC src in {SOURCE_RESISTANCE:g}",
-        f"CLOAD out 0 {condition.cload:g}",
+        f"CLOAD out 0 {condition.cload:g}" if condition.cload > 0 else "* OUT unloaded",
         "",
         "* Trim bits",
         *[line for bit in range(TRIM_BITS) for line in (f"VT{bit} tdrive{bit} 0 dc 0", f"RT{bit} tdrive{bit} t{bit} 10k")],

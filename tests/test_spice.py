@@ -52,6 +52,13 @@ def test_condition_from_environment(tmp_path):
     condition = Condition.from_environment(environ)
     assert condition.cload == 1e-12 and condition.seed == 4
 
+    environ["SIGNOFF_CLOAD"] = "0"
+    assert Condition.from_environment(environ).cload == 0.0
+    environ["SIGNOFF_CLOAD"] = "-1e-12"
+    with pytest.raises(SetupError, match="negative"):
+        Condition.from_environment(environ)
+    environ["SIGNOFF_CLOAD"] = "1e-12"
+
     for name, value in (("SIGNOFF_VDD", "half"), ("SIGNOFF_HEADER", str(tmp_path / "absent"))):
         broken = dict(environ, **{name: value})
         with pytest.raises(SetupError):
