@@ -24,4 +24,10 @@ Wider mirror devices left the reference diode with only 0.05 to 0.1 V of VGS at 
 The VCM stack carries 0.38 nA at tt and 12 pA at slow_cold. A 1 nA load moves VCM by -35 mV at tt and -127 mV at slow_cold, and a 5 pF load to VSS alone takes 74 ms to settle at slow_cold. No fix was made in the stack. VCM is specified as a high-impedance reference (gates only) and the input source must be returned to VSS (see the design review, DR-7).
 
 ## THD above 1 % at tt
-The stretch row thd gives 1.85 % for a 100 mVpp tone at f0. LP swings twice the output and compresses in the class-AB stage of CCII A. This is open.
+The stretch row thd gives 1.89 % for a 100 mVpp tone at f0 at tt (0.50 % at slow_cold in a single run). LP swings twice the output and compresses in the class-AB stage of CCII A. This is open and listed in `signoff/pending`.
+
+## Slow pull edge at fast_hot
+At fast_hot the conveyor slews 17.5 V/ms up but 9.84 V/ms down into 10 pF, a ratio of 0.563 against 0.6. The pull current is five times the J branch less the push replica, so it can never exceed five times J (about 100 nA), while the push device gives more at ff and 70 C. This is open until the X stage is resized with the corners.
+
+## Overshoot at fast_hot
+The follower overshoots 26.8 % into R and 10 pF at fast_hot, against 25 %. It has no compensation capacitor. The cause has not been analysed yet, and the row is open.

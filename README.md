@@ -1,0 +1,115 @@
+# nenwakefilter
+
+nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 250 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice.
+
+```
+                  +-----------+
+  IN ---[R1]----->| X         |
+                  |  CCII A  Z|-----+---------------+-------- OUT
+            +---->| Y         |     |               |
+            |     +-----------+   = C1            [R2]
+            |                       | 16 slices     |
+            |                      VSS       +-----------+
+            |                                | X         |
+            |                    VCM ------->| Y  CCII B |
+            |                                |          Z|--+
+            |                                +-----------+  |
+            +-------------------------------------------LP--+--= C2 (4 slices) -- VSS
+
+  IBIAS --> bias mirror --> IB of CCII A, IB of CCII B, two reserved sinks, VCM
+```
+
+The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s² + s/(R2·C1) + 1/(R1·R2·C1·C2)) for ideal conveyors. LP carries the low-pass response and swings twice the output at f0.
+
+## Results
+
+The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/nenwakefilter.toml` of commit b9b0fe9 on 2026-12-24 (report in `build/signoff/nenwakefilter/spec/table.md` of that run). No layout has been extracted yet, so the rows that the specification gives for the extracted conveyor are judged on the schematic for now. The verdict of that run was SIGNOFF FAIL, because two rows miss at fast_hot and the model is not built. Those items are listed in `signoff/pending`, where the verdict becomes SIGNOFF OPEN.
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| f0 after trim, at 27 °C and 0.45, 0.5 and 0.55 V | 3880 to 4120 Hz | 3911 Hz (0.5 V) | 4109 Hz, fast_hot at 0.55 V | met |
+| f0 over 0 to 70 °C, code held | 3400 to 4600 Hz | 3669 to 4393 Hz | 4584 Hz, fast_hot at 70 °C | met |
+| Gain at f0, trimmed | ±1 dB | −0.11 dB | +0.29 dB, slow_cold | met |
+| Q, trimmed | 1.7 to 2.3 | 2.02 | 2.12, slow_cold | met |
+| Q, 30 mismatch samples | 1.7 to 2.3 | 1.99 to 2.06 | 2.06, sample 8 | met |
+| Slew ratio into 10 pF | 0.6 or more | 0.866 | 0.563, fast_hot | missed at fast_hot |
+| Slower slew edge into 10 pF | 2 V/ms or more | 11.65 V/ms | 9.84 V/ms, fast_hot | met |
+| Follower gain error, loaded by R | under 2 % | 0.48 % | 1.37 %, fast_hot | met |
+| Follower gain error, 30 mismatch samples | under 2 % | 0.01 to 1.16 % | 1.16 %, sample 3 | met |
+| Output noise, 1 to 10 kHz, from .noise | 250 µVrms | 179.4 µVrms | tt only | met |
+| Total power at 0.5 V, reference included | 400 nW | 252.2 nW | tt only | met |
+| Tone at 4 kHz through the channel (main function) | ±1 dB | −0.54 dB and +0.05 dB | tt only | met |
+| Rejection at 1 and 16 kHz | 14 dB or more | 17.4 dB | 16.3 dB, fast_hot | met |
+| Follower overshoot, R and 10 pF | 25 % | 18.6 % | 26.8 %, fast_hot | missed at fast_hot |
+| Start-up after a 100 µs supply ramp | 5 ms | 0.88 ms | 1.31 ms, slow_cold | met |
+| Model f0 against the transistors | 2 % | not built | | open |
+| THD at f0, 100 mVpp (stretch) | 1 % | 1.89 % | 1.89 %, tt (0.50 % at slow_cold in a single `signoff sim` run) | missed |
+| f0 at 0.40 V, code held (stretch) | 3800 to 4200 Hz | 3902 Hz | tt only | met |
+| f0 after trim with 0.1 and 0.9 pF on OUT (project) | 3880 to 4120 Hz | 3934 and 4072 Hz | 3886 to 4115 Hz | met |
+| 4 kHz ripple on VCM during the tone (project) | 100 µV | 1.27 µV | tt only | met |
+
+The trim search at tt gives 5362 Hz at code 0 (untrimmed), 2781 Hz at code 15, and picks code 6. At slow_cold it picks code 0 (3914 Hz), and at fast_hot code 15 (4096 Hz), so both ends of the grid are in use. The tone row is run twice, with IN's DC at VCM − 25 mV and at VCM + 25 mV.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 0.45 to 0.55 V |
+| VSS | ground | substrate |
+| IBIAS | input | 10 nA reference, sunk by a diode-connected NMOS |
+| IN | input | signal through up to 20 kΩ, DC level within VCM ± 25 mV, source returned to VSS |
+| OUT | output | band-pass output, high impedance, 0.1 to 0.9 pF load and no DC load |
+| VCM | output | mid-supply reference for gates only, under 4 pA of DC load, load capacitance split equally between VDD and VSS |
+| T0 to T3 | input | static trim code, CMOS levels, T3 is the MSB, code 0 is the highest f0 |
+
+VCM comes from a stack of two diode-connected PMOS devices that carries 0.38 nA at tt and only 12 pA at slow_cold. It cannot return the input source's current, so the source that drives IN must have its own DC level, returned to VSS. The trim grid covers the load range of OUT at every corner (row f0_trimmed_load), and a load outside 0.1 to 0.9 pF can leave the slow or the fast corner outside ±3 % at the end codes.
+
+A change of trim code needs 15 to 20 ms to settle, because a bank that is switched off keeps its bottom plate floating and charges it only through the switch leakage. A code that is set before power-up settles with the start-up.
+
+## Cells
+
+| Cell | File | Ports |
+|---|---|---|
+| ccii | ip/ccii.spice | VDD VSS IB Y X Z |
+| bias | ip/bias.spice | VDD VSS IBIAS IBA0 IBB0 IBA1 IBB1 VCM |
+| capbank | ip/capbank.spice | TOP VDD VSS T0 T1 T2 T3 |
+| channel | ip/channel.spice | VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3 |
+| nenwakefilter | ip/nenwakefilter.spice | VDD VSS IBIAS IN OUT VCM T0 T1 T2 T3 |
+
+The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X and an NMOS mirror load, so the Y − X error forms at one node. M3 pushes X from that node and M8 pulls with a drive taken from the same error through a one-fifth replica of the push current, so the quiescent current is set by matching to the IB branch. M4 and M9 copy both halves to Z. The pull devices are cascoded because the LV NMOS has an Early voltage of only a few volts. The capbank slice needs VDD for the PMOS keepers that hold an off switch's middle node high, which keeps the off banks from damping the filter.
+
+## Using the project
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, GNU make, and the `signoff` command. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off.
+
+Run the trim procedure at tt (untrimmed f0, picked code, trimmed f0, Q and gain):
+
+```
+make trim
+```
+
+Run the tests of the measurement package:
+
+```
+make test
+```
+
+Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole CI run takes about 6 minutes on this 8-core machine.
+
+## Measurement package
+
+The `nenwakefilter` package drives ngspice and holds the measurements that the benches print.
+
+| Module | Does |
+|---|---|
+| spice | runs ngspice in pipe mode, one process per search so that a mismatch sample holds across runs |
+| measure | f0 as the interpolated peak of \|H\|, gain at f0, Q from the −3 dB points, rejection at 1 and 16 kHz |
+| trim | searches the code at 27 °C and 0.5 V, then measures at the corner's own temperature and supply |
+| tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
+| slew, settle, thd | post-process the slew, start-up and THD transients |
+
+A failed or garbled simulation ends the command with a non-zero exit and an error, never a number.
+
+## Documents
+
+`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix.
