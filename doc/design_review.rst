@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures come from the schematic, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9, unless a single ``signoff sim`` run is named. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
+The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures come from the schematic, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca with the same circuits and the same figures), unless a single ``signoff sim`` run is named. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / 
 
 ## Results
 
-The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/nenwakefilter.toml` of commit b9b0fe9 on 2026-12-24 (report in `build/signoff/nenwakefilter/spec/table.md` of that run). No layout has been extracted yet, so the rows that the specification gives for the extracted conveyor are judged on the schematic for now. The verdict of that run was SIGNOFF FAIL, because two rows miss at fast_hot and the model is not built. Those items are listed in `signoff/pending`, where the verdict becomes SIGNOFF OPEN.
+The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/nenwakefilter.toml` that `.ci/run` made on a clean clone of commit 920b4ca on 2026-12-24 (report in `build/signoff/nenwakefilter/spec/table.md` of that clone). An earlier run of commit b9b0fe9, with the same circuits and benches, gave the same figures. No layout has been extracted yet, so the rows that the specification gives for the extracted conveyor are judged on the schematic for now. The verdict of that run is SIGNOFF OPEN: two rows miss at fast_hot and the model is not built, and each of these items stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole CI run takes about 6 minutes on this 8-core machine.
+Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
 
 ## Measurement package
 
