@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from . import NenwakeFilterError
-from .spice import print_figures, progress, signoff_file
+from .spice import progress, run_command, signoff_file
 from .waveform import WaveformError, check_time, read_table, settle_time
 
 FINAL_FRACTION = 0.05
@@ -60,15 +59,14 @@ def measure(path) -> list[tuple[str, float]]:
     return [("settle_ms", max(times)), *zip(names, times)]
 
 
+def figures() -> list[tuple[str, float]]:
+    path = signoff_file("startup.dat")
+    progress(f"reading {path}")
+    return measure(path)
+
+
 def main() -> int:
-    try:
-        path = signoff_file("startup.dat")
-        progress(f"reading {path}")
-        print_figures(measure(path))
-    except NenwakeFilterError as error:
-        print(f"settle failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command("settle", figures)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import NenwakeFilterError
-from .spice import print_figures, progress, signoff_file
+from .spice import progress, run_command, signoff_file
 from .waveform import WaveformError, check_time, crossing, read_table
 
 # Fraction of each interval, at its end, that gives a settled level
@@ -118,15 +117,14 @@ def measure(path) -> list[tuple[str, float]]:
     ]
 
 
+def figures() -> list[tuple[str, float]]:
+    path = signoff_file("slew.dat")
+    progress(f"reading {path}")
+    return measure(path)
+
+
 def main() -> int:
-    try:
-        path = signoff_file("slew.dat")
-        progress(f"reading {path}")
-        print_figures(measure(path))
-    except NenwakeFilterError as error:
-        print(f"slew failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command("slew", figures)
 
 
 if __name__ == "__main__":

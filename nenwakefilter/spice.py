@@ -73,6 +73,16 @@ def print_figures(figures: list[tuple[str, float]]) -> None:
     sys.stdout.flush()
 
 
+def run_command(name: str, figures) -> int:
+    """Print the figures that figures() returns, or an error and exit status 1."""
+    try:
+        print_figures(figures())
+    except NenwakeFilterError as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 # Conditions from the sign-off environment
 
 def _variable(environ, name: str, required: bool = True) -> str | None:

@@ -7,8 +7,7 @@ import sys
 
 import numpy as np
 
-from . import NenwakeFilterError
-from .spice import SetupError, print_figures, progress, signoff_file
+from .spice import SetupError, progress, run_command, signoff_file
 from .waveform import WaveformError, check_time, harmonics, read_table
 
 HARMONICS = 9
@@ -57,16 +56,15 @@ def measure(path, frequency: float) -> list[tuple[str, float]]:
     return [("thd_pct", thd)]
 
 
+def figures() -> list[tuple[str, float]]:
+    path = signoff_file("thd.dat")
+    frequency = read_frequency(signoff_file("thd.param"))
+    progress(f"reading {path}")
+    return measure(path, frequency)
+
+
 def main() -> int:
-    try:
-        path = signoff_file("thd.dat")
-        frequency = read_frequency(signoff_file("thd.param"))
-        progress(f"reading {path}")
-        print_figures(measure(path, frequency))
-    except NenwakeFilterError as error:
-        print(f"thd failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command("thd", figures)
 
 
 if __name__ == "__main__":

@@ -3,16 +3,15 @@
 import math
 import sys
 
-from . import NenwakeFilterError
 from .spice import (
     TONE_HZ,
     Condition,
     Ngspice,
     Script,
     SimulationError,
-    print_figures,
     progress,
     resolve_includes,
+    run_command,
     write_deck,
 )
 from .trim import arguments, search
@@ -72,14 +71,9 @@ def run(condition: Condition, includes) -> list[tuple[str, float]]:
 
 def main(argv=None) -> int:
     options = arguments("tone", "Pass a 4 kHz tone through the trimmed channel at two input offsets.", argv)
-    try:
-        condition = Condition.from_environment()
-        figures = run(condition, resolve_includes(options.include))
-        print_figures(figures)
-    except NenwakeFilterError as error:
-        print(f"tone failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(
+        "tone", lambda: run(Condition.from_environment(), resolve_includes(options.include))
+    )
 
 
 if __name__ == "__main__":

@@ -13,9 +13,9 @@ from .spice import (
     Condition,
     Ngspice,
     Script,
-    print_figures,
     progress,
     resolve_includes,
+    run_command,
     write_deck,
 )
 
@@ -106,14 +106,9 @@ def run(condition: Condition, includes) -> list[tuple[str, float]]:
 
 def main(argv=None) -> int:
     options = arguments("trim", "Pick the trim code of the channel and measure its response.", argv)
-    try:
-        condition = Condition.from_environment()
-        figures = run(condition, resolve_includes(options.include))
-        print_figures(figures)
-    except NenwakeFilterError as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(
+        "trim", lambda: run(Condition.from_environment(), resolve_includes(options.include))
+    )
 
 
 if __name__ == "__main__":
