@@ -1,13 +1,16 @@
 # nenwakefilter
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 CONFIG := signoff/nenwakefilter.toml
 BENCH ?= trim
 CORNER ?= tt
+GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff pending clean
+.PHONY: setup trim test bench signoff crossings rules pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -33,6 +36,14 @@ bench: setup
 signoff: setup
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit $$?; done
+
+# run the crossing corners, outside CI
+crossings: setup
+	python -m nenwakefilter.crossings
+
+# LU.b and wide-line spacing of the drawn conveyor
+rules:
+	$(PYTHON_EXE) layout/rules.py $(GDS)
 
 pending:
 	@cat signoff/pending

@@ -1,51 +1,94 @@
-* follower testbench: Y-to-X gain and Rz
+* follower testbench: Y-to-X gain, Rz and the X stage's operating point at both biases
 
 .param vdd=0.5
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias current sinks with a real output impedance
-IB1 ib1 0 10n
-RB1 ib1 0 10G
-IB2 ib2 0 10n
-RB2 ib2 0 10G
+* bias currents of CCII A (22 nA) and CCII B (10 nA), with a real output impedance
+IBGA ibga 0 22n
+RBGA ibga 0 10G
+IBZA ibza 0 22n
+RBZA ibza 0 10G
+IBGB ibgb 0 10n
+RBGB ibgb 0 10G
+IBZB ibzb 0 10n
+RBZB ibzb 0 10G
 
-* gain: Y swept through the source impedance, X into R to VCM, Z into C2
+* gain: Y swept through the source impedance, X into its filter resistor to VCM, Z into C2
 VY ysrc 0 {vdd/2}
-RY ysrc y 20k
-XDUT vdd 0 ib1 y x z ccii
-XRX x vcm 0 rhigh w=0.5u l=745u
-CZ z 0 10p
-XRZ z vcm 0 rhigh w=0.5u l=745u
+RYA ysrc ya 20k
+XGA vdd 0 ibga ya xa za ccii
+XR1 xa vcm 0 rhigh w=0.5u l=745u
+CZA za 0 10p
+XRZA za vcm 0 rhigh w=0.5u l=745u
+RYB ysrc yb 20k
+XGB vdd 0 ibgb yb xb zb ccii
+XR2 xb vcm 0 rhigh w=0.5u l=752u
+CZB zb 0 10p
+XRZB zb vcm 0 rhigh w=0.5u l=745u
 
 * Rz: Z held by a swept source, X loaded as above
-VY2 y2 0 {vdd/2}
-XRZD vdd 0 ib2 y2 x2 z2 ccii
-XRX2 x2 vcm 0 rhigh w=0.5u l=745u
-VZ z2 0 {vdd/2}
+VYZ yz 0 {vdd/2}
+VZ zz 0 {vdd/2}
+XZA vdd 0 ibza yz xza zz ccii
+XR1Z xza vcm 0 rhigh w=0.5u l=745u
+XZB vdd 0 ibzb yz xzb zzb ccii
+XR2Z xzb vcm 0 rhigh w=0.5u l=752u
+VZB zzb zz 0
+
+* R1 and R2 alone at this corner, 0.1 V across
+VRS rs 0 0.1
+XR1S rs 0 0 rhigh w=0.5u l=745u
+XR2S rs rs2 0 rhigh w=0.5u l=752u
+VR2S rs2 0 0
 
 .control
+set num_threads=1
 op
-print @n.xdut.xm1.nsg13_lv_pmos[gm] @n.xdut.xm1.nsg13_lv_pmos[gmb] @n.xdut.xm1.nsg13_lv_pmos[ids]
-let pair_gm_over_gmb = @n.xdut.xm1.nsg13_lv_pmos[gm]/@n.xdut.xm1.nsg13_lv_pmos[gmb]
-print pair_gm_over_gmb
+
+* pair and X stage operating point
+let pair_gm_over_gmb = @n.xga.xm1.nsg13_lv_pmos[gm]/@n.xga.xm1.nsg13_lv_pmos[gmb]
+let pair_a_na = @n.xga.xm1.nsg13_lv_pmos[ids]*1e9
+let push_a_na = @n.xga.xm3.nsg13_lv_pmos[ids]*1e9
+let pull_a_na = @n.xga.xm8.nsg13_lv_nmos[ids]*1e9
+let pair_b_na = @n.xgb.xm1.nsg13_lv_pmos[ids]*1e9
+let push_b_na = @n.xgb.xm3.nsg13_lv_pmos[ids]*1e9
+let pull_b_na = @n.xgb.xm8.nsg13_lv_nmos[ids]*1e9
+let offset_a_mv = (v(xa)-v(ya))*1000
+let offset_b_mv = (v(xb)-v(yb))*1000
+let r1_mohm = 0.1/abs(i(vrs)+i(vr2s))/1e6
+let r2_mohm = 0.1/abs(i(vr2s))/1e6
+print pair_gm_over_gmb pair_a_na push_a_na pull_a_na pair_b_na push_b_na pull_b_na offset_a_mv offset_b_mv
 let vlow = v(vcm) - 0.05
 let vhigh = v(vcm) + 0.05
 set sweeplow = "$&vlow"
 set sweephigh = "$&vhigh"
+
+* follower gain over +-50 mV
 dc vy $sweeplow $sweephigh 0.005
-meas dc xlow find v(x) at=$sweeplow
-meas dc xhigh find v(x) at=$sweephigh
-meas dc ylow find v(y) at=$sweeplow
-meas dc yhigh find v(y) at=$sweephigh
-let follower_gain = (xhigh - xlow)/(yhigh - ylow)
-let gain_error_pct = abs(1 - follower_gain)*100
-print follower_gain gain_error_pct
+meas dc xalow find v(xa) at=$sweeplow
+meas dc xahigh find v(xa) at=$sweephigh
+meas dc yalow find v(ya) at=$sweeplow
+meas dc yahigh find v(ya) at=$sweephigh
+meas dc xblow find v(xb) at=$sweeplow
+meas dc xbhigh find v(xb) at=$sweephigh
+meas dc yblow find v(yb) at=$sweeplow
+meas dc ybhigh find v(yb) at=$sweephigh
+let gain_error_a_pct = abs(1 - (xahigh - xalow)/(yahigh - yalow))*100
+let gain_error_b_pct = abs(1 - (xbhigh - xblow)/(ybhigh - yblow))*100
+let gain_error_pct = max(gain_error_a_pct, gain_error_b_pct)
+print gain_error_a_pct gain_error_b_pct gain_error_pct
+
+* Rz over +-50 mV, in units of each conveyor's own filter resistor
 dc vz $sweeplow $sweephigh 0.005
-meas dc izlow find i(vz) at=$sweeplow
-meas dc izhigh find i(vz) at=$sweephigh
-let rz_mohm = abs(0.1/(izhigh - izlow))/1e6
-let rz_over_r = rz_mohm/2.41
-print rz_mohm rz_over_r
+meas dc izalow find i(vz) at=$sweeplow
+meas dc izahigh find i(vz) at=$sweephigh
+meas dc izblow find i(vzb) at=$sweeplow
+meas dc izbhigh find i(vzb) at=$sweephigh
+let rz_a_mohm = abs(0.1/((izahigh - izbhigh) - (izalow - izblow)))/1e6
+let rz_b_mohm = abs(0.1/(izbhigh - izblow))/1e6
+let rz_a_over_r = rz_a_mohm/op1.r1_mohm
+let rz_b_over_r = rz_b_mohm/op1.r2_mohm
+print rz_a_mohm rz_b_mohm rz_a_over_r rz_b_over_r
 .endc
 .end

@@ -1,35 +1,67 @@
-* slew testbench: 100 mV steps into 10 pF in both edge orders
+* slew testbench: 100 mV steps into 10 pF in both edge orders, both conveyor biases
 
 .param vdd=0.5
 VDD vdd 0 {vdd}
-
-* bias current sinks with a real output impedance
-IB1 ib1 0 10n
-RB1 ib1 0 10G
-IB2 ib2 0 10n
-RB2 ib2 0 10G
 VCM vcm 0 {vdd/2}
+
+* bias currents of CCII A (22 nA) and CCII B (10 nA), with a real output impedance
+IBUA ibua 0 22n
+RBUA ibua 0 10G
+IBDA ibda 0 22n
+RBDA ibda 0 10G
+IBUB ibub 0 10n
+RBUB ibub 0 10G
+IBDB ibdb 0 10n
+RBDB ibdb 0 10G
 
 * order up: Y steps up at 100 us and back down at 400 us
 VYU ysu 0 dc {vdd/2-0.05} pulse({vdd/2-0.05} {vdd/2+0.05} 100u 1u 1u 300u 1)
-RYU ysu y_up 20k
-XUP vdd 0 ib1 y_up x_up z_up ccii
-CXU x_up 0 10p
-CZU z_up 0 10p
-XRZU z_up vcm 0 rhigh w=0.5u l=745u
-
 * order down: Y steps down at 100 us and back up at 400 us
 VYD ysd 0 dc {vdd/2+0.05} pulse({vdd/2+0.05} {vdd/2-0.05} 100u 1u 1u 300u 1)
-RYD ysd y_down 20k
-XDOWN vdd 0 ib2 y_down x_down z_down ccii
-CXD x_down 0 10p
-CZD z_down 0 10p
-XRZD z_down vcm 0 rhigh w=0.5u l=745u
+
+* CCII A bias
+RYUA ysu y_up_a 20k
+XUPA vdd 0 ibua y_up_a x_up_a z_up_a ccii
+CXUA x_up_a 0 10p
+CZUA z_up_a 0 10p
+XRZUA z_up_a vcm 0 rhigh w=0.5u l=745u
+RYDA ysd y_down_a 20k
+XDNA vdd 0 ibda y_down_a x_down_a z_down_a ccii
+CXDA x_down_a 0 10p
+CZDA z_down_a 0 10p
+XRZDA z_down_a vcm 0 rhigh w=0.5u l=745u
+
+* CCII B bias
+RYUB ysu y_up_b 20k
+XUPB vdd 0 ibub y_up_b x_up_b z_up_b ccii
+CXUB x_up_b 0 10p
+CZUB z_up_b 0 10p
+XRZUB z_up_b vcm 0 rhigh w=0.5u l=745u
+RYDB ysd y_down_b 20k
+XDNB vdd 0 ibdb y_down_b x_down_b z_down_b ccii
+CXDB x_down_b 0 10p
+CZDB z_down_b 0 10p
+XRZDB z_down_b vcm 0 rhigh w=0.5u l=745u
+
+* Each X stage's push (M3) and pull (M8) currents are probed by device name.
 
 .control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(y_up_a) v(x_up_a) v(y_down_a) v(x_down_a) v(y_up_b) v(x_up_b) v(y_down_b) v(x_down_b)
+save @n.xupa.xm3.nsg13_lv_pmos[ids] @n.xupa.xm8.nsg13_lv_nmos[ids] @n.xdna.xm3.nsg13_lv_pmos[ids] @n.xdna.xm8.nsg13_lv_nmos[ids]
+save @n.xupb.xm3.nsg13_lv_pmos[ids] @n.xupb.xm8.nsg13_lv_nmos[ids] @n.xdnb.xm3.nsg13_lv_pmos[ids] @n.xdnb.xm8.nsg13_lv_nmos[ids]
 tran 0.1u 700u 0 0.2u
+let push_up_a = @n.xupa.xm3.nsg13_lv_pmos[ids]
+let pull_up_a = @n.xupa.xm8.nsg13_lv_nmos[ids]
+let push_down_a = @n.xdna.xm3.nsg13_lv_pmos[ids]
+let pull_down_a = @n.xdna.xm8.nsg13_lv_nmos[ids]
+let push_up_b = @n.xupb.xm3.nsg13_lv_pmos[ids]
+let pull_up_b = @n.xupb.xm8.nsg13_lv_nmos[ids]
+let push_down_b = @n.xdnb.xm3.nsg13_lv_pmos[ids]
+let pull_down_b = @n.xdnb.xm8.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata slew.dat v(y_up) v(x_up) v(y_down) v(x_down)
+wrdata slew.dat v(y_up_a) v(x_up_a) v(y_down_a) v(x_down_a) v(y_up_b) v(x_up_b) v(y_down_b) v(x_down_b) push_up_a pull_up_a push_down_a pull_down_a push_up_b pull_up_b push_down_b pull_down_b
 .endc
 .end

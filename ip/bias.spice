@@ -2,13 +2,14 @@
 .subckt bias VDD VSS IBIAS IBA0 IBB0 IBA1 IBB1 VCM
 
 * sink the reference
-XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u $ W/L 1/80 puts VGS at 0.15 to 0.27 V, inside the pin range, and 20 um2 gives about 2.5 % sigma
+XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ five fingers of 0.5u/40u, 100 um2 for about 1.1 % sigma
 
 * mirror the reference into the conveyor pins
-XMA0 IBA0 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u $ copy of XMREF
-XMB0 IBB0 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u $ copy of XMREF
-XMA1 IBA1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u $ copy of XMREF, second channel
-XMB1 IBB1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u $ copy of XMREF, second channel
+* CCII A takes 2.2 x IBIAS for the faster follower, CCII B takes 1 x IBIAS.
+XMA0 IBA0 IBIAS VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 $ eleven fingers, 22 nA
+XMB0 IBB0 IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ five fingers, 10 nA
+XMA1 IBA1 IBIAS VSS VSS sg13_lv_nmos w=5.5u l=40u ng=11 $ as XMA0, second channel
+XMB1 IBB1 IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ as XMB0, second channel
 
 * split the supply
 * The stack carries only 12 pA at slow_cold (1.2 Gohm at VCM). Keep the DC load

@@ -2,32 +2,43 @@
 
 .subckt ccii VDD VSS IB Y X Z
 
+* mid-supply well bias for the bias devices
+* The bias devices sit in a well at about VDD/2, the pair's bulk level, so the
+* pair carries a fixed multiple of IB at every corner. With their bulk at IB the
+* pair current moved by a factor of 2.9 between slow_cold and fast_hot. Tying
+* the well to Y instead makes the pair current ignore Y, and E then moves
+* against a fixed D, which costs 1.9 % of follower gain.
+XMVU VB VB VDD VDD sg13_lv_pmos w=1u l=20u     $ upper diode of the divider, W/L 1/20 as in the VCM stack
+XMVL VSS VSS VB VB sg13_lv_pmos w=1u l=20u     $ lower diode, own well at VB shared with the bias devices
+
 * bias from the IB current
-XMB1 IB IB VDD IB sg13_lv_pmos w=1.5u l=4u     $ IB diode, bulk at its gate so its well sits near the pair's bulk level
-XMJ  S  IB VDD IB sg13_lv_pmos w=3u l=4u       $ 2 x IB, the pull-stage reference J
-XMC  C  IB VDD IB sg13_lv_pmos w=1.5u l=4u     $ 1 x IB for the cascode bias
-XMCD C  C  VSS VSS sg13_lv_nmos w=0.3u l=40u   $ weak diode, puts the cascode sources near 0.1 V
+XMB1 IB IB VDD VB sg13_lv_pmos w=1.5u l=4u     $ IB diode, matched to the pair by bulk level and length
+XMJ  S  IB VDD VB sg13_lv_pmos w=4.3u l=4u     $ 2.87 x IB, the pull reference J
+XMC  C  IB VDD VB sg13_lv_pmos w=1.5u l=4u     $ 1 x IB for the cascode bias
+XMCD C  C  VSS VSS sg13_lv_nmos w=0.3u l=20u   $ weak diode, keeps the cascodes' sources near 0.1 V at every corner
 
 * non-tailed bulk-driven pair
-XM1 E IB VDD Y sg13_lv_pmos w=6.75u l=4u       $ 4.5 x IB, pair current set by noise
-XM2 D IB VDD X sg13_lv_pmos w=6.75u l=4u       $ matches M1, own well at X
+XM1 E IB VDD Y sg13_lv_pmos w=5.5u l=4u        $ 3.67 x IB, 37 nA a side in CCII B for the noise budget
+XM2 D IB VDD X sg13_lv_pmos w=5.5u l=4u        $ matches M1, own well at X
 
 * NMOS mirror load, error forms at E
-XM6 D D VSS VSS sg13_lv_nmos w=2u l=8u         $ diode on the X side
-XM7 E D VSS VSS sg13_lv_nmos w=2u l=8u         $ matches M6, long for gain and offset
+XM6 D D VSS VSS sg13_lv_nmos w=1u l=16u        $ diode on the X side, W/L 1/16 lifts D toward E and cuts the gain error at fast_hot
+XM7 E D VSS VSS sg13_lv_nmos w=1u l=16u        $ matches M6
 
 * push devices driven from E, bulks at X
-XM3 X E VDD X sg13_lv_pmos w=16u l=8u          $ push, gate-bulk area is the Miller split
-XM4 Z E VDD X sg13_lv_pmos w=16u l=8u          $ Z copy of M3, long for Rz
-XM5 R E VDD X sg13_lv_pmos w=3.2u l=8u         $ replica of M3 at one fifth
+XM3 X E VDD X sg13_lv_pmos w=16u l=8u ng=2     $ push, its gate-bulk area is the Miller split
+XM4 Z E VDD X sg13_lv_pmos w=16u l=8u ng=2     $ Z copy of M3, L=8u for Rz
+XM5 R E VDD X sg13_lv_pmos w=6.4u l=4u         $ push replica, W/L of M3 over K=1.25, short for less Miller area
 
-* pull drive, J minus the push replica
-XM10 R R VSS VSS sg13_lv_nmos w=1u l=8u        $ replica current diode
-XM11 S R VSS VSS sg13_lv_nmos w=1u l=8u        $ subtracts the replica from J
-XM12 S S VSS VSS sg13_lv_nmos w=1u l=8u        $ carries J minus replica
-XM8  P8 S VSS VSS sg13_lv_nmos w=5u l=8u       $ pull, 5 x M12
+* pull drive, J minus the push replica, mirrored N=7 times
+* The NMOS devices keep W/L at 1/8 or below. At ff and 70 C a wider device
+* carries nanoamperes near VGS=0 and the mirrors lose their ratio.
+XM10 R R VSS VSS sg13_lv_nmos w=0.5u l=4u      $ replica current diode
+XM11 S R VSS VSS sg13_lv_nmos w=0.5u l=4u      $ subtracts the replica from J
+XM12 S S VSS VSS sg13_lv_nmos w=0.5u l=4u      $ carries J minus replica, one finger of M8
+XM8  P8 S VSS VSS sg13_lv_nmos w=3.5u l=4u ng=7 $ pull, seven fingers of M12, ceiling 7 x J
 XM8C X  C P8  VSS sg13_lv_nmos w=10u l=8u      $ cascode keeps M8 at the same drain voltage as M9
-XM9  P9 S VSS VSS sg13_lv_nmos w=5u l=8u       $ Z copy of M8
+XM9  P9 S VSS VSS sg13_lv_nmos w=3.5u l=4u ng=7 $ Z copy of M8
 XM9C Z  C P9  VSS sg13_lv_nmos w=10u l=8u      $ cascode, the NMOS alone gives only 2 V of Early voltage
 
 * estimated wire loads

@@ -1,5 +1,6 @@
 # Slew rate of the conveyor follower
 
+import math
 import sys
 from dataclasses import dataclass
 
@@ -13,7 +14,11 @@ LEVEL_WINDOW = 0.2
 SETTLED_FRACTION = 0.02
 DETECT_LOW = 0.25
 DETECT_HIGH = 0.75
-ORDERS = (("up", 1, 2, (+1, -1)), ("down", 3, 4, (-1, +1)))
+ORDERS = (("up", (+1, -1)), ("down", (-1, +1)))
+BIASES = ("a", "b")
+
+# Load on X in the deck
+LOAD_FARAD = 10e-12
 
 
 @dataclass
@@ -95,26 +100,72 @@ def order_rates(time: np.ndarray, y: np.ndarray, x: np.ndarray, name: str, expec
     return rates
 
 
+def edge_currents(time, x, push, pull, edges, name):
+    """Peak push and pull currents over their quiescent values, and the pull's peak over the push edge's need."""
+    quiet = time < time[edges[0].start]
+    if np.count_nonzero(quiet) < 2:
+        raise WaveformError(f"{name}: no quiescent interval before the first edge")
+    push_quiet = float(np.median(push[quiet]))
+    pull_quiet = float(np.median(pull[quiet]))
+    if push_quiet <= 0 or pull_quiet <= 0:
+        raise WaveformError(f"{name}: the X stage carries no quiescent current")
+
+    # Find the largest X slope on the rising edge
+    rising = [edge for edge in edges if edge.direction > 0]
+    if not rising:
+        raise WaveformError(f"{name}: no rising edge")
+    begin = rising[0].start
+    later = [edge.start for edge in edges if edge.start > begin]
+    stop = later[0] if later else len(time) - 1
+    slope = np.gradient(x[begin:stop], time[begin:stop])
+    push_need = LOAD_FARAD * float(np.max(slope))
+    if push_need <= 0:
+        raise WaveformError(f"{name}: X never rises on the rising edge")
+    return float(np.max(push)) / push_quiet, float(np.max(pull)) / pull_quiet, float(np.max(pull)) / push_need
+
+
 def measure(path) -> list[tuple[str, float]]:
-    table = read_table(path, minimum_rows=10, columns=5)
+    table = read_table(path, minimum_rows=10)
     time = table.scale
     check_time(time, str(path))
-    rates = {}
-    ratios = []
-    for name, y_column, x_column, expected in ORDERS:
-        first, second = order_rates(time, table.data[:, y_column], table.data[:, x_column], name, expected)
-        rates[name] = (first, second)
-        ratios.append(min(first, second) / max(first, second))
-    rise_up, fall_up = rates["up"]
-    fall_down, rise_down = rates["down"]
-    return [
-        ("sr_rise_up_v_per_ms", rise_up),
-        ("sr_fall_up_v_per_ms", fall_up),
-        ("sr_fall_down_v_per_ms", fall_down),
-        ("sr_rise_down_v_per_ms", rise_down),
-        ("sr_min_v_per_ms", min(rise_up, fall_up, fall_down, rise_down)),
-        ("sr_ratio", min(ratios)),
-    ]
+    figures = []
+    worst_rate = math.inf
+    worst_ratio = math.inf
+    for bias in BIASES:
+        rates = {}
+        ratios = []
+        push_peaks, pull_peaks, margins = [], [], []
+        for name, direction_pair in ORDERS:
+            label = f"{name} order of CCII {bias.upper()}"
+            y = table.column(f"v(y_{name}_{bias})")
+            x = table.column(f"v(x_{name}_{bias})")
+            first, second = order_rates(time, y, x, label, direction_pair)
+            rates[name] = (first, second)
+            ratios.append(min(first, second) / max(first, second))
+            edges = find_edges(time, y, label)
+            push_peak, pull_peak, margin = edge_currents(
+                time, x, table.column(f"push_{name}_{bias}"), table.column(f"pull_{name}_{bias}"), edges, label
+            )
+            push_peaks.append(push_peak)
+            pull_peaks.append(pull_peak)
+            margins.append(margin)
+        rise_up, fall_up = rates["up"]
+        fall_down, rise_down = rates["down"]
+        ratio = min(ratios)
+        figures += [
+            (f"sr_rise_up_{bias}_v_per_ms", rise_up),
+            (f"sr_fall_up_{bias}_v_per_ms", fall_up),
+            (f"sr_fall_down_{bias}_v_per_ms", fall_down),
+            (f"sr_rise_down_{bias}_v_per_ms", rise_down),
+            (f"sr_ratio_{bias}", ratio),
+            (f"push_peak_over_quiescent_{bias}", max(push_peaks)),
+            (f"pull_peak_over_quiescent_{bias}", min(pull_peaks)),
+            (f"pull_peak_over_push_need_{bias}", min(margins)),
+        ]
+        worst_rate = min(worst_rate, rise_up, fall_up, fall_down, rise_down)
+        worst_ratio = min(worst_ratio, ratio)
+    figures += [("sr_min_v_per_ms", worst_rate), ("sr_ratio", worst_ratio)]
+    return figures
 
 
 def figures() -> list[tuple[str, float]]:

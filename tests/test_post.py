@@ -54,9 +54,8 @@ def ramp(time, start, rate_v_per_ms, direction):
     return direction * STEP * np.clip((time - start) / duration, 0, 1)
 
 
-def slew_columns(rates, swap_x=False):
+def bias_columns(time, rates, swap_x=False, push_peak=4.0, pull_peak=6.0):
     """Y steps and X ramps at the given V/ms for the up order (rise, fall) and the down order (fall, rise)."""
-    time = np.arange(0, 4e-3 + 1e-10, 2e-7)
     first, second = 1e-3, 2.5e-3
     lag = 2e-6
     y_up = BASE + ramp(time, first, 100, +1) + ramp(time, second, 100, -1)
@@ -65,55 +64,80 @@ def slew_columns(rates, swap_x=False):
     x_down = BASE + ramp(time, first + lag, rates[2], -1) + ramp(time, second + lag, rates[3], +1)
     if swap_x:
         x_up, x_down = x_down, x_up
-    return [time, y_up, x_up, y_down, x_down]
+
+    # Push and pull currents with one pulse each after the first edge
+    quiescent = 30e-9
+    pulse = np.exp(-(((time - first - 5e-6) / 2e-6) ** 2))
+    push = quiescent * (1 + (push_peak - 1) * pulse)
+    pull = quiescent * (1 + (pull_peak - 1) * pulse)
+    return [y_up, x_up, y_down, x_down, push, pull, push, pull]
 
 
-NAMES = ["time", "v(y_up)", "v(x_up)", "v(y_down)", "v(x_down)"]
+def slew_columns(rates_a, rates_b, swap_x=False, pull_peak_b=6.0):
+    time = np.arange(0, 4e-3 + 1e-10, 2e-7)
+    return [time] + bias_columns(time, rates_a, swap_x) + bias_columns(time, rates_b, swap_x, pull_peak=pull_peak_b)
+
+
+NAMES = ["time"]
+for bias in "ab":
+    NAMES += [f"v(y_up_{bias})", f"v(x_up_{bias})", f"v(y_down_{bias})", f"v(x_down_{bias})"]
+    NAMES += [f"push_up_{bias}", f"pull_up_{bias}", f"push_down_{bias}", f"pull_down_{bias}"]
 
 
 @pytest.mark.parametrize(
-    "rates, worst_ratio",
+    "rates_a, rates_b, worst_ratio",
     [
-        ((20.0, 8.0, 15.0, 12.0), 8.0 / 20.0),
-        ((20.0, 18.0, 6.0, 12.0), 6.0 / 12.0),
+        ((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0), 8.0 / 20.0),
+        ((10.0, 9.0, 9.5, 9.0), (20.0, 18.0, 6.0, 12.0), 6.0 / 12.0),
     ],
 )
-def test_slew_known_rates(tmp_path, rates, worst_ratio):
-    print(f"slew with edges at {rates} V/ms")
-    write_table(tmp_path / "slew.dat", NAMES, slew_columns(rates))
+def test_slew_known_rates(tmp_path, rates_a, rates_b, worst_ratio):
+    print(f"slew with edges at {rates_a} V/ms for CCII A and {rates_b} V/ms for CCII B")
+    write_table(tmp_path / "slew.dat", NAMES, slew_columns(rates_a, rates_b, pull_peak_b=3.0))
     code, figures, _ = run_script("slew", tmp_path)
     assert code == 0
-    assert list(figures) == [
-        "sr_rise_up_v_per_ms",
-        "sr_fall_up_v_per_ms",
-        "sr_fall_down_v_per_ms",
-        "sr_rise_down_v_per_ms",
-        "sr_min_v_per_ms",
-        "sr_ratio",
-    ]
-    measured = [figures[name] for name in list(figures)[:4]]
-    assert measured == pytest.approx(list(rates), rel=5e-3)
-    assert figures["sr_min_v_per_ms"] == pytest.approx(min(rates), rel=5e-3)
+    for bias, rates in (("a", rates_a), ("b", rates_b)):
+        names = [f"sr_rise_up_{bias}_v_per_ms", f"sr_fall_up_{bias}_v_per_ms",
+                 f"sr_fall_down_{bias}_v_per_ms", f"sr_rise_down_{bias}_v_per_ms"]
+        assert [figures[name] for name in names] == pytest.approx(list(rates), rel=5e-3)
+    assert figures["sr_min_v_per_ms"] == pytest.approx(min(rates_a + rates_b), rel=5e-3)
     assert figures["sr_ratio"] == pytest.approx(worst_ratio, rel=5e-3)
+    assert figures["push_peak_over_quiescent_a"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["pull_peak_over_quiescent_a"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["pull_peak_over_quiescent_b"] == pytest.approx(3.0, rel=1e-3)
+
+    # The pull's peak over 10 pF times the rising edge's slope
+    need_a = 10e-12 * max(rates_a[0], rates_a[3]) * 1e3
+    assert figures["pull_peak_over_push_need_a"] == pytest.approx(6.0 * 30e-9 / need_a, rel=2e-2)
 
 
 def test_slew_rejects_swapped_edges(tmp_path):
     print("slew with X moving against Y")
-    write_table(tmp_path / "slew.dat", NAMES, slew_columns((20.0, 8.0, 15.0, 12.0), swap_x=True))
+    write_table(tmp_path / "slew.dat", NAMES, slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0), swap_x=True))
     assert_fails(*run_script("slew", tmp_path))
 
 
 def test_slew_rejects_wrong_edge_order(tmp_path):
     print("slew with the two orders exchanged")
-    time, y_up, x_up, y_down, x_down = slew_columns((20.0, 8.0, 15.0, 12.0))
-    write_table(tmp_path / "slew.dat", NAMES, [time, y_down, x_down, y_up, x_up])
+    columns = slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0))
+    columns[1:5] = [columns[3], columns[4], columns[1], columns[2]]
+    write_table(tmp_path / "slew.dat", NAMES, columns)
     assert_fails(*run_script("slew", tmp_path))
 
 
 def test_slew_rejects_unsettled_record(tmp_path):
     print("slew record cut during the second edge")
-    columns = slew_columns((20.0, 8.0, 15.0, 0.05))
+    columns = slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 0.05))
     write_table(tmp_path / "slew.dat", NAMES, columns)
+    assert_fails(*run_script("slew", tmp_path))
+
+
+def test_slew_rejects_missing_current(tmp_path):
+    print("slew record without the pull current of CCII B")
+    columns = slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0))
+    names = list(NAMES)
+    del columns[-1], names[-1]
+    write_table(tmp_path / "slew.dat", names, columns)
     assert_fails(*run_script("slew", tmp_path))
 
 
@@ -219,7 +243,7 @@ GARBLE = {
 def test_garbled_output_fails(tmp_path, script, file, damage):
     print(f"{script} with {damage} {file}")
     if script == "slew":
-        write_table(tmp_path / file, NAMES, slew_columns((20.0, 8.0, 15.0, 12.0)))
+        write_table(tmp_path / file, NAMES, slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0)))
     elif script == "settle":
         write_table(tmp_path / file, *startup_columns())
     else:

@@ -94,7 +94,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
+Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
 
 ## Measurement package
 
@@ -107,9 +107,44 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | trim | searches the code at 27 °C and 0.5 V, then measures at the corner's own temperature and supply |
 | tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
 | slew, settle, thd | post-process the slew, start-up and THD transients |
+| crossings | runs the crossing corners through `signoff sim` and judges their figures against the specification's rows |
 
 A failed or garbled simulation ends the command with a non-zero exit and an error, never a number.
 
+## Layout rules
+
+`layout/rules.py` measures the kit's latch-up rule LU.b and its wide-line spacing rules on a GDS. It needs a Python with the `klayout` module, which the project environment does not have, so it runs under `PYTHON_EXE` (default `/opt/eda/bin/python3`). Once `layout/ccii.py` has drawn `build/gds/ccii.gds`, check the conveyor with:
+
+```
+make rules
+```
+
+To check another file, give the GDS and, if it has more than one top cell, the cell:
+
+```
+/opt/eda/bin/python3 layout/rules.py FILE.gds [CELL]
+```
+
+| Rule | Layer | Space | Beside a line wider than | Over a parallel run above |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 µm | 0.3 µm | 1 µm |
+| M1.f | Metal1 | 0.6 µm | 10 µm | 10 µm |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 µm | 0.39 µm | 1 µm |
+| M2.f to M5.f | Metal2 to Metal5 | 0.6 µm | 10 µm | 10 µm |
+| TM2.bR | TopMetal2 (width taken outside IND) | 5 µm | 5 µm | 50 µm |
+
+LU.b requires every point of an N+ area in the substrate to lie within 20 µm of a substrate tie. N+ is Activ not under pSD or nSD.block, a tie is Activ under pSD, and both must lie outside NWell and PWell.block. The ties are grown by a 64-sided polygon inscribed in a 20 µm circle, so the reach is never longer than 20 µm and at most 0.12 % shorter, and any part of N+ left outside is a violation. This is stricter than the kit's rule deck, which only asks that each N+ area touch its grown ties. The spacing is measured with shielding off, so two wide lines facing each other are reported too. The kit's deck, which measures with shielding, reports nothing for two 0.4 µm Metal2 lines 0.22 µm apart.
+
+Each violation is printed with its location, followed by a summary row for each rule (clean, violated, or absent when the layer is not drawn).
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every rule measured is clean |
+| 1 | at least one rule is violated |
+| 2 | the file cannot be read, the cell is missing or not named, or a required layer (Activ, pSD, NWell, Metal1) is absent |
+
+`make test` draws the test cases with `tests/cases/rule_cases.py` into a temporary folder and checks each of them.
+
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix.
+`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run.
