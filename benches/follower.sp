@@ -1,4 +1,4 @@
-* follower testbench: Y-to-X gain, Rz and the X stage's operating point at both biases
+* follower testbench: Y-to-X gain, offset and Rz at both biases
 
 .param vdd=0.5
 VDD vdd 0 {vdd}
@@ -46,19 +46,12 @@ VR2S rs2 0 0
 set num_threads=1
 op
 
-* pair and X stage operating point
-let pair_gm_over_gmb = @n.xga.xm1.nsg13_lv_pmos[gm]/@n.xga.xm1.nsg13_lv_pmos[gmb]
-let pair_a_na = @n.xga.xm1.nsg13_lv_pmos[ids]*1e9
-let push_a_na = @n.xga.xm3.nsg13_lv_pmos[ids]*1e9
-let pull_a_na = @n.xga.xm8.nsg13_lv_nmos[ids]*1e9
-let pair_b_na = @n.xgb.xm1.nsg13_lv_pmos[ids]*1e9
-let push_b_na = @n.xgb.xm3.nsg13_lv_pmos[ids]*1e9
-let pull_b_na = @n.xgb.xm8.nsg13_lv_nmos[ids]*1e9
+* offset and the filter resistors at this corner
 let offset_a_mv = (v(xa)-v(ya))*1000
 let offset_b_mv = (v(xb)-v(yb))*1000
 let r1_mohm = 0.1/abs(i(vrs)+i(vr2s))/1e6
 let r2_mohm = 0.1/abs(i(vr2s))/1e6
-print pair_gm_over_gmb pair_a_na push_a_na pull_a_na pair_b_na push_b_na pull_b_na offset_a_mv offset_b_mv
+print offset_a_mv offset_b_mv r1_mohm r2_mohm
 let vlow = v(vcm) - 0.05
 let vhigh = v(vcm) + 0.05
 set sweeplow = "$&vlow"

@@ -22,46 +22,43 @@ VYD ysd 0 dc {vdd/2+0.05} pulse({vdd/2+0.05} {vdd/2-0.05} 100u 1u 1u 300u 1)
 * CCII A bias
 RYUA ysu y_up_a 20k
 XUPA vdd 0 ibua y_up_a x_up_a z_up_a ccii
-CXUA x_up_a 0 10p
+CXUA x_up_a cua 10p
+VCXUA cua 0 0
 CZUA z_up_a 0 10p
 XRZUA z_up_a vcm 0 rhigh w=0.5u l=745u
 RYDA ysd y_down_a 20k
 XDNA vdd 0 ibda y_down_a x_down_a z_down_a ccii
-CXDA x_down_a 0 10p
+CXDA x_down_a cda 10p
+VCXDA cda 0 0
 CZDA z_down_a 0 10p
 XRZDA z_down_a vcm 0 rhigh w=0.5u l=745u
 
 * CCII B bias
 RYUB ysu y_up_b 20k
 XUPB vdd 0 ibub y_up_b x_up_b z_up_b ccii
-CXUB x_up_b 0 10p
+CXUB x_up_b cub 10p
+VCXUB cub 0 0
 CZUB z_up_b 0 10p
 XRZUB z_up_b vcm 0 rhigh w=0.5u l=745u
 RYDB ysd y_down_b 20k
 XDNB vdd 0 ibdb y_down_b x_down_b z_down_b ccii
-CXDB x_down_b 0 10p
+CXDB x_down_b cdb 10p
+VCXDB cdb 0 0
 CZDB z_down_b 0 10p
 XRZDB z_down_b vcm 0 rhigh w=0.5u l=745u
 
-* Each X stage's push (M3) and pull (M8) currents are probed by device name.
+* The X port's current is the current into the 10 pF, through VCX*.
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(y_up_a) v(x_up_a) v(y_down_a) v(x_down_a) v(y_up_b) v(x_up_b) v(y_down_b) v(x_down_b)
-save @n.xupa.xm3.nsg13_lv_pmos[ids] @n.xupa.xm8.nsg13_lv_nmos[ids] @n.xdna.xm3.nsg13_lv_pmos[ids] @n.xdna.xm8.nsg13_lv_nmos[ids]
-save @n.xupb.xm3.nsg13_lv_pmos[ids] @n.xupb.xm8.nsg13_lv_nmos[ids] @n.xdnb.xm3.nsg13_lv_pmos[ids] @n.xdnb.xm8.nsg13_lv_nmos[ids]
 tran 0.1u 700u 0 0.2u
-let push_up_a = @n.xupa.xm3.nsg13_lv_pmos[ids]
-let pull_up_a = @n.xupa.xm8.nsg13_lv_nmos[ids]
-let push_down_a = @n.xdna.xm3.nsg13_lv_pmos[ids]
-let pull_down_a = @n.xdna.xm8.nsg13_lv_nmos[ids]
-let push_up_b = @n.xupb.xm3.nsg13_lv_pmos[ids]
-let pull_up_b = @n.xupb.xm8.nsg13_lv_nmos[ids]
-let push_down_b = @n.xdnb.xm3.nsg13_lv_pmos[ids]
-let pull_down_b = @n.xdnb.xm8.nsg13_lv_nmos[ids]
+let load_up_a = i(vcxua)
+let load_down_a = i(vcxda)
+let load_up_b = i(vcxub)
+let load_down_b = i(vcxdb)
 set wr_singlescale
 set wr_vecnames
-wrdata slew.dat v(y_up_a) v(x_up_a) v(y_down_a) v(x_down_a) v(y_up_b) v(x_up_b) v(y_down_b) v(x_down_b) push_up_a pull_up_a push_down_a pull_down_a push_up_b pull_up_b push_down_b pull_down_b
+wrdata slew.dat v(y_up_a) v(x_up_a) v(y_down_a) v(x_down_a) v(y_up_b) v(x_up_b) v(y_down_b) v(x_down_b) load_up_a load_down_a load_up_b load_down_b
 .endc
 .end

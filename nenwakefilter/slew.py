@@ -100,28 +100,23 @@ def order_rates(time: np.ndarray, y: np.ndarray, x: np.ndarray, name: str, expec
     return rates
 
 
-def edge_currents(time, x, push, pull, edges, name):
-    """Peak push and pull currents over their quiescent values, and the pull's peak over the push edge's need."""
-    quiet = time < time[edges[0].start]
-    if np.count_nonzero(quiet) < 2:
-        raise WaveformError(f"{name}: no quiescent interval before the first edge")
-    push_quiet = float(np.median(push[quiet]))
-    pull_quiet = float(np.median(pull[quiet]))
-    if push_quiet <= 0 or pull_quiet <= 0:
-        raise WaveformError(f"{name}: the X stage carries no quiescent current")
-
-    # Find the largest X slope on the rising edge
-    rising = [edge for edge in edges if edge.direction > 0]
-    if not rising:
-        raise WaveformError(f"{name}: no rising edge")
-    begin = rising[0].start
-    later = [edge.start for edge in edges if edge.start > begin]
-    stop = later[0] if later else len(time) - 1
-    slope = np.gradient(x[begin:stop], time[begin:stop])
-    push_need = LOAD_FARAD * float(np.max(slope))
-    if push_need <= 0:
-        raise WaveformError(f"{name}: X never rises on the rising edge")
-    return float(np.max(push)) / push_quiet, float(np.max(pull)) / pull_quiet, float(np.max(pull)) / push_need
+def edge_currents(time, x, load, edges, name):
+    """Largest current into the load on the rising and the falling edges, and the falling peak over the rising need."""
+    push_peak = 0.0
+    pull_peak = 0.0
+    push_need = 0.0
+    bounds = [edge.start for edge in edges] + [len(time) - 1]
+    for edge, stop in zip(edges, bounds[1:]):
+        window = slice(edge.start, stop)
+        if edge.direction > 0:
+            push_peak = max(push_peak, float(np.max(load[window])))
+            slope = np.gradient(x[window], time[window])
+            push_need = max(push_need, LOAD_FARAD * float(np.max(slope)))
+        else:
+            pull_peak = max(pull_peak, float(np.max(-load[window])))
+    if push_peak <= 0 or pull_peak <= 0 or push_need <= 0:
+        raise WaveformError(f"{name}: the load current does not follow the edges")
+    return push_peak, pull_peak, push_need
 
 
 def measure(path) -> list[tuple[str, float]]:
@@ -134,21 +129,18 @@ def measure(path) -> list[tuple[str, float]]:
     for bias in BIASES:
         rates = {}
         ratios = []
-        push_peaks, pull_peaks, margins = [], [], []
-        for name, direction_pair in ORDERS:
+        push_peak, pull_peak, push_need = 0.0, math.inf, 0.0
+        for name, directions in ORDERS:
             label = f"{name} order of CCII {bias.upper()}"
             y = table.column(f"v(y_{name}_{bias})")
             x = table.column(f"v(x_{name}_{bias})")
-            first, second = order_rates(time, y, x, label, direction_pair)
+            first, second = order_rates(time, y, x, label, directions)
             rates[name] = (first, second)
             ratios.append(min(first, second) / max(first, second))
-            edges = find_edges(time, y, label)
-            push_peak, pull_peak, margin = edge_currents(
-                time, x, table.column(f"push_{name}_{bias}"), table.column(f"pull_{name}_{bias}"), edges, label
-            )
-            push_peaks.append(push_peak)
-            pull_peaks.append(pull_peak)
-            margins.append(margin)
+            push, pull, need = edge_currents(time, x, table.column(f"load_{name}_{bias}"), find_edges(time, y, label), label)
+            push_peak = max(push_peak, push)
+            pull_peak = min(pull_peak, pull)
+            push_need = max(push_need, need)
         rise_up, fall_up = rates["up"]
         fall_down, rise_down = rates["down"]
         ratio = min(ratios)
@@ -158,9 +150,9 @@ def measure(path) -> list[tuple[str, float]]:
             (f"sr_fall_down_{bias}_v_per_ms", fall_down),
             (f"sr_rise_down_{bias}_v_per_ms", rise_down),
             (f"sr_ratio_{bias}", ratio),
-            (f"push_peak_over_quiescent_{bias}", max(push_peaks)),
-            (f"pull_peak_over_quiescent_{bias}", min(pull_peaks)),
-            (f"pull_peak_over_push_need_{bias}", min(margins)),
+            (f"push_edge_peak_{bias}_na", push_peak * 1e9),
+            (f"pull_edge_peak_{bias}_na", pull_peak * 1e9),
+            (f"pull_peak_over_push_need_{bias}", pull_peak / push_need),
         ]
         worst_rate = min(worst_rate, rise_up, fall_up, fall_down, rise_down)
         worst_ratio = min(worst_ratio, ratio)

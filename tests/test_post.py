@@ -54,7 +54,7 @@ def ramp(time, start, rate_v_per_ms, direction):
     return direction * STEP * np.clip((time - start) / duration, 0, 1)
 
 
-def bias_columns(time, rates, swap_x=False, push_peak=4.0, pull_peak=6.0):
+def bias_columns(time, rates, swap_x=False, load_scale=1.0):
     """Y steps and X ramps at the given V/ms for the up order (rise, fall) and the down order (fall, rise)."""
     first, second = 1e-3, 2.5e-3
     lag = 2e-6
@@ -65,23 +65,23 @@ def bias_columns(time, rates, swap_x=False, push_peak=4.0, pull_peak=6.0):
     if swap_x:
         x_up, x_down = x_down, x_up
 
-    # Push and pull currents with one pulse each after the first edge
-    quiescent = 30e-9
-    pulse = np.exp(-(((time - first - 5e-6) / 2e-6) ** 2))
-    push = quiescent * (1 + (push_peak - 1) * pulse)
-    pull = quiescent * (1 + (pull_peak - 1) * pulse)
-    return [y_up, x_up, y_down, x_down, push, pull, push, pull]
+    # Current into 10 pF, scaled to check that the figures read this column
+    load_up = load_scale * 10e-12 * np.gradient(x_up, time)
+    load_down = load_scale * 10e-12 * np.gradient(x_down, time)
+    return [y_up, x_up, y_down, x_down], [load_up, load_down]
 
 
-def slew_columns(rates_a, rates_b, swap_x=False, pull_peak_b=6.0):
+def slew_columns(rates_a, rates_b, swap_x=False, load_scale_b=1.0):
     time = np.arange(0, 4e-3 + 1e-10, 2e-7)
-    return [time] + bias_columns(time, rates_a, swap_x) + bias_columns(time, rates_b, swap_x, pull_peak=pull_peak_b)
+    signals_a, loads_a = bias_columns(time, rates_a, swap_x)
+    signals_b, loads_b = bias_columns(time, rates_b, swap_x, load_scale_b)
+    return [time] + signals_a + signals_b + loads_a + loads_b
 
 
 NAMES = ["time"]
 for bias in "ab":
     NAMES += [f"v(y_up_{bias})", f"v(x_up_{bias})", f"v(y_down_{bias})", f"v(x_down_{bias})"]
-    NAMES += [f"push_up_{bias}", f"pull_up_{bias}", f"push_down_{bias}", f"pull_down_{bias}"]
+NAMES += ["load_up_a", "load_down_a", "load_up_b", "load_down_b"]
 
 
 @pytest.mark.parametrize(
@@ -93,7 +93,7 @@ for bias in "ab":
 )
 def test_slew_known_rates(tmp_path, rates_a, rates_b, worst_ratio):
     print(f"slew with edges at {rates_a} V/ms for CCII A and {rates_b} V/ms for CCII B")
-    write_table(tmp_path / "slew.dat", NAMES, slew_columns(rates_a, rates_b, pull_peak_b=3.0))
+    write_table(tmp_path / "slew.dat", NAMES, slew_columns(rates_a, rates_b, load_scale_b=2.0))
     code, figures, _ = run_script("slew", tmp_path)
     assert code == 0
     for bias, rates in (("a", rates_a), ("b", rates_b)):
@@ -102,13 +102,15 @@ def test_slew_known_rates(tmp_path, rates_a, rates_b, worst_ratio):
         assert [figures[name] for name in names] == pytest.approx(list(rates), rel=5e-3)
     assert figures["sr_min_v_per_ms"] == pytest.approx(min(rates_a + rates_b), rel=5e-3)
     assert figures["sr_ratio"] == pytest.approx(worst_ratio, rel=5e-3)
-    assert figures["push_peak_over_quiescent_a"] == pytest.approx(4.0, rel=1e-3)
-    assert figures["pull_peak_over_quiescent_a"] == pytest.approx(6.0, rel=1e-3)
-    assert figures["pull_peak_over_quiescent_b"] == pytest.approx(3.0, rel=1e-3)
 
-    # The pull's peak over 10 pF times the rising edge's slope
-    need_a = 10e-12 * max(rates_a[0], rates_a[3]) * 1e3
-    assert figures["pull_peak_over_push_need_a"] == pytest.approx(6.0 * 30e-9 / need_a, rel=2e-2)
+    # Edge currents: 10 pF times each ramp, the pull's weakest edge over the push's steepest
+    push_a = 10e-12 * max(rates_a[0], rates_a[3]) * 1e3
+    pull_a = 10e-12 * min(rates_a[1], rates_a[2]) * 1e3
+    assert figures["push_edge_peak_a_na"] == pytest.approx(push_a * 1e9, rel=2e-2)
+    assert figures["pull_edge_peak_a_na"] == pytest.approx(pull_a * 1e9, rel=2e-2)
+    assert figures["pull_peak_over_push_need_a"] == pytest.approx(pull_a / push_a, rel=2e-2)
+    pull_b = 2.0 * 10e-12 * min(rates_b[1], rates_b[2]) * 1e3
+    assert figures["pull_edge_peak_b_na"] == pytest.approx(pull_b * 1e9, rel=2e-2)
 
 
 def test_slew_rejects_swapped_edges(tmp_path):
@@ -121,6 +123,7 @@ def test_slew_rejects_wrong_edge_order(tmp_path):
     print("slew with the two orders exchanged")
     columns = slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0))
     columns[1:5] = [columns[3], columns[4], columns[1], columns[2]]
+    columns[9:11] = [columns[10], columns[9]]
     write_table(tmp_path / "slew.dat", NAMES, columns)
     assert_fails(*run_script("slew", tmp_path))
 
@@ -133,7 +136,7 @@ def test_slew_rejects_unsettled_record(tmp_path):
 
 
 def test_slew_rejects_missing_current(tmp_path):
-    print("slew record without the pull current of CCII B")
+    print("slew record without the load current of CCII B")
     columns = slew_columns((20.0, 8.0, 15.0, 12.0), (10.0, 9.0, 9.5, 9.0))
     names = list(NAMES)
     del columns[-1], names[-1]
