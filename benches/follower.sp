@@ -4,14 +4,14 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (22 nA) and CCII B (10 nA), with a real output impedance
-IBGA ibga 0 22n
+* bias currents of CCII A (24 nA) and CCII B (12 nA), with a real output impedance
+IBGA ibga 0 24n
 RBGA ibga 0 10G
-IBZA ibza 0 22n
+IBZA ibza 0 24n
 RBZA ibza 0 10G
-IBGB ibgb 0 10n
+IBGB ibgb 0 12n
 RBGB ibgb 0 10G
-IBZB ibzb 0 10n
+IBZB ibzb 0 12n
 RBZB ibzb 0 10G
 
 * gain: Y swept through the source impedance, X into its filter resistor to VCM, Z into C2
@@ -23,7 +23,7 @@ CZA za 0 10p
 XRZA za vcm 0 rhigh w=0.5u l=745u
 RYB ysrc yb 20k
 XGB vdd 0 ibgb yb xb zb ccii
-XR2 xb vcm 0 rhigh w=0.5u l=752u
+XR2 xb vcm 0 rhigh w=0.5u l=791u
 CZB zb 0 10p
 XRZB zb vcm 0 rhigh w=0.5u l=745u
 
@@ -33,13 +33,13 @@ VZ zz 0 {vdd/2}
 XZA vdd 0 ibza yz xza zz ccii
 XR1Z xza vcm 0 rhigh w=0.5u l=745u
 XZB vdd 0 ibzb yz xzb zzb ccii
-XR2Z xzb vcm 0 rhigh w=0.5u l=752u
+XR2Z xzb vcm 0 rhigh w=0.5u l=791u
 VZB zzb zz 0
 
 * R1 and R2 alone at this corner, 0.1 V across
 VRS rs 0 0.1
 XR1S rs 0 0 rhigh w=0.5u l=745u
-XR2S rs rs2 0 rhigh w=0.5u l=752u
+XR2S rs rs2 0 rhigh w=0.5u l=791u
 VR2S rs2 0 0
 
 .control

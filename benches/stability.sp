@@ -4,18 +4,18 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (22 nA) and CCII B (10 nA), with a real output impedance
-IBSA ibsa 0 22n
+* bias currents of CCII A (24 nA) and CCII B (12 nA), with a real output impedance
+IBSA ibsa 0 24n
 RBSA ibsa 0 10G
-IBSB ibsb 0 10n
+IBSB ibsb 0 12n
 RBSB ibsb 0 10G
-IBRA ibra 0 22n
+IBRA ibra 0 24n
 RBRA ibra 0 10G
-IBRB ibrb 0 10n
+IBRB ibrb 0 12n
 RBRB ibrb 0 10G
-IBCA ibca 0 22n
+IBCA ibca 0 24n
 RBCA ibca 0 10G
-IBCB ibcb 0 10n
+IBCB ibcb 0 12n
 RBCB ibcb 0 10G
 
 * step: 5 mV on Y with a 1 us edge, X into R and 10 pF, Z into C2
@@ -28,7 +28,7 @@ CZSA zsa 0 10p
 XRZSA zsa vcm 0 rhigh w=0.5u l=745u
 RYSB yss ysb 20k
 XSB vdd 0 ibsb ysb xsb zsb ccii
-XRSB xsb vcm 0 rhigh w=0.5u l=752u
+XRSB xsb vcm 0 rhigh w=0.5u l=791u
 CXSB xsb 0 10p
 CZSB zsb 0 10p
 XRZSB zsb vcm 0 rhigh w=0.5u l=745u
@@ -42,7 +42,7 @@ CZRA zra 0 10p
 XRZRA zra vcm 0 rhigh w=0.5u l=745u
 RYRB ysac yrb 20k
 XRB vdd 0 ibrb yrb xrb zrb ccii
-XRRB xrb vcm 0 rhigh w=0.5u l=752u
+XRRB xrb vcm 0 rhigh w=0.5u l=791u
 CZRB zrb 0 10p
 XRZRB zrb vcm 0 rhigh w=0.5u l=745u
 RYCA ysac yca 20k
@@ -53,7 +53,7 @@ CZCA zca 0 10p
 XRZCA zca vcm 0 rhigh w=0.5u l=745u
 RYCB ysac ycb 20k
 XCB vdd 0 ibcb ycb xcb zcb ccii
-XRCB xcb vcm 0 rhigh w=0.5u l=752u
+XRCB xcb vcm 0 rhigh w=0.5u l=791u
 CXCB xcb 0 10p
 CZCB zcb 0 10p
 XRZCB zcb vcm 0 rhigh w=0.5u l=745u

@@ -18,8 +18,8 @@ alter @vsrc[sin] = [ $vin_value 0.05 4000 ]
 tran 1u 6m 0 1u
 set wr_singlescale
 set wr_vecnames
-linearize v(out)
-wrdata thd.dat v(out)
+linearize v(out) v(xdut.xch.lp) v(xdut.xch.xa)
+wrdata thd.dat v(out) v(xdut.xch.lp) v(xdut.xch.xa)
 echo "f0 = 4000" > thd.param
 .endc
 .end

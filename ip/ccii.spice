@@ -18,17 +18,17 @@ XMC  C  IB VDD VB sg13_lv_pmos w=1.5u l=4u     $ 1 x IB for the cascode bias
 XMCD C  C  VSS VSS sg13_lv_nmos w=0.3u l=20u   $ weak diode, keeps the cascodes' sources near 0.1 V at every corner
 
 * non-tailed bulk-driven pair
-XM1 E IB VDD Y sg13_lv_pmos w=5.5u l=4u        $ 3.67 x IB, 37 nA a side in CCII B for the noise budget
+XM1 E IB VDD Y sg13_lv_pmos w=5.5u l=4u        $ 3.67 x IB, 44 nA a side in CCII B for the noise budget
 XM2 D IB VDD X sg13_lv_pmos w=5.5u l=4u        $ matches M1, own well at X
 
 * NMOS mirror load, error forms at E
-XM6 D D VSS VSS sg13_lv_nmos w=1u l=16u        $ diode on the X side, W/L 1/16 lifts D toward E and cuts the gain error at fast_hot
-XM7 E D VSS VSS sg13_lv_nmos w=1u l=16u        $ matches M6
+XM6 D D VSS VSS sg13_lv_nmos w=2u l=32u        $ diode on the X side, W/L 1/16 lifts D toward E, 64 um2 for a 0.5 mV offset sigma
+XM7 E D VSS VSS sg13_lv_nmos w=2u l=32u        $ matches M6
 
 * push devices driven from E, bulks at X
-XM3 X E VDD X sg13_lv_pmos w=16u l=8u ng=2     $ push, its gate-bulk area is the Miller split
-XM4 Z E VDD X sg13_lv_pmos w=16u l=8u ng=2     $ Z copy of M3, L=8u for Rz
-XM5 R E VDD X sg13_lv_pmos w=6.4u l=4u         $ push replica, W/L of M3 over K=1.25, short for less Miller area
+XM3 X E VDD X sg13_lv_pmos w=20.4u l=7.8u ng=2  $ push, W/L 2.6 centres E between its limits at slow_cold and fast_hot, gate-bulk area is the Miller split
+XM4 Z E VDD X sg13_lv_pmos w=20.4u l=7.8u ng=2  $ Z copy of M3, long for Rz
+XM5 R E VDD X sg13_lv_pmos w=8.2u l=3.9u        $ push replica, W/L of M3 over K=1.25, short for less Miller area
 
 * pull drive, J minus the push replica, mirrored N=7 times
 * The NMOS devices keep W/L at 1/8 or below. At ff and 70 C a wider device

@@ -7,7 +7,7 @@ XR1 IN XA VSS rhigh w=0.5u l=745u              $ 2.41 Mohm, near the low end of 
 XA VDD VSS IBA LP XA OUT ccii
 
 * damping resistor and integrating conveyor
-XR2 OUT XB VSS rhigh w=0.5u l=752u              $ 1.01 R1, centres the gain at f0 on the middle of its spread over corners and crossings
+XR2 OUT XB VSS rhigh w=0.5u l=791u              $ 1.06 R1, centres the gain at f0 on the middle of its spread over corners and crossings
 XB VDD VSS IBB VCM XB LP ccii
 
 * C1 on OUT, sixteen slices

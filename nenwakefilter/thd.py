@@ -13,6 +13,7 @@ from .waveform import WaveformError, check_time, harmonics, read_table
 HARMONICS = 9
 FREQUENCY_VARIABLE = "SIGNOFF_F0"
 ANALYSED_FRACTION = 0.5
+NODES = (("out", "v(out)"), ("lp", "v(xdut.xch.lp)"), ("xa", "v(xdut.xch.xa)"))
 
 
 def read_frequency(path) -> float:
@@ -43,17 +44,32 @@ def read_frequency(path) -> float:
     return values[0]
 
 
+def distortion(time, signal, frequency, name) -> tuple[float, float, float]:
+    """THD, second and third harmonics of one node, in percent of its fundamental."""
+    span = ANALYSED_FRACTION * (time[-1] - time[0])
+    amplitudes = harmonics(time, signal, frequency, HARMONICS, span)
+    if amplitudes[0] <= 0:
+        raise WaveformError(f"{name}: no fundamental at {frequency:g} Hz")
+    progress(f"{name}: fundamental {amplitudes[0] * 1e3:.4g} mV at {frequency:g} Hz")
+    thd = 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0]
+    return thd, 100 * amplitudes[1] / amplitudes[0], 100 * amplitudes[2] / amplitudes[0]
+
+
 def measure(path, frequency: float) -> list[tuple[str, float]]:
-    table = read_table(path, minimum_rows=20, columns=2)
+    table = read_table(path, minimum_rows=20)
     time = table.scale
     check_time(time, str(path))
-    span = ANALYSED_FRACTION * (time[-1] - time[0])
-    amplitudes = harmonics(time, table.data[:, 1], frequency, HARMONICS, span)
-    if amplitudes[0] <= 0:
-        raise WaveformError(f"{path}: no fundamental at {frequency:g} Hz")
-    thd = 100 * math.sqrt(float(np.sum(amplitudes[1:] ** 2))) / amplitudes[0]
-    progress(f"fundamental {amplitudes[0] * 1e3:.4g} mV at {frequency:g} Hz")
-    return [("thd_pct", thd)]
+
+    # OUT gives the row, LP and X of CCII A show where the harmonics start
+    figures = []
+    for label, column in NODES:
+        thd, second, third = distortion(time, table.column(column), frequency, f"{path} {column}")
+        if label == "out":
+            figures.append(("thd_pct", thd))
+        else:
+            figures.append((f"thd_{label}_pct", thd))
+        figures += [(f"h2_{label}_pct", second), (f"h3_{label}_pct", third)]
+    return figures
 
 
 def figures() -> list[tuple[str, float]]:

@@ -187,40 +187,59 @@ def test_settle_rejects_unknown_column(tmp_path):
 
 # THD
 
-def tone_columns(frequency=4000.0):
-    time = np.arange(0, 3e-3, 1e-6)
+def tone(time, frequency, second, third):
     omega = 2 * math.pi * frequency
-    out = (
+    return (
         0.25
         + 0.05 * np.sin(omega * time)
-        + 0.0005 * np.sin(2 * omega * time + 0.3)
-        + 0.00025 * np.sin(3 * omega * time - 1.1)
-        + 0.0001 * np.sin(7 * omega * time)
+        + second * 0.05 * np.sin(2 * omega * time + 0.3)
+        + third * 0.05 * np.sin(3 * omega * time - 1.1)
+        + 0.002 * 0.05 * np.sin(7 * omega * time)
     )
-    return [time, out]
 
 
+def tone_columns(frequency=4000.0):
+    """OUT, LP and X of CCII A with unequal harmonics, so that a swapped column shows."""
+    time = np.arange(0, 3e-3, 1e-6)
+    return [time, tone(time, frequency, 0.01, 0.005), tone(time, frequency, 0.02, 0.001), tone(time, frequency, 0.004, 0.03)]
+
+
+TONE_NAMES = ["time", "v(out)", "v(xdut.xch.lp)", "v(xdut.xch.xa)"]
 EXPECTED_THD = 100 * math.sqrt(0.01 ** 2 + 0.005 ** 2 + 0.002 ** 2)
 
 
 def test_thd_from_parameter_file(tmp_path):
     print(f"THD of a tone with known harmonics, expected {EXPECTED_THD:.4f} %")
-    write_table(tmp_path / "thd.dat", ["time", "v(out)"], tone_columns())
+    write_table(tmp_path / "thd.dat", TONE_NAMES, tone_columns())
     (tmp_path / "thd.param").write_text("f0 = 4000\n")
     code, figures, _ = run_script("thd", tmp_path)
     assert code == 0
     assert figures["thd_pct"] == pytest.approx(EXPECTED_THD, rel=1e-2)
+    assert figures["h2_out_pct"] == pytest.approx(1.0, rel=1e-2)
+    assert figures["h3_out_pct"] == pytest.approx(0.5, rel=1e-2)
+    assert figures["h2_lp_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["h3_lp_pct"] == pytest.approx(0.1, rel=1e-2)
+    assert figures["h2_xa_pct"] == pytest.approx(0.4, rel=1e-2)
+    assert figures["h3_xa_pct"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_thd_needs_every_node(tmp_path):
+    print("THD record without X of CCII A")
+    columns = tone_columns()
+    write_table(tmp_path / "thd.dat", TONE_NAMES[:3], columns[:3])
+    (tmp_path / "thd.param").write_text("f0 = 4000\n")
+    assert_fails(*run_script("thd", tmp_path))
 
 
 def test_thd_from_environment(tmp_path):
-    write_table(tmp_path / "thd.dat", ["time", "v(out)"], tone_columns(5000.0))
+    write_table(tmp_path / "thd.dat", TONE_NAMES, tone_columns(5000.0))
     code, figures, _ = run_script("thd", tmp_path, {"SIGNOFF_F0": "5000"})
     assert code == 0
     assert figures["thd_pct"] == pytest.approx(EXPECTED_THD, rel=1e-2)
 
 
 def test_thd_needs_a_frequency(tmp_path):
-    write_table(tmp_path / "thd.dat", ["time", "v(out)"], tone_columns())
+    write_table(tmp_path / "thd.dat", TONE_NAMES, tone_columns())
     assert_fails(*run_script("thd", tmp_path))
     (tmp_path / "thd.param").write_text("f0 = 4000\n")
     assert_fails(*run_script("thd", tmp_path, {"SIGNOFF_F0": "5000"}))
@@ -250,7 +269,7 @@ def test_garbled_output_fails(tmp_path, script, file, damage):
     elif script == "settle":
         write_table(tmp_path / file, *startup_columns())
     else:
-        write_table(tmp_path / file, ["time", "v(out)"], tone_columns())
+        write_table(tmp_path / file, TONE_NAMES, tone_columns())
         (tmp_path / "thd.param").write_text("f0 = 4000\n")
     code, figures, _ = run_script(script, tmp_path)
     assert code == 0
