@@ -10,7 +10,7 @@ GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings rules pending clean
+.PHONY: setup trim test bench signoff crossings gds rules layout-png pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -24,26 +24,34 @@ $(VENV)/.done: pyproject.toml
 setup: $(VENV)/.done
 
 # main job: untrimmed f0, picked code, trimmed f0, Q and gain at tt
-trim: setup
+trim: setup gds
 	signoff sim $(CONFIG) trim --corner tt
 
 test: setup
 	python -m pytest
 
-bench: setup
+bench: setup gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup
+signoff: setup gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit $$?; done
 
 # run the crossing corners, outside CI
-crossings: setup
+crossings: setup gds
 	python -m nenwakefilter.crossings
 
+# draw the conveyor from the kit's PCells
+gds:
+	$(PYTHON_EXE) layout/ccii.py
+
 # LU.b and wide-line spacing of the drawn conveyor
-rules:
+rules: gds
 	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+# picture of the drawn conveyor, committed with the script
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/ccii_layout.png
 
 pending:
 	@cat signoff/pending

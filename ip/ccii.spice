@@ -41,9 +41,4 @@ XM8C X  C P8  VSS sg13_lv_nmos w=10u l=8u      $ cascode keeps M8 at the same dr
 XM9  P9 S VSS VSS sg13_lv_nmos w=3.5u l=4u ng=7 $ Z copy of M8
 XM9C Z  C P9  VSS sg13_lv_nmos w=10u l=8u      $ cascode, the NMOS alone gives only 2 V of Early voltage
 
-* estimated wire loads
-XWE E VSS cparasitic c=5f
-XWX X VSS cparasitic c=8f
-XWZ Z VSS cparasitic c=8f
-
 .ends ccii

@@ -262,6 +262,8 @@ def configuration(crossing: Crossing, project: dict, limits: dict) -> str:
         source = limits if key == "models" else project
         if key in source:
             lines += toml_table(f"[{key}]", source[key])
+    for cell in project.get("cell", []):
+        lines += toml_table("[[cell]]", cell)
     lines += toml_table("[[corner]]", crossing.corner())
     for bench in benches.values():
         lines += toml_table("[[bench]]", bench)

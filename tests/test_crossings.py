@@ -76,6 +76,7 @@ def test_configuration_holds_the_crossing_alone(tmp_path):
     assert config["corner"] == [{"name": "ss_0v45_0c", "process": "ss", "vdd": 0.45, "temp": 0}]
     assert config["bench"] == project["bench"]
     assert config["library"] == project["library"]
+    assert config["cell"] == project["cell"]
     assert "include" not in config
 
     # Rows must not move the trim bench off the crossing's temperature and supply

@@ -1,0 +1,448 @@
+# Layout of the ccii conveyor
+
+import argparse
+import os
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db  # noqa: E402
+
+db.Technology.create_technology("sg13g2").load(str(KIT / "tech" / "sg13g2.lyt"))
+
+# The PCell library imports pya, and importing it registers SG13_dev.
+import pya  # noqa: E402,F401
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parents[1]
+OUTPUT = ROOT / "build" / "gds" / "ccii.gds"
+
+LAYERS = {
+    "GatPoly": (5, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "NWell": (31, 0),
+}
+LABEL_PURPOSE = 25
+SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210}
+
+# name, kind, w, l, ng, drain, gate, source, bulk
+DEVICES = [
+    ("MVU", "pmos", "1u", "20u", 1, "VB", "VB", "VDD", "VDD"),
+    ("MVL", "pmos", "1u", "20u", 1, "VSS", "VSS", "VB", "VB"),
+    ("MB1", "pmos", "1.5u", "4u", 1, "IB", "IB", "VDD", "VB"),
+    ("MJ", "pmos", "4.3u", "4u", 1, "S", "IB", "VDD", "VB"),
+    ("MC", "pmos", "1.5u", "4u", 1, "C", "IB", "VDD", "VB"),
+    ("M1", "pmos", "5.5u", "4u", 1, "E", "IB", "VDD", "Y"),
+    ("M2", "pmos", "5.5u", "4u", 1, "D", "IB", "VDD", "X"),
+    ("M3", "pmos", "20.4u", "7.8u", 2, "X", "E", "VDD", "X"),
+    ("M4", "pmos", "20.4u", "7.8u", 2, "Z", "E", "VDD", "X"),
+    ("M5", "pmos", "8.2u", "3.9u", 1, "R", "E", "VDD", "X"),
+    ("M6", "nmos", "2u", "32u", 1, "D", "D", "VSS", "VSS"),
+    ("M7", "nmos", "2u", "32u", 1, "E", "D", "VSS", "VSS"),
+    ("M8", "nmos", "3.5u", "4u", 7, "P8", "S", "VSS", "VSS"),
+    ("M9", "nmos", "3.5u", "4u", 7, "P9", "S", "VSS", "VSS"),
+    ("M10", "nmos", "0.5u", "4u", 1, "R", "R", "VSS", "VSS"),
+    ("M11", "nmos", "0.5u", "4u", 1, "S", "R", "VSS", "VSS"),
+    ("M12", "nmos", "0.5u", "4u", 1, "S", "S", "VSS", "VSS"),
+    ("M8C", "nmos", "10u", "8u", 1, "X", "C", "P8", "VSS"),
+    ("M9C", "nmos", "10u", "8u", 1, "Z", "C", "P9", "VSS"),
+    ("MCD", "nmos", "0.3u", "20u", 1, "C", "C", "VSS", "VSS"),
+    ("DY1", "pmos", "5.5u", "4u", 1, "Y", "Y", "Y", "Y"),
+    ("DY2", "pmos", "5.5u", "4u", 1, "Y", "Y", "Y", "Y"),
+    ("DX1", "pmos", "5.5u", "4u", 1, "X", "X", "X", "X"),
+    ("DX2", "pmos", "5.5u", "4u", 1, "X", "X", "X", "X"),
+    ("DX3", "pmos", "8u", "2u", 1, "X", "X", "X", "X"),
+    ("DX4", "pmos", "8u", "2u", 1, "X", "X", "X", "X"),
+    ("DN1", "nmos", "1u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
+    ("DN2", "nmos", "1u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
+    ("DN3", "nmos", "0.5u", "4u", 1, "VSS", "VSS", "VSS", "VSS"),
+    ("DN4", "nmos", "0.5u", "4u", 1, "VSS", "VSS", "VSS", "VSS"),
+    ("DN5", "nmos", "10u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
+    ("DN6", "nmos", "10u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
+]
+
+# Rows from top to bottom, each facing its routing channel. A group is (space before
+# it in um, well net or None for the substrate, devices from left to right).
+ROWS = [
+    ("bias and pair", "down", [
+        (0.0, "Y", ["DY1", "M1", "DY2"]),
+        (3.0, "X", ["DX1", "M2", "DX2"]),
+        (3.0, "VB", ["MVL", "MB1", "MJ", "MC"]),
+        (3.0, "VDD", ["MVU"]),
+    ]),
+    ("push and mirror", "up", [
+        (0.0, None, ["DN1", "M6", "M7", "DN2"]),
+        (5.0, "X", ["DX3", "M3", "M4", "DX4", "M5"]),
+    ]),
+    ("pull", "down", [
+        (0.0, None, ["DN3", "M8", "M9", "DN4", "M10", "M11", "M12"]),
+    ]),
+    ("cascode", "up", [
+        (0.0, None, ["DN5", "M8C", "M9C", "DN6", "MCD"]),
+    ]),
+]
+
+# track order of each channel, from its top
+CHANNELS = {
+    "A": ["VB", "VSS", "C", "S", "Y", "X", "IB", "E", "D", "R", "Z"],
+    "B": ["S", "R", "P8", "P9", "C", "X", "Z"],
+}
+CHANNEL_OF_ROW = {"bias and pair": "A", "push and mirror": "A", "pull": "B", "cascode": "B"}
+
+PORT_LABELS = ["VDD", "VSS", "IB", "Y", "X", "Z"]
+NET_LABELS = ["E", "D", "S", "R", "C", "P8", "P9", "VB"]
+
+# geometry in nm, local y from the Activ edge on the back side
+DEVICE_GAP = 700
+WELL_MARGIN = 600
+TAP = 1000
+TAP_GAP = 700
+ROW_GAP = 1000
+RAIL = (-1600, -1000)
+BACK_STRAP = (-700, -400)
+BACK_CONTACT = -550
+GATE_PAD = (400, 700)
+GATE_VIA = 550
+POLY_EXTENSION = 720
+DRAIN_STRAP = (950, 1250)
+DRAIN_VIA = 1100
+FRONT = 1300
+TRACK_PITCH = 800
+TRACK_WIDTH = 300
+TRACK_MARGIN = 800
+STUB_WIDTH = 300
+LINK_PITCH = 900
+BAR_WIDTH = 600
+PAD = 420
+
+
+def say(text):
+    print(f"ccii: {text}", flush=True)
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def size_of(text):
+    return um(float(text.rstrip("u")))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("ccii")
+        self.layers = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.nets = defaultdict(db.Region)
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layers[layer]).insert(box)
+        if net:
+            self.nets[layer, net].insert(box)
+        return box
+
+    def pcell(self, kind, **parameters):
+        key = (kind, tuple(sorted(parameters.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(kind, "SG13_dev", parameters)
+            if cell is None:
+                raise SystemExit(f"ccii: the kit has no PCell {kind}")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, x, y, mirror=False):
+        transform = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
+        self.top.insert(db.CellInstArray(cell.cell_index(), transform))
+
+    def via(self, x, y, bottom, top, net, columns=1):
+        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=1)
+        self.place(cell, x, y)
+        order = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"]
+        for layer in order[max(order.index(bottom) + 1, 2):order.index(top)]:
+            self.box(layer, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2, net)
+
+    def label(self, layer, text, x, y):
+        number, _ = LAYERS[layer]
+        index = self.layout.layer(number, LABEL_PURPOSE)
+        self.top.shapes(index).insert(db.Text(text, db.Trans(x, y)))
+
+
+class Row:
+    """Maps a row's local coordinates, front up, into the cell."""
+
+    def __init__(self, drawing, name, facing, groups):
+        self.drawing = drawing
+        self.name = name
+        self.sign = 1 if facing == "up" else -1
+        self.groups = groups
+        self.y0 = 0
+        self.pins = []
+        self.rails = []
+
+    def y(self, local):
+        return self.y0 + self.sign * local
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        return self.drawing.box(layer, x1, self.y(y1), x2, self.y(y2), net)
+
+    def place(self, cell, x, y):
+        self.drawing.place(cell, x, self.y(y), mirror=self.sign < 0)
+
+    def via(self, x, y, bottom, top, net, columns=1):
+        self.drawing.via(x, self.y(y), bottom, top, net, columns)
+
+    def pin(self, net, x, y, layer):
+        self.pins.append((net, x, self.y(y), layer))
+
+
+def shape_of(layout, cell):
+    activ, metal, poly = (layout.layer(*pair) for pair in ((1, 0), (8, 0), (5, 0)))
+    body = max((shape.box for shape in cell.shapes(activ).each()), key=lambda box: box.area())
+    strips = sorted({box.center().x for box in (s.box for s in cell.shapes(metal).each()) if box.height() == body.height()})
+    fingers = sorted({(box.left, box.right) for box in (s.box for s in cell.shapes(poly).each())})
+    return body, strips, fingers
+
+
+def draw_device(row, x, entry, rail_net):
+    _, kind, w, l, ng, drain, gate, source, _ = entry
+    drawing = row.drawing
+    cell = drawing.pcell(kind, w=w, l=l, ng=ng)
+    body, strips, fingers = shape_of(drawing.layout, cell)
+    row.place(cell, x - body.left, 0)
+    height = body.height()
+    strips = [x - body.left + strip for strip in strips]
+    fingers = [(x - body.left + left, x - body.left + right) for left, right in fingers]
+
+    # tie a dummy's terminals to its back strap
+    if drain == gate == source:
+        bottom = RAIL[1] - 100 if source == rail_net else BACK_STRAP[0]
+        for left, right in fingers:
+            row.box("GatPoly", left, -POLY_EXTENSION, right, 0)
+            row.via((left + right) // 2, BACK_CONTACT, "GatPoly", "Metal1", None, 2)
+        for strip in strips:
+            row.box("Metal1", strip - 80, bottom, strip + 80, 0, source)
+        row.box("Metal1", strips[0] - 80, bottom, strips[-1] + 80, BACK_STRAP[1], source)
+        if source != rail_net:
+            row.pin(source, strips[0], BACK_CONTACT, "Metal1")
+        return body.width()
+
+    # take the sources to the rail or to a back strap
+    sources, drains = strips[0::2], strips[1::2]
+    bottom = RAIL[1] - 100 if source == rail_net else BACK_STRAP[0]
+    for strip in sources:
+        row.box("Metal1", strip - 80, bottom, strip + 80, 0, source)
+    if source != rail_net:
+        row.box("Metal1", sources[0] - 200, BACK_STRAP[0], max(sources[-1] + 200, sources[0] + 450), BACK_STRAP[1], source)
+        row.pin(source, sources[0], BACK_CONTACT, "Metal1")
+
+    # contact and strap the gates
+    vias = []
+    for left, right in fingers:
+        row.box("GatPoly", left, height, right, height + POLY_EXTENSION)
+        row.via((left + right) // 2, height + GATE_VIA, "GatPoly", "Metal1", None, 2)
+        row.box("Metal1", left + 200, height + GATE_PAD[0], right - 200, height + GATE_PAD[1], gate)
+        vias.append(left + 450)
+        row.via(left + 450, height + GATE_VIA, "Metal1", "Metal2", gate)
+    pin = (fingers[0][0] + fingers[0][1]) // 2
+    row.box("Metal2", vias[0] - 200, height + GATE_PAD[0], max(vias[-1], pin) + 200, height + GATE_PAD[1], gate)
+    row.pin(gate, pin, height + GATE_VIA, "Metal2")
+
+    # strap the drains
+    for strip in drains:
+        row.box("Metal1", strip - 80, 0, strip + 80, height + DRAIN_STRAP[1], drain)
+        row.via(strip, height + DRAIN_VIA, "Metal1", "Metal2", drain)
+    row.box("Metal2", drains[0] - 450, height + DRAIN_STRAP[0], drains[-1] + 200, height + DRAIN_STRAP[1], drain)
+    row.pin(drain, drains[0], height + DRAIN_VIA, "Metal2")
+    return body.width()
+
+
+def draw_tap(row, left, right, y, net, rail_net):
+    """Draw a well's n-tap strip along its front and tie it to the rail or to its track."""
+    cell = row.drawing.pcell("ntap1", w=f"{(right - left) / 1000:g}u", l=f"{TAP / 1000:g}u")
+    row.place(cell, left, y)
+    if net == rail_net:
+        row.box("Metal1", left + 300, RAIL[1] - 100, left + 700, y + TAP // 2, net)
+    else:
+        row.pin(net, left + TAP // 2, y + TAP // 2, "Metal1")
+
+
+def front_of(well, names, devices):
+    front = max(size_of(devices[name][2]) // devices[name][4] for name in names) + FRONT
+    return front + TAP_GAP + TAP if well else front
+
+
+def draw_row(row, devices, x):
+    """Place the row's groups from x and return the right edge."""
+    for space, well, names in row.groups:
+        x += um(space)
+        left = x
+        x += WELL_MARGIN
+        rail_net = "VDD" if well else "VSS"
+        x += TAP + TAP_GAP if well else 0
+        for index, name in enumerate(names):
+            x += DEVICE_GAP if index else 0
+            x += draw_device(row, x, devices[name], rail_net)
+        if well:
+            front = front_of(well, names, devices)
+            draw_tap(row, left + WELL_MARGIN, x, front - TAP, well, rail_net)
+            row.box("NWell", left, BACK_STRAP[0] - 100, x + WELL_MARGIN, front + WELL_MARGIN)
+        x += WELL_MARGIN
+        if not well:
+            tie = row.drawing.pcell("ptap1", w=f"{(x - left) / 1000:g}u", l=f"{(RAIL[1] - RAIL[0]) / 1000:g}u")
+            row.place(tie, left, RAIL[0])
+        if row.rails and row.rails[-1][0] == rail_net:
+            row.rails[-1][2] = x
+        else:
+            row.rails.append([rail_net, left, x])
+    return x
+
+
+def check_groups(devices):
+    """Refuse a table in which a device is unplaced, placed twice, or sits outside a well of its bulk."""
+    placed = [name for _, _, groups in ROWS for _, _, names in groups for name in names]
+    problems = [f"{name} is not placed" for name in devices if name not in placed]
+    problems += [f"{name} is placed twice" for name in set(placed) if placed.count(name) > 1]
+    for _, _, groups in ROWS:
+        for _, well, names in groups:
+            for name in names:
+                _, kind, *_, bulk = devices[name]
+                if (kind == "pmos") != bool(well) or bulk != (well or "VSS"):
+                    problems.append(f"{name} ({kind}, bulk {bulk}) sits in the {well or 'substrate'}")
+    if problems:
+        raise SystemExit("ccii: " + "; ".join(problems))
+
+
+def stack_rows(rows, devices):
+    """Give each row its place from the bottom up and return the track heights of each channel."""
+    channels = {}
+    y = -RAIL[0]
+    for index, row in enumerate(reversed(rows)):
+        front = max(front_of(well, names, devices) for _, well, names in row.groups)
+        channel = CHANNEL_OF_ROW[row.name]
+        if row.sign > 0:
+            row.y0 = y + (ROW_GAP - RAIL[0] if index else 0)
+            y = row.y0 + front
+        else:
+            tracks = CHANNELS[channel]
+            top = y + TRACK_MARGIN + (len(tracks) - 1) * TRACK_PITCH
+            channels[channel] = {net: top - step * TRACK_PITCH for step, net in enumerate(tracks)}
+            row.y0 = top + TRACK_MARGIN + front
+            y = row.y0 - RAIL[0]
+    return channels
+
+
+def draw_supplies(drawing, rows, channels, vss_bar, vdd_bar):
+    """Run the rails to the VSS bar on the left and the VDD bar on the right; return the label points."""
+    for row in rows:
+        for net, left, right in row.rails:
+            if net == "VDD":
+                row.box("Metal1", left, RAIL[0], vdd_bar, RAIL[1], net)
+            else:
+                row.box("Metal1", vss_bar, RAIL[0], right, RAIL[1], net)
+    vdd_rails = [row.y(sum(RAIL) // 2) for row in rows if any(net == "VDD" for net, *_ in row.rails)]
+    vss_rails = [row.y(sum(RAIL) // 2) for row in rows if any(net == "VSS" for net, *_ in row.rails)]
+    vss_track = channels["A"]["VSS"]
+    drawing.box("Metal1", vdd_bar - BAR_WIDTH // 2, min(vdd_rails), vdd_bar + BAR_WIDTH // 2, max(vdd_rails), "VDD")
+    drawing.box("Metal1", vss_bar - BAR_WIDTH // 2, min(vss_rails), vss_bar + BAR_WIDTH // 2, vss_track + 200, "VSS")
+    drawing.via(vss_bar, vss_track, "Metal1", "Metal2", "VSS")
+    return {"VDD": (vdd_bar, max(vdd_rails)), "VSS": (vss_bar, min(vss_rails))}
+
+
+def draw_wiring(drawing, rows, channels, link_x, spans):
+    """Draw the stubs, links and tracks; spans holds the x of every connection on each track."""
+
+    # drop a Metal3 stub from each pin to its track
+    for row in rows:
+        channel = CHANNEL_OF_ROW[row.name]
+        for net, x, y, layer in row.pins:
+            if net not in channels[channel]:
+                raise SystemExit(f"ccii: net {net} of row {row.name} has no track in channel {channel}")
+            track = channels[channel][net]
+            drawing.via(x, y, layer, "Metal3", net)
+            drawing.via(x, track, "Metal2", "Metal3", net)
+            drawing.box("Metal3", x - STUB_WIDTH // 2, y, x + STUB_WIDTH // 2, track, net)
+            spans[channel, net].append(x)
+
+    # link the two channels on Metal4
+    for net, x in link_x.items():
+        for channel in channels:
+            drawing.via(x, channels[channel][net], "Metal2", "Metal4", net)
+            spans[channel, net].append(x)
+        drawing.box("Metal4", x - STUB_WIDTH // 2, channels["B"][net], x + STUB_WIDTH // 2, channels["A"][net], net)
+
+    # run each track over its connections on Metal2
+    for (channel, net), xs in spans.items():
+        y = channels[channel][net]
+        drawing.box("Metal2", min(xs) - 250, y - TRACK_WIDTH // 2, max(xs) + 250, y + TRACK_WIDTH // 2, net)
+
+
+def check_spacing(drawing):
+    """List the places where two nets of the drawn wiring come closer than their metal's spacing."""
+    problems = []
+    for layer, space in SPACE.items():
+        nets = sorted(net for name, net in drawing.nets if name == layer)
+        grown = {net: drawing.nets[layer, net].sized(space // 2 - 1) for net in nets}
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                overlap = grown[first] & grown[second]
+                if not overlap.is_empty():
+                    center = overlap.bbox().center()
+                    problems.append(f"{layer} {first}/{second} at ({center.x / 1000:.2f}, {center.y / 1000:.2f})")
+    return problems
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the ccii conveyor from the kit's PCells.")
+    parser.add_argument("gds", nargs="?", default=str(OUTPUT), help="GDS file to write")
+    output = Path(parser.parse_args().gds)
+    devices = {entry[0]: entry for entry in DEVICES}
+    check_groups(devices)
+
+    # place the rows and their channels
+    drawing = Drawing()
+    rows = [Row(drawing, name, facing, groups) for name, facing, groups in ROWS]
+    channels = stack_rows(rows, devices)
+    right_edge = 0
+    for row in rows:
+        right_edge = max(right_edge, draw_row(row, devices, 2 * BAR_WIDTH))
+        count = sum(len(names) for _, _, names in row.groups)
+        say(f"row {row.name}: {count} devices, {len(row.pins)} pins")
+
+    # wire the supplies and the signal nets
+    links = [net for net in CHANNELS["A"] if net in CHANNELS["B"]]
+    link_x = {net: right_edge + 1000 + index * LINK_PITCH for index, net in enumerate(links)}
+    vss_bar = BAR_WIDTH // 2
+    supplies = draw_supplies(drawing, rows, channels, vss_bar, right_edge + 1000 + len(links) * LINK_PITCH + vss_bar)
+    spans = defaultdict(list, {("A", "VSS"): [vss_bar]})
+    draw_wiring(drawing, rows, channels, link_x, spans)
+    say(f"{sum(len(tracks) for tracks in CHANNELS.values())} tracks, links for {', '.join(links)}")
+
+    # label the ports and the inner nets
+    for net, (x, y) in supplies.items():
+        drawing.label("Metal1", net, x, y)
+    for net in PORT_LABELS + NET_LABELS:
+        if net not in supplies:
+            channel = "A" if net in channels["A"] else "B"
+            drawing.label("Metal2", net, min(spans[channel, net]), channels[channel][net])
+
+    problems = check_spacing(drawing)
+    if problems:
+        raise SystemExit("ccii: nets too close: " + ", ".join(problems))
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(output))
+    box = drawing.top.dbbox()
+    say(f"{len(DEVICES)} devices, {box.width():.2f} x {box.height():.2f} um, written to {output}")
+
+
+if __name__ == "__main__":
+    main()

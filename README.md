@@ -23,7 +23,7 @@ The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / 
 
 ## Results
 
-The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/nenwakefilter.toml` that `.ci/run` made on a clean clone of commit 920b4ca on 2026-12-24 (report in `build/signoff/nenwakefilter/spec/table.md` of that clone). An earlier run of commit b9b0fe9, with the same circuits and benches, gave the same figures. No layout has been extracted yet, so the rows that the specification gives for the extracted conveyor are judged on the schematic for now. The verdict of that run is SIGNOFF OPEN: two rows miss at fast_hot and the model is not built, and each of these items stands in `signoff/pending` with its reason.
+The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/nenwakefilter.toml` that `.ci/run` made on a clean clone of commit 920b4ca on 2026-12-24 (report in `build/signoff/nenwakefilter/spec/table.md` of that clone). An earlier run of commit b9b0fe9, with the same circuits and benches, gave the same figures. Those runs predate the drawn conveyor. The channel's benches now simulate its extracted netlist (see Layout of the conveyor), and the table has not been refreshed since. The verdict of that run is SIGNOFF OPEN: two rows miss at fast_hot and the model is not built, and each of these items stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
+Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
 
 ## Measurement package
 
@@ -111,9 +111,45 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 
 A failed or garbled simulation ends the command with a non-zero exit and an error, never a number.
 
+## Layout of the conveyor
+
+`layout/ccii.py` draws ccii from the kit's PCells (SG13_dev `pmos`, `nmos`, `ntap1`, `ptap1` and `via_stack`) and writes `build/gds/ccii.gds`, which is built and never committed. Like the rule script, it runs under `PYTHON_EXE`. Draw the cell, draw and check it, or draw it and render its picture with:
+
+```
+make gds
+make rules
+make layout-png
+```
+
+![Layout of ccii](doc/ccii_layout.png)
+
+The cell is 116.3 µm wide and 56.0 µm high. The script holds a device table, with the size and nets of every device and dummy, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
+
+| Row | Faces | Groups, left to right |
+|---|---|---|
+| bias and pair | down, into channel A | well Y (M1), well X (M2), well VB (MVL, MB1, MJ, MC), well VDD (MVU) |
+| push and mirror | up, into channel A | substrate (M6, M7), well X (M3, M4, M5) |
+| pull | down, into channel B | substrate (M8, M9, M10, M11, M12) |
+| cascode | up, into channel B | substrate (M8C, M9C, MCD) |
+
+Each n-well holds only devices whose bulk is its net, and an ntap1 strip along its front ties it to that net. M1 and M2 stand in two equal wells side by side with the same orientation, each between two dummies. A dummy in a signal well ties its source, drain and gate to the well's net, and an NMOS dummy ties them to VSS. M6 and M7 stand side by side between dummies. M3 and M4, M8 and M9, and M8C and M9C are each drawn as one PCell with the finger count of the schematic, so their fingers are not interleaved, and each pair stands side by side with the same orientation between dummies. The script refuses a row table that leaves a device out, places one twice or puts one in a well of another bulk, and it stops if two nets of its wiring come closer than their metal's spacing.
+
+`signoff extract signoff/ccii.toml ccii` writes the netlist that every bench simulates to `build/extracted/ccii.spice`. Its devices are renumbered (X0, X1 and so on), each finger of M8 and M9 is a device of its own, and the dummies stay in it with all their terminals on one net. The ports keep their names, and the inner nets are named by their labels in lower case (e, d, s, r, c, p8, p9 and vb), so a deck probes them as `v(xa.e)`. A device probe such as `@n.xa.xm3.nsg13_lv_pmos[ids]` finds nothing in the extracted cell, so the xstage bench runs with `signoff sim signoff/nenwakefilter.toml xstage --schematic`.
+
+Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring, which gives E about 53 fF in all.
+
+`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 4 signoff/ccii.toml` took 10 s.
+
+| Check | Result |
+|---|---|
+| DRC (density and antenna rules not run) | clean |
+| LVS | match |
+| Follower gain error, limit 2 % | 0.29 % at tt, 0.89 % at slow_cold, 1.08 % at fast_hot |
+| Layout fault | caught by LVS |
+
 ## Layout rules
 
-`layout/rules.py` measures the kit's latch-up rule LU.b and its wide-line spacing rules on a GDS. It needs a Python with the `klayout` module, which the project environment does not have, so it runs under `PYTHON_EXE` (default `/opt/eda/bin/python3`). Once `layout/ccii.py` has drawn `build/gds/ccii.gds`, check the conveyor with:
+`layout/rules.py` measures the kit's latch-up rule LU.b and its wide-line spacing rules on a GDS. It needs a Python with the `klayout` module, which the project environment does not have, so it runs under `PYTHON_EXE` (default `/opt/eda/bin/python3`). Draw the conveyor and check it with:
 
 ```
 make rules
@@ -147,4 +183,4 @@ Each violation is printed with its location, followed by a summary row for each 
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run.
+`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` is the picture of the drawn conveyor, written by `make layout-png`.
