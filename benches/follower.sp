@@ -4,14 +4,14 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (24 nA) and CCII B (12 nA), with a real output impedance
+* bias currents of CCII A (24 nA) and CCII B (10 nA), with a real output impedance
 IBGA ibga 0 24n
 RBGA ibga 0 10G
 IBZA ibza 0 24n
 RBZA ibza 0 10G
-IBGB ibgb 0 12n
+IBGB ibgb 0 10n
 RBGB ibgb 0 10G
-IBZB ibzb 0 12n
+IBZB ibzb 0 10n
 RBZB ibzb 0 10G
 
 * gain: Y swept through the source impedance, X into its filter resistor to VCM, Z into C2

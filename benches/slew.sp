@@ -4,14 +4,14 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (24 nA) and CCII B (12 nA), with a real output impedance
+* bias currents of CCII A (24 nA) and CCII B (10 nA), with a real output impedance
 IBUA ibua 0 24n
 RBUA ibua 0 10G
 IBDA ibda 0 24n
 RBDA ibda 0 10G
-IBUB ibub 0 12n
+IBUB ibub 0 10n
 RBUB ibub 0 10G
-IBDB ibdb 0 12n
+IBDB ibdb 0 10n
 RBDB ibdb 0 10G
 
 * order up: Y steps up at 100 us and back down at 400 us

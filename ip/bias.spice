@@ -5,11 +5,11 @@
 XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ five fingers of 0.5u/40u, 100 um2 for about 1.1 % sigma
 
 * mirror the reference into the conveyor pins
-* CCII A takes 2.4 x IBIAS for the faster follower, CCII B takes 1.2 x IBIAS.
+* CCII A takes 2.4 x IBIAS for the faster follower, CCII B takes 1.0 x IBIAS.
 XMA0 IBA0 IBIAS VSS VSS sg13_lv_nmos w=6u l=40u ng=12 $ twelve fingers, 24 nA
-XMB0 IBB0 IBIAS VSS VSS sg13_lv_nmos w=3u l=40u ng=6 $ six fingers, 12 nA
+XMB0 IBB0 IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ five fingers, 10 nA
 XMA1 IBA1 IBIAS VSS VSS sg13_lv_nmos w=6u l=40u ng=12 $ as XMA0, second channel
-XMB1 IBB1 IBIAS VSS VSS sg13_lv_nmos w=3u l=40u ng=6 $ as XMB0, second channel
+XMB1 IBB1 IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ as XMB0, second channel
 
 * split the supply
 * The stack carries only 12 pA at slow_cold (1.2 Gohm at VCM). Keep the DC load
