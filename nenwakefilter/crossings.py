@@ -564,7 +564,7 @@ def report(outcomes: list[Outcome], commit: str, date: str, seconds: float) -> s
         "benches to corners that the specification does not sign. Each crossing changes the transistor "
         "corner, the supply, the temperature or the passives against the signed corners, and the trim bench "
         "searches the code at 27 °C and 0.5 V and then measures at the crossing's own temperature and supply. "
-        "Every run simulates the schematic netlists through `signoff sim`. "
+        "Every run goes through `signoff sim` with the configuration's netlists: the conveyor extracted from its layout, the bias cell and the capacitor slice from their schematics. "
         "A figure is judged against the specification's row for the same figure where that row covers the "
         "crossing's temperature and supply, and the mismatch rows are left out. These runs gate nothing.",
         "",

@@ -23,11 +23,32 @@ Wider mirror devices left the reference diode with only 0.05 to 0.1 V of VGS at 
 ## VCM cannot take a load
 The VCM stack carries 0.38 nA at tt and 12 pA at slow_cold. A 1 nA load moves VCM by -35 mV at tt and -127 mV at slow_cold, and a 5 pF load to VSS alone takes 74 ms to settle at slow_cold. No fix was made in the stack. VCM is specified as a high-impedance reference (gates only) and the input source must be returned to VSS (see the design review, DR-7).
 
-## THD above 1 % at tt
-The stretch row thd gives 1.89 % for a 100 mVpp tone at f0 at tt (0.50 % at slow_cold in a single run). LP swings twice the output and compresses in the class-AB stage of CCII A. This is open and listed in `signoff/pending`.
-
-## Slow pull edge at fast_hot
-At fast_hot the conveyor slews 17.5 V/ms up but 9.84 V/ms down into 10 pF, a ratio of 0.563 against 0.6. The pull current is five times the J branch less the push replica, so it can never exceed five times J (about 100 nA), while the push device gives more at ff and 70 C. This is open until the X stage is resized with the corners.
+## Pull capped at five times J
+The first X stage pulled with J minus a one-fifth push replica, mirrored five times, so push plus pull was fixed at 5 J and the pull never exceeded twice its quiescent current while the push grew freely. The slew ratio into 10 pF was 0.563 at fast_hot (17.5 V/ms up, 9.84 V/ms down). The pull is now J minus a replica with K = 1.25 (M5), mirrored seven times (M8), so its ceiling is 7 J and both edges are class-AB. The slew deck prints each edge's peak current and the pull's peak over 0.7 x 10 pF x the push edge's largest slope.
 
 ## Overshoot at fast_hot
-The follower overshoots 26.8 % into R and 10 pF at fast_hot, against 25 %. It has no compensation capacitor. The cause has not been analysed yet, and the row is open.
+The first conveyor overshot 26.8 % into R and 10 pF at fast_hot. The loop's crossover moved up at ff and 70 C while the pull gate's own pole (node S) stayed put. A long pull mirror (1u/8u) made it worse: 32 % overshoot from the S-node pole. The pull mirror is now in 0.5u/4u fingers, M3 carries the output transconductance at W/L 2.6, and no capacitor is added at X: a capacitor at X was tried and taken out again, because the specification's conveyor has no compensation capacitor.
+
+## Pair current spread by its own bias well
+With the bias devices' bulk tied to IB, the pair's current (set by matching to the IB branch) spread by a factor of 2.9 between slow_cold and fast_hot, because the IB node moves with the threshold. The bias devices now sit in a well held at VDD/2 by a PMOS divider (MVU, MVL), so their bulk bias no longer follows the process.
+
+## Bias well at Y
+Tying the bias devices' well to Y made J follow the input: the follower gave 1.9 % of gain error and a peaking of its response into R alone. The well was moved to the VDD/2 node VB.
+
+## Wide NMOS that will not turn off
+At ff and 70 C an LV NMOS wider than W/L = 1/8 still conducts nanoamperes with VGS near zero, so the pull mirror lost its ratio and the replica subtraction failed. The NMOS mirrors are kept at W/L 1/8 or less, and the pull mirror is built from 0.5u/4u fingers.
+
+## Offset turned into gain error
+The pair's offset moves the bulk bias of M1 against M2, and the bulk coefficient turns it into a gain error of about 0.14 % per mV. Thirty mismatch samples gave up to 2.8 % against the 2 % row. The NMOS load mirror was enlarged to 2u/32u for matching, M3 was sized to W/L 2.6 so that node E stays inside its window at slow_cold (M7's VDS) and at fast_hot (M1's VSD), and the biases were set to 24 nA for CCII A and 12 nA for CCII B.
+
+## Rz of CCII B under 150 R at slow_cold
+At 12 nA, CCII B's Z gave 481 Mohm, 141 R, at slow_cold over +-50 mV, on the schematic and on the extracted cell alike. At 0.45 V the cascode M9C and M9 share 0.225 V, about two saturation voltages in weak inversion, so the stack leaves saturation at the low end of the sweep. CCII B now takes 10 nA, which gives 613 Mohm, 180 R, at slow_cold.
+
+## Capacitor base placed on the schematic
+With the base placed on the schematic and its estimated wire loads, the extracted conveyor gave 3852 Hz at slow_cold and code 0, under the 3880 Hz limit. The base was placed again on the extracted conveyor (31.07 um square), so that the load row's ends at slow_cold (0.9 pF) and at fast_hot (0.1 pF) keep equal slack.
+
+## X-well group too close
+With M3 and M4 enlarged, the X-well group in the push and mirror row sat 3 um from its neighbour and the well spacing rule failed in the layout script. The group gap is now 5 um.
+
+## THD above 1 % at tt
+The stretch row thd gave 1.89 % for a 100 mVpp tone at f0 at tt with the first X stage, and about 1 % with the class-AB one. The second harmonic dominates and is made in CCII A's follower: the thd bench prints it at X of CCII A, at LP and at OUT. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the filter's damping, is modulated at twice the signal frequency. This stretch row stays open in `signoff/pending`.
