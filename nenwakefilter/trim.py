@@ -19,7 +19,10 @@ from .spice import (
     write_deck,
 )
 
-TARGET_HZ = 4000.0
+# Aim the code a little under 4 kHz. rhigh's TC lifts f0 by about 12 % at 70 C but
+# lowers it only 6.5 % at 0 C, so a code landing at the top of a 4.7 % step would
+# leave 70 C at the 4600 Hz limit.
+TARGET_HZ = 3985.0
 SWEEP = "ac dec 200 500 40k"
 
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from nenwakefilter import trim
+
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = "tests/cases/standin_filter.spice"
 BROKEN = "tests/cases/broken_filter.spice"
@@ -84,11 +86,11 @@ def command(name, environ, include=STANDIN):
 
 
 def expected_code(f0_untrimmed: float) -> int:
-    """Code nearest 4 kHz when only the trim capacitance scales f0, as in the stand-in."""
+    """Code nearest the trim target when only the trim capacitance scales f0, as in the stand-in."""
     def f0(code):
         return f0_untrimmed * BASE_CAPACITANCE / (BASE_CAPACITANCE + code * LSB_CAPACITANCE)
 
-    return min(range(16), key=lambda code: abs(f0(code) - 4000.0))
+    return min(range(16), key=lambda code: abs(f0(code) - trim.TARGET_HZ))
 
 
 def lone_resistor_ratio(folder: Path, environ) -> float:

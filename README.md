@@ -76,7 +76,7 @@ A change of trim code needs 15 to 20 ms to settle, because a bank that is switch
 | channel | ip/channel.spice | VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3 |
 | nenwakefilter | ip/nenwakefilter.spice | VDD VSS IBIAS IN OUT VCM T0 T1 T2 T3 |
 
-The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X and an NMOS mirror load, so the Y − X error forms at one node. M3 pushes X from that node and M8 pulls with a drive taken from the same error through a one-fifth replica of the push current, so the quiescent current is set by matching to the IB branch. M4 and M9 copy both halves to Z. The pull devices are cascoded because the LV NMOS has an Early voltage of only a few volts. The capbank slice needs VDD for the PMOS keepers that hold an off switch's middle node high, which keeps the off banks from damping the filter.
+The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X and an NMOS mirror load, so the Y − X error forms at one node (E). M3 pushes X from that node. M8 pulls with seven times the current that J leaves after a replica of the push (M5, K = 1.25) is taken from it, so the pull can rise to 7 J on a falling edge while the push rises freely on a rising one, and the quiescent current is set by matching to the IB branch. The bias devices sit in a well held at VDD/2 by a PMOS divider, so the pair's current does not follow the process through their bulk. M4 and M9 copy both halves to Z. The pull devices are cascoded because the LV NMOS has an Early voltage of only a few volts. The capbank slice needs VDD for the PMOS keepers that hold an off switch's middle node high, which keeps the off banks from damping the filter.
 
 ## Using the project
 
@@ -123,7 +123,7 @@ make layout-png
 
 ![Layout of ccii](doc/ccii_layout.png)
 
-The cell is 116.3 µm wide and 56.0 µm high. The script holds a device table, with the size and nets of every device and dummy, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
+The cell is 135.3 µm wide and 58.2 µm high (7877 µm²). The script holds a device table, with the size and nets of every device and dummy, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
 
 | Row | Faces | Groups, left to right |
 |---|---|---|
@@ -138,13 +138,13 @@ Each n-well holds only devices whose bulk is its net, and an ntap1 strip along i
 
 Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring, which gives E about 53 fF in all.
 
-`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 4 signoff/ccii.toml` took 10 s.
+`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 3 signoff/ccii.toml` on commit 787a9f7 (2026-12-25) gave SIGNOFF PASS in about 20 s, with the figures below from the extracted cell.
 
 | Check | Result |
 |---|---|
 | DRC (density and antenna rules not run) | clean |
 | LVS | match |
-| Follower gain error, limit 2 % | 0.29 % at tt, 0.89 % at slow_cold, 1.08 % at fast_hot |
+| Follower gain error, limit 2 % | 0.41 % at tt, 0.56 % at slow_cold, 0.72 % at fast_hot |
 | Layout fault | caught by LVS |
 
 ## Layout rules
