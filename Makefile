@@ -6,11 +6,12 @@ VENV := build/venv
 CONFIG := signoff/nenwakefilter.toml
 BENCH ?= trim
 CORNER ?= tt
+JOBS ?= 5
 GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings gds rules layout-png pending clean
+.PHONY: setup trim test bench signoff crossings gds extract rules layout-png pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -23,9 +24,9 @@ $(VENV)/.done: pyproject.toml
 
 setup: $(VENV)/.done
 
-# main job: untrimmed f0, picked code, trimmed f0, Q and gain at tt
-trim: setup gds
-	signoff sim $(CONFIG) trim --corner tt
+# main job: untrimmed f0, picked code, trimmed f0, Q and gain at each process corner
+trim: setup extract
+	python -m nenwakefilter.procedure --jobs $(JOBS)
 
 test: setup
 	python -m pytest
@@ -44,6 +45,10 @@ crossings: setup gds
 # draw the conveyor from the kit's PCells
 gds:
 	$(PYTHON_EXE) layout/ccii.py
+
+# extract the drawn conveyor for the trim procedure
+extract: gds
+	signoff extract signoff/ccii.toml ccii
 
 # LU.b and wide-line spacing of the drawn conveyor
 rules: gds

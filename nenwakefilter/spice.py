@@ -73,6 +73,31 @@ def print_figures(figures: list[tuple[str, float]]) -> None:
     sys.stdout.flush()
 
 
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+
+def read_figures(text: str) -> dict[str, float]:
+    """The figures that print_figures wrote, refusing any other line."""
+    figures: dict[str, float] = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"unreadable figure line: {line.strip()[:80]!r}")
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise SimulationError(f"figure {name} holds {text_value!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is not a finite number")
+        if name in figures:
+            raise SimulationError(f"figure {name} is printed twice")
+        figures[name] = value
+    if not figures:
+        raise SimulationError("no figures were printed")
+    return figures
+
+
 def run_command(name: str, figures) -> int:
     """Print the figures that figures() returns, or an error and exit status 1."""
     try:

@@ -1,0 +1,10 @@
+* stand-in for the trim procedure tests, section names only
+
+.lib hbt_typ
+.endl hbt_typ
+
+.lib hbt_wcs
+.endl hbt_wcs
+
+.lib hbt_bcs
+.endl hbt_bcs

@@ -1,0 +1,225 @@
+# Trim procedure: corner headers, table and failed corners
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nenwakefilter.procedure import (
+    CORNERS,
+    CornerError,
+    Result,
+    corner_header,
+    find_corner,
+    find_kit,
+    parse_result,
+    table,
+)
+from nenwakefilter.spice import SetupError, SimulationError, read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+STANDIN_ROOT = CASES / "standin_kit"
+STANDIN_CELLS = ["tests/cases/standin_filter.spice"]
+EXPECTED_SECTIONS = {
+    "tt": ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"],
+    "ss": ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"],
+    "ff": ["mos_ff", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"],
+    "sf": ["mos_sf", "mos_sf", "res_typ", "cap_typ", "hbt_typ", "dio_tt"],
+    "fs": ["mos_fs", "mos_fs", "res_typ", "cap_typ", "hbt_typ", "dio_tt"],
+}
+LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"]
+
+# Codes nearest 4 kHz and their f0 in the stand-in simulator
+STANDIN_CODES = {"tt": 6, "ss": 0, "ff": 11, "sf": 5, "fs": 6}
+STANDIN_F0 = {"tt": 3927.3, "ss": 4100.0, "ff": 3970.4, "sf": 4038.1, "fs": 4000.0}
+STANDIN_UNTRIMMED = {"tt": 5400.0, "ss": 4100.0, "ff": 6700.0, "sf": 5300.0, "fs": 5500.0}
+
+
+def header_sections(text: str) -> list[tuple[str, str]]:
+    pairs = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".lib":
+            pairs.append((Path(words[1]).name, words[2]))
+    return pairs
+
+
+def procedure(tmp_path, *arguments, crash=None, garble=None, pdk_root=STANDIN_ROOT, ngspice=True):
+    """Run the procedure on the stand-in kit, with the stand-in ngspice unless told otherwise."""
+    binary = tmp_path / "bin"
+    binary.mkdir(exist_ok=True)
+    if ngspice:
+        fake = binary / "ngspice"
+        fake.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+        fake.chmod(0o755)
+    environ = dict(os.environ, PDK_ROOT=str(pdk_root), PATH=str(binary))
+    for name, corner in (("FAKE_NGSPICE_CRASH", crash), ("FAKE_NGSPICE_GARBLE", garble)):
+        environ.pop(name, None)
+        if corner:
+            environ[name] = corner
+    command = [
+        sys.executable, "-m", "nenwakefilter.procedure",
+        "--jobs", "2",
+        "--cells", *STANDIN_CELLS,
+        "--include", "tests/cases/standin_filter.spice",
+        "--folder", str(tmp_path / "trim"),
+        *arguments,
+    ]
+    result = subprocess.run(command, cwd=ROOT, env=environ, capture_output=True, text=True, timeout=300)
+    print(result.stderr.strip())
+    return result
+
+
+# Corner header
+
+@pytest.mark.parametrize("name", sorted(EXPECTED_SECTIONS))
+def test_header_loads_the_corner_sections(name):
+    print(f"header of corner {name} on the stand-in kit")
+    kit = find_kit({"PDK_ROOT": str(STANDIN_ROOT)})
+    text = corner_header(find_corner(name), kit)
+    assert header_sections(text) == list(zip(LIBRARIES, EXPECTED_SECTIONS[name]))
+    for line in text.splitlines():
+        if line.startswith(".lib"):
+            assert Path(line.split()[1]).parent == kit / "libs.tech" / "ngspice" / "models"
+    osdi = [line.split()[1] for line in text.splitlines() if line.startswith("pre_osdi")]
+    assert [Path(path).name for path in osdi] == ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+    assert "set num_threads=1" in text.splitlines()
+    assert ".temp 27" in text.splitlines() and ".param vdd=0.5" in text.splitlines()
+
+
+def test_every_corner_has_a_header():
+    assert sorted(corner.name for corner in CORNERS) == sorted(EXPECTED_SECTIONS)
+
+
+def test_header_against_the_installed_kit():
+    print("headers of the five corners on the kit under PDK_ROOT")
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the PDK"
+    kit = find_kit()
+    for corner in CORNERS:
+        assert header_sections(corner_header(corner, kit)) == list(zip(LIBRARIES, EXPECTED_SECTIONS[corner.name]))
+
+
+def test_wrong_corner_is_refused():
+    with pytest.raises(SetupError, match="no corner 'typical'"):
+        find_corner("typical")
+
+
+def test_missing_kit_is_refused(tmp_path):
+    with pytest.raises(SetupError, match=f"no ihp-sg13g2 kit under {tmp_path / 'nokit'}"):
+        find_kit({"PDK_ROOT": str(tmp_path / "nokit")})
+
+
+def test_missing_section_is_refused(tmp_path):
+    print("a kit whose cornerRES.lib lacks res_wcs")
+    kit = tmp_path / "ihp-sg13g2"
+    source = STANDIN_ROOT / "ihp-sg13g2"
+    for path in source.rglob("*"):
+        if path.is_file():
+            target = kit / path.relative_to(source)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(path.read_text().replace(".lib res_wcs", ".lib res_other"))
+    with pytest.raises(SetupError, match="has no section res_wcs"):
+        corner_header(find_corner("ss"), find_kit({"PDK_ROOT": str(tmp_path)}))
+    assert header_sections(corner_header(find_corner("ff"), find_kit({"PDK_ROOT": str(tmp_path)})))
+
+
+# Figures and table
+
+def test_figures_are_read_back():
+    figures = read_figures("f0_hz = 4091.06\ncode = 5\ngain_db = -0.0398741\n")
+    assert figures == {"f0_hz": 4091.06, "code": 5.0, "gain_db": -0.0398741}
+    for text in ("f0_hz = 4091.06\nSegmentation fault\n", "f0_hz = nan\n", "f0_hz = 4e3\nf0_hz = 4e3\n", "", "q = two\n"):
+        with pytest.raises(SimulationError):
+            read_figures(text)
+
+
+def test_result_needs_every_figure():
+    corner = find_corner("tt")
+    good = "f0_untrimmed_hz = 5366.5\ncode = 5\nf0_hz = 4091.1\nq = 1.938\ngain_db = -0.04\n"
+    result = parse_result(corner, good)
+    assert (result.code, result.f0_hz, result.f0_untrimmed_hz) == (5, 4091.1, 5366.5)
+    for text, message in (
+        (good.replace("q = 1.938\n", ""), "no q"),
+        (good.replace("code = 5", "code = 5.5"), "not a trim code"),
+        (good.replace("code = 5", "code = 16"), "not a trim code"),
+        (good.replace("f0_hz = 4091.1", "f0_hz = -4091.1"), "f0_hz"),
+        (good + "ngspice 10002 -> quit\n", "unreadable"),
+    ):
+        with pytest.raises(CornerError, match=message):
+            parse_result(corner, text)
+
+
+def test_table_formatting():
+    print("table of two corners against tests/cases/trim_table.md")
+    results = [
+        Result(find_corner("tt"), 5366.51, 5, 4091.06, 1.93796, -0.0398741),
+        Result(find_corner("ss"), 3914.2, 0, 3914.2, 2.1234, 0.294),
+    ]
+    assert table(results) == (CASES / "trim_table.md").read_text()
+
+
+# Whole command on the stand-in simulator
+
+def test_procedure_prints_every_corner(tmp_path):
+    print("five corners through the stand-in ngspice")
+    result = procedure(tmp_path)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert len(lines) == 2 + len(CORNERS)
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    assert [row[0] for row in rows] == ["tt", "ss", "ff", "sf", "fs"]
+    for row in rows:
+        name, untrimmed, code, trimmed, q, gain = row[0], float(row[3]), int(row[4]), float(row[5]), float(row[6]), float(row[7])
+        print(f"{name}: code {code}, f0 {trimmed} Hz")
+        assert code == STANDIN_CODES[name]
+        assert untrimmed == pytest.approx(STANDIN_UNTRIMMED[name], abs=0.5)
+        assert trimmed == pytest.approx(STANDIN_F0[name], abs=0.5)
+        assert q == pytest.approx(2.0, abs=0.01)
+        assert gain == pytest.approx(0.0, abs=0.01)
+    assert "ss: picked code 0" in result.stderr
+    assert ".lib" in (tmp_path / "trim" / "ff" / "header.spice").read_text()
+
+
+def test_procedure_runs_one_corner(tmp_path):
+    result = procedure(tmp_path, "--corner", "ff")
+    assert result.returncode == 0
+    assert len(result.stdout.splitlines()) == 3 and "| ff " in result.stdout
+
+
+@pytest.mark.parametrize("mode", ["crash", "garble"])
+def test_failed_corner_fails_the_procedure(tmp_path, mode):
+    print(f"the stand-in ngspice fails at ss ({mode})")
+    result = procedure(tmp_path, **{mode: "ss"})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    last = result.stderr.strip().splitlines()[-1]
+    assert last.startswith("trim failed at corner ss: ")
+    assert ("stopped before finishing" if mode == "crash" else "NaN") in last
+    assert "tt: done" in result.stderr
+
+
+def test_wrong_corner_fails_the_procedure(tmp_path):
+    result = procedure(tmp_path, "--corner", "typical")
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.strip() == "trim failed: no corner 'typical' (the corners are tt, ss, ff, sf, fs)"
+
+
+def test_missing_kit_fails_the_procedure(tmp_path):
+    result = procedure(tmp_path, pdk_root=tmp_path / "nokit")
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.strip().startswith(f"trim failed: no ihp-sg13g2 kit under {tmp_path / 'nokit'}")
+
+
+def test_missing_ngspice_fails_the_procedure(tmp_path):
+    result = procedure(tmp_path, ngspice=False)
+    assert result.returncode != 0 and result.stdout == ""
+    assert result.stderr.strip() == "trim failed: ngspice is not on PATH"
+
+
+def test_missing_netlist_fails_the_procedure(tmp_path):
+    result = procedure(tmp_path, "--cells", "tests/cases/absent.spice")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "absent.spice is missing" in result.stderr
