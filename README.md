@@ -82,11 +82,25 @@ The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X 
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, GNU make, and the `signoff` command. `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
-Run the trim procedure at tt (untrimmed f0, picked code, trimmed f0, Q and gain):
+Run the trim procedure with:
 
 ```
 make trim
 ```
+
+It draws and extracts the conveyor, then searches the trim code of the channel at 27 °C and 0.5 V with 0.5 pF on OUT at each of the five process corners. The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code, with its name in front. When all have finished, one table is printed. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 4 kHz. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
+
+The table below was printed by `make trim` on commit 6b5f81c on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 61 s, and the whole `make trim` with drawing and extraction 63 s, on this 8-core machine while other simulations shared it (load average about 7 at the start).
+
+| Corner | Transistors | Passives | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
+|--------|-------------|----------|-------------------|------|-----------------|-------|-----------------|
+| tt     | tt          | typical  | 5366.5            | 5    | 4091.1          | 1.938 | -0.04           |
+| ss     | ss          | wcs      | 3911.9            | 0    | 3911.9          | 1.864 | -0.39           |
+| ff     | ff          | bcs      | 7934.3            | 15   | 4097.3          | 2.046 | +0.45           |
+| sf     | sf          | typical  | 5368.8            | 5    | 4092.8          | 1.942 | -0.02           |
+| fs     | fs          | typical  | 5365.4            | 5    | 4090.1          | 1.935 | -0.05           |
+
+The table covers the search point alone. The signed trim bench also measures the picked code over supply and temperature, and `make bench BENCH=trim CORNER=slow_cold` runs it through `signoff sim` at one signed corner.
 
 Run the tests of the measurement package:
 
@@ -105,6 +119,7 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | spice | runs ngspice in pipe mode, one process per search so that a mismatch sample holds across runs |
 | measure | f0 as the interpolated peak of \|H\|, gain at f0, Q from the −3 dB points, rejection at 1 and 16 kHz |
 | trim | searches the code at 27 °C and 0.5 V, then measures at the corner's own temperature and supply |
+| procedure | builds each process corner's header from the PDK and runs trim at the five corners side by side |
 | tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
 | slew, settle, thd | post-process the slew, start-up and THD transients |
 | crossings | runs the crossing corners through `signoff sim` and judges their figures against the specification's rows |
