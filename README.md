@@ -88,17 +88,17 @@ Run the trim procedure with:
 make trim
 ```
 
-It draws and extracts the conveyor, then searches the trim code of the channel at 27 °C and 0.5 V with 0.5 pF on OUT at each of the five process corners. The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code, with its name in front. When all have finished, one table is printed. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 4 kHz. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
+It draws and extracts the conveyor, then searches the trim code of the channel at 27 °C and 0.5 V with 0.5 pF on OUT at each of the five process corners. The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code, with its name in front. When all have finished, one table is printed. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 3985 Hz. The target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C but lowers it by only 6.5 % at 0 °C, so a code at the top of a 4.7 % step would leave the 70 °C end at its 4600 Hz limit. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
 
-The table below was printed by `make trim` on commit 6b5f81c on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 61 s, and the whole `make trim` with drawing and extraction 63 s, on this 8-core machine while other simulations shared it (load average about 7 at the start).
+The table below was printed by `make trim` on commit 280d864 on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners and the whole command with drawing and extraction took 59 s and 61 s on this 8-core machine.
 
 | Corner | Transistors | Passives | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
 |--------|-------------|----------|-------------------|------|-----------------|-------|-----------------|
-| tt     | tt          | typical  | 5366.5            | 5    | 4091.1          | 1.938 | -0.04           |
+| tt     | tt          | typical  | 5366.5            | 6    | 3904.8          | 1.942 | -0.02           |
 | ss     | ss          | wcs      | 3911.9            | 0    | 3911.9          | 1.864 | -0.39           |
 | ff     | ff          | bcs      | 7934.3            | 15   | 4097.3          | 2.046 | +0.45           |
-| sf     | sf          | typical  | 5368.8            | 5    | 4092.8          | 1.942 | -0.02           |
-| fs     | fs          | typical  | 5365.4            | 5    | 4090.1          | 1.935 | -0.05           |
+| sf     | sf          | typical  | 5368.8            | 6    | 3906.4          | 1.947 | -0.01           |
+| fs     | fs          | typical  | 5365.4            | 6    | 3903.8          | 1.940 | -0.03           |
 
 The table covers the search point alone. The signed trim bench also measures the picked code over supply and temperature, and `make bench BENCH=trim CORNER=slow_cold` runs it through `signoff sim` at one signed corner.
 
