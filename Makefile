@@ -10,7 +10,7 @@ GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings gds rules layout-png pending clean
+.PHONY: setup trim test bench signoff crossings gds rules layout-png model pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -52,6 +52,11 @@ rules: gds
 # picture of the drawn conveyor, committed with the script
 layout-png: gds
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/ccii_layout.png
+
+# compile the Verilog-A model of the channel
+model:
+	mkdir -p build/model
+	openvaf model/nenwakefilter.va -o build/model/nenwakefilter.osdi
 
 pending:
 	@cat signoff/pending

@@ -1,4 +1,4 @@
-* follower testbench: Y-to-X gain, offset and Rz at both biases
+* follower testbench: Y-to-X gain, X-to-Z current gain, offset and Rz at both biases
 
 .param vdd=0.5
 VDD vdd 0 {vdd}
@@ -26,6 +26,22 @@ XGB vdd 0 ibgb yb xb zb ccii
 XR2 xb vcm 0 rhigh w=0.5u l=791u
 CZB zb 0 10p
 XRZB zb vcm 0 rhigh w=0.5u l=745u
+
+* current gain: Y swept as above, X current through a sense source, Z held at VCM
+IBCA ibca 0 24n
+RBCA ibca 0 10G
+IBCB ibcb 0 10n
+RBCB ibcb 0 10G
+RYCA ysrc yca 20k
+XCA vdd 0 ibca yca xca zca ccii
+VXCA xca xcal 0
+XR1C xcal vcm 0 rhigh w=0.5u l=745u
+VZCA zca vcm 0
+RYCB ysrc ycb 20k
+XCB vdd 0 ibcb ycb xcb zcb ccii
+VXCB xcb xcbl 0
+XR2C xcbl vcm 0 rhigh w=0.5u l=791u
+VZCB zcb vcm 0
 
 * Rz: Z held by a swept source, X loaded as above
 VYZ yz 0 {vdd/2}
@@ -71,6 +87,20 @@ let gain_error_a_pct = abs(1 - (xahigh - xalow)/(yahigh - yalow))*100
 let gain_error_b_pct = abs(1 - (xbhigh - xblow)/(ybhigh - yblow))*100
 let gain_error_pct = max(gain_error_a_pct, gain_error_b_pct)
 print gain_error_a_pct gain_error_b_pct gain_error_pct
+
+* X-to-Z current gain over the same sweep, both currents leaving their ports
+meas dc ixalow find i(vxca) at=$sweeplow
+meas dc ixahigh find i(vxca) at=$sweephigh
+meas dc izcalow find i(vzca) at=$sweeplow
+meas dc izcahigh find i(vzca) at=$sweephigh
+meas dc ixblow find i(vxcb) at=$sweeplow
+meas dc ixbhigh find i(vxcb) at=$sweephigh
+meas dc izcblow find i(vzcb) at=$sweeplow
+meas dc izcbhigh find i(vzcb) at=$sweephigh
+let beta_a = (izcahigh - izcalow)/(ixahigh - ixalow)
+let beta_b = (izcbhigh - izcblow)/(ixbhigh - ixblow)
+let beta_error_pct = max(abs(1 - beta_a), abs(1 - beta_b))*100
+print beta_a beta_b beta_error_pct
 
 * Rz over +-50 mV, in units of each conveyor's own filter resistor
 dc vz $sweeplow $sweephigh 0.005

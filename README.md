@@ -94,7 +94,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
+Both commands create the Python environment in `build/venv` on first use. `make model` compiles the Verilog-A model (see Model). `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
 
 ## Measurement package
 
@@ -108,8 +108,72 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
 | slew, settle, thd | post-process the slew, start-up and THD transients |
 | crossings | runs the crossing corners through `signoff sim` and judges their figures against the specification's rows |
+| model | extracts the model's parameters from block simulations and compares the model with the transistors |
 
 A failed or garbled simulation ends the command with a non-zero exit and an error, never a number.
+
+## Model
+
+`model/nenwakefilter.va` describes the channel by its equations, for records too long for the transistors. The module `nenwakefilter` holds the two integrators of the signal path with R1, R2, C1 and C2 connected as in `ip/channel.spice`, and each conveyor as a follower, an X stage and a Z copy. The follower sets the X target at VCM + α·(V(Y) − VCM). The X stage drives its port from that target through Rx, and its current is limited by a tanh to separate push and pull currents, so an edge into a capacitor slews at the push or the pull current over the capacitance. Z delivers β times the X stage current after a first-order lag τ, in parallel with Rz and Cz. The X capacitance Cx is charged by the X stage, so its current is copied to Z. The model carries the thermal noise of R1 and R2, a white and a 1/f voltage noise at each follower, and a white and a 1/f current noise at each Z. It uses `ddt` and `tanh` and no event operator. The module `nenwakefilter_ccii` is one conveyor alone with the same equations, for the slew testbench.
+
+| Port | Description |
+|---|---|
+| VDD, VSS | supply, which sets VCM at its middle |
+| IN | input, through R1 into X of CCII A |
+| OUT | band-pass output, Z of CCII A |
+| VCM | mid-supply output, a stiff source |
+
+The trim code is not a port. The model takes C1 and C2 at the picked code as parameters, with every other parameter.
+
+| Parameter | Meaning | Block simulation |
+|---|---|---|
+| r1, r2, cr1, cr2 | filter resistors and the capacitance at each of their ends | each rhigh alone, driven at one end and held at the other, AC |
+| c1, g1, c2, g2 | capacitance and conductance on OUT and LP at 4 kHz | the 16 and 4 capbank slices at the picked code with the wire loads of `ip/channel.spice`, AC |
+| cin, cxa, cxb | wire loads on IN, XA and XB | as c1 |
+| beta, alpha, rx | current gain, follower gain and X resistance at 100 Hz | conveyor with X into its filter resistor and Z held at VCM, AC from Y and into X |
+| tau | lag of the Z copy at 4 kHz | CCII A from Y to Z, CCII B from the X current to Z through R2 |
+| cx, cy, cz, rz | port capacitances and Z output resistance | as beta, and AC into Z |
+| ipush, ipull | X stage current limits | largest load current on each edge of the slew testbench, over 10 pF, plus the share of Cx |
+| sv, kv, si, ki | white and 1/f densities of the follower and Z noise | .noise of the conveyor at X and at Z, fitted from 1 to 10 kHz |
+
+Each conveyor is biased by the bias cell from the 10 nA reference, at the corner's own temperature and supply. The lag of CCII A is taken from Y to Z because its Y carries the signal, and that of CCII B from the X current to Z because its Y sits at VCM. The model's own follower has no lag, so a step on Y reaches the X stage at once and the edges slew at the current limits, as the transistors do.
+
+Compile the model with:
+
+```
+make model
+```
+
+This runs `openvaf model/nenwakefilter.va -o build/model/nenwakefilter.osdi`. Load the compiled model in ngspice with `pre_osdi` in a `.control` block, because it must be read before the netlist, and instance it as a device whose name begins with N:
+
+```
+.model channel nenwakefilter r1=2.4127e6 r2=2.5617e6 c1=30.92p c2=7.753p beta_a=1.0078 tau_a=1.795u
+VVDD vdd 0 dc 0.5
+VSRC src 0 dc 0.25 ac 1
+RSRC src in 20k
+NDUT vdd 0 in out vcm channel
+.control
+pre_osdi build/model/nenwakefilter.osdi
+.endc
+```
+
+Parameters that are not given keep their defaults, which are rough values and no corner of the design.
+
+The `model` bench (`make bench BENCH=model CORNER=tt`) picks the trim code on the transistors at 27 °C and 0.5 V as the trim bench does, measures the transistors at the corner's own temperature and supply, runs the block simulations there with that code, compiles the model into its run folder, and runs the model in the same testbench. It prints `f0_error_pct`, which the row model_f0 holds to 2 %, and the model's and the transistors' figures side by side, followed by every extracted parameter. The transistors are the extracted conveyor with the bias cell and the capbank slices from the schematic. The figures below come from `signoff sim signoff/nenwakefilter.toml model --corner CORNER --samples 0 -j 1 --out build/sim_model_CORNER`, run at each corner on the commit that added the model. Each run took 58 to 94 s on one core.
+
+| Figure | tt, model | tt, transistors | slow_cold, model | slow_cold, transistors | fast_hot, model | fast_hot, transistors |
+|---|---|---|---|---|---|---|
+| Trim code | 5 | 5 | 0 | 0 | 15 | 15 |
+| f0 | 4080.5 Hz | 4091.1 Hz | 3670.9 Hz | 3670.7 Hz | 4526.0 Hz | 4568.5 Hz |
+| f0 error (model_f0, limit 2 %) | 0.26 % | | 0.01 % | | 0.93 % | |
+| Q | 1.939 | 1.938 | 1.848 | 1.854 | 2.149 | 2.101 |
+| Gain at f0 | 0.00 dB | −0.04 dB | −0.36 dB | −0.43 dB | +0.97 dB | +0.62 dB |
+| Slew ratio into 10 pF | 0.739 | 0.734 | 0.697 | 0.694 | 0.751 | 0.741 |
+| Output noise, 1 to 10 kHz | 181.9 µVrms | 179.9 µVrms | 183.2 µVrms | 180.3 µVrms | 187.3 µVrms | 186.4 µVrms |
+
+Note that the figures at slow_cold and fast_hot are taken at 0 °C and 0.45 V and at 70 °C and 0.55 V, with the code picked at 27 °C and 0.5 V. The largest gap is at fast_hot, where the model's Q is 2.3 % high and its gain 0.34 dB high. The X impedance of CCII B at 4 kHz is then 38 + j50 kΩ, of which the model keeps only the resistance at 100 Hz (33 kΩ) and the phase that it gives the Z current, so the current that R2 draws from OUT is not modelled exactly.
+
+The current gain of both conveyors is held by the project row current_gain (follower bench, limit 4 %), which gives 0.94 % at tt, 2.27 % at slow_cold and 2.55 % at fast_hot over ±50 mV on Y. The planted fault `tests/faults/z_copy_ratio.patch` gives M4 one finger's width as its total width, in the schematic and in the layout, so LVS still matches. On a patched copy the row gave 8.97 % at tt, 8.68 % at slow_cold and 22.7 % at fast_hot, and the model bench at tt gave a model Q of 1.768 instead of 1.939 and a model gain of −0.79 dB instead of 0.00 dB, with code 3 instead of 5.
 
 ## Layout of the conveyor
 
