@@ -174,21 +174,21 @@ pre_osdi build/model/nenwakefilter.osdi
 
 Parameters that are not given keep their defaults, which are rough values and no corner of the design.
 
-The `model` bench (`make bench BENCH=model CORNER=tt`) picks the trim code on the transistors at 27 °C and 0.5 V as the trim bench does, measures the transistors at the corner's own temperature and supply, runs the block simulations there with that code, compiles the model into its run folder, and runs the model in the same testbench. It prints `f0_error_pct`, which the row model_f0 holds to 2 %, and the model's and the transistors' figures side by side, followed by every extracted parameter. The transistors are the extracted conveyor with the bias cell and the capbank slices from the schematic. The figures below come from `signoff sim signoff/nenwakefilter.toml model --corner CORNER --samples 0 -j 1 --out build/sim_model_CORNER`, run at each corner on the commit that added the model. Each run took 58 to 94 s on one core.
+The `model` bench (`make bench BENCH=model CORNER=tt`) picks the trim code on the transistors at 27 °C and 0.5 V as the trim bench does, measures the transistors at the corner's own temperature and supply, runs the block simulations there with that code, compiles the model into its run folder, and runs the model in the same testbench. It prints `f0_error_pct`, which the row model_f0 holds to 2 %, and the model's and the transistors' figures side by side, followed by every extracted parameter. The transistors are the extracted conveyor with the bias cell and the capbank slices from the schematic. The figures below come from `signoff sim signoff/nenwakefilter.toml model --corner CORNER --samples 0 -j 1 --out build/sim_model_CORNER`, run at slow_cold and fast_hot on the commit that added the model (4ee1ee0) and at tt on commit c05ab54, where the trim code is aimed at 3985 Hz; slow_cold and fast_hot use codes 0 and 15 either way. Each run took 58 to 94 s on one core.
 
 | Figure | tt, model | tt, transistors | slow_cold, model | slow_cold, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|---|---|
-| Trim code | 5 | 5 | 0 | 0 | 15 | 15 |
-| f0 | 4080.5 Hz | 4091.1 Hz | 3670.9 Hz | 3670.7 Hz | 4526.0 Hz | 4568.5 Hz |
-| f0 error (model_f0, limit 2 %) | 0.26 % | | 0.01 % | | 0.93 % | |
-| Q | 1.939 | 1.938 | 1.848 | 1.854 | 2.149 | 2.101 |
-| Gain at f0 | 0.00 dB | −0.04 dB | −0.36 dB | −0.43 dB | +0.97 dB | +0.62 dB |
+| Trim code | 6 | 6 | 0 | 0 | 15 | 15 |
+| f0 | 3895.2 Hz | 3904.8 Hz | 3670.9 Hz | 3670.7 Hz | 4526.0 Hz | 4568.5 Hz |
+| f0 error (model_f0, limit 2 %) | 0.25 % | | 0.01 % | | 0.93 % | |
+| Q | 1.944 | 1.942 | 1.848 | 1.854 | 2.149 | 2.101 |
+| Gain at f0 | +0.02 dB | −0.02 dB | −0.36 dB | −0.43 dB | +0.97 dB | +0.62 dB |
 | Slew ratio into 10 pF | 0.739 | 0.734 | 0.697 | 0.694 | 0.751 | 0.741 |
-| Output noise, 1 to 10 kHz | 181.9 µVrms | 179.9 µVrms | 183.2 µVrms | 180.3 µVrms | 187.3 µVrms | 186.4 µVrms |
+| Output noise, 1 to 10 kHz | 178.4 µVrms | 176.5 µVrms | 183.2 µVrms | 180.3 µVrms | 187.3 µVrms | 186.4 µVrms |
 
 Note that the figures at slow_cold and fast_hot are taken at 0 °C and 0.45 V and at 70 °C and 0.55 V, with the code picked at 27 °C and 0.5 V. The largest gap is at fast_hot, where the model's Q is 2.3 % high and its gain 0.34 dB high. The X impedance of CCII B at 4 kHz is then 38 + j50 kΩ, of which the model keeps only the resistance at 100 Hz (33 kΩ) and the phase that it gives the Z current, so the current that R2 draws from OUT is not modelled exactly.
 
-The current gain of both conveyors is held by the project row current_gain (follower bench, limit 4 %), which gives 0.94 % at tt, 2.27 % at slow_cold and 2.55 % at fast_hot over ±50 mV on Y. The planted fault `tests/faults/z_copy_ratio.patch` gives M4 one finger's width as its total width, in the schematic and in the layout, so LVS still matches. On a patched copy the row gave 8.97 % at tt, 8.68 % at slow_cold and 22.7 % at fast_hot, and the model bench at tt gave a model Q of 1.768 instead of 1.939 and a model gain of −0.79 dB instead of 0.00 dB, with code 3 instead of 5.
+The current gain of both conveyors is held by the project row current_gain (follower bench, limit 4 %), which gives 0.94 % at tt, 2.27 % at slow_cold and 2.55 % at fast_hot over ±50 mV on Y. The planted fault `tests/faults/z_copy_ratio.patch` gives M4 one finger's width as its total width, in the schematic and in the layout, so LVS still matches. On a patched copy the row gave 8.97 % at tt, 8.68 % at slow_cold and 22.7 % at fast_hot, and the model bench at tt (commit c05ab54) read a current gain β of 0.919 instead of 1.008 and gave a model Q of 1.773 instead of 1.944 and a model gain of −0.77 dB instead of +0.02 dB, with code 4 instead of 6.
 
 ## Layout of the conveyor
 
