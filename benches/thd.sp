@@ -3,7 +3,7 @@
 .include ../ip/channel.spice
 .include ../ip/nenwakefilter.spice
 .include top_tb.inc
-.param vdd=0.5 code=5 tone=4000
+.param vdd=0.5 code=6 tone=4000
 
 * source returned to VSS through 20 kohm, its DC set from VCM after a first op
 VSRC src 0 dc {vdd/2} sin({vdd/2} 0.05 {tone})
