@@ -10,7 +10,7 @@ GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings gds rules layout-png pending clean
+.PHONY: setup trim test bench signoff crossings datasheet thd-sweep gds rules layout-png pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -22,6 +22,11 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 setup: $(VENV)/.done
+
+# matplotlib for the datasheet plots only
+$(VENV)/.datasheet: $(VENV)/.done
+	$(VENV)/bin/python -m pip install --quiet -e '.[test,datasheet]'
+	touch $@
 
 # main job: untrimmed f0, picked code, trimmed f0, Q and gain at tt
 trim: setup gds
@@ -40,6 +45,15 @@ signoff: setup gds
 # run the crossing corners, outside CI
 crossings: setup gds
 	python -m nenwakefilter.crossings
+
+# datasheet curves from a named run, outside CI
+datasheet: $(VENV)/.datasheet gds
+	python -m nenwakefilter.datasheet curves $(if $(RUN),--run $(RUN)) \
+		$(if $(MODEL),--model $(MODEL) --model-code $(MODEL_CODE))
+
+# THD against amplitude, too long for CI
+thd-sweep: setup gds
+	python -m nenwakefilter.datasheet thd $(if $(RUN),--run $(RUN))
 
 # draw the conveyor from the kit's PCells
 gds:
