@@ -26,8 +26,8 @@ def _figure(title: str):
 
 def _save(figure, path, caption: str) -> Path:
     # Print the generator and the run under the plot, so the file names its own source
-    figure.text(0.01, 0.01, caption, fontsize=6, color="#555555", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, caption, fontsize=6, color="#555555", ha="left", va="bottom", linespacing=1.4)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI)

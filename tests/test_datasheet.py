@@ -26,6 +26,7 @@ from nenwakefilter.curves import (
     write_responses,
     write_temperature_curve,
 )
+from nenwakefilter.datasheet import DatasheetError, thd_record_run
 from nenwakefilter.thdsweep import tone_point
 from test_commands import STANDIN, environment, lone_resistor_ratio
 
@@ -223,6 +224,10 @@ def test_thd_record_round_trip(tmp_path):
 
 def test_thd_record_case():
     points, limit = read_thd_record(CASES / "thd_sweep_record.md")
+    run, source = thd_record_run(CASES / "thd_sweep_record.md")
+    assert (run, source) == ("thd-case", "ccii extracted from its layout, bias and capbank from their schematics")
+    with pytest.raises(DatasheetError):
+        thd_record_run(CASES / "thd_sweep_garbled.md")
     assert limit == 1.0
     assert [point.amplitude_mvpp for point in points] == [20, 40, 100]
     assert [point.thd_pct for point in points] == [0.21, 0.42, 1.08]

@@ -1,6 +1,8 @@
 # THD against amplitude
 
-Hand-written test record in the form that make thd-sweep writes.
+Hand-written test record in the form that make thd-sweep writes. The channel simulates ccii extracted from its layout, bias and capbank from their schematics.
+
+The figures come from the run `thd-case` of no commit.
 
 | Source (mVpp) | OUT (mVpp) | THD (%) | H2 (%) | H3 (%) | Against 1 % |
 |---|---|---|---|---|---|
