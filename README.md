@@ -94,7 +94,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
+Both commands create the Python environment in `build/venv` on first use. `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 226 s for a full run with three simulations at a time. `make datasheet` draws the datasheet's curves into `doc/` from a named run under `build/datasheet/` (`make datasheet RUN=NAME` names it) and writes the run, its commit and the source of every curve to `doc/datasheet_runs.md`. It installs matplotlib into `build/venv` for itself, and took 141 s with two simulations at a time. `make thd-sweep` measures the THD of 20 to 200 mVpp tones at tt and writes `doc/thd_sweep.md`, which `make datasheet` plots. It took 185 s with two ngspice processes. Neither target is part of CI. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 230 s on this 8-core machine (clean clone, empty HOME, 2026-12-24), of which the tests take about 10 s and the spec group of `signoff run` 209 s.
 
 ## Measurement package
 
@@ -183,4 +183,4 @@ Each violation is printed with its location, followed by a summary row for each 
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` is the picture of the drawn conveyor, written by `make layout-png`.
+`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` is the picture of the drawn conveyor, written by `make layout-png`. The `doc/datasheet_*.png` plots and `doc/datasheet_runs.md` are written by `make datasheet`, and `doc/thd_sweep.md` by `make thd-sweep`.
