@@ -11,7 +11,7 @@ GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings gds extract rules layout-png model pending clean
+.PHONY: setup trim test bench signoff crossings datasheet thd-sweep gds extract rules layout-png model pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -19,7 +19,7 @@ $(VENV)/.done: pyproject.toml
 		apt-get update -q && apt-get install -y -q python3-venv; }
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
-	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	$(VENV)/bin/python -m pip install --quiet -e '.[test,datasheet]'
 	touch $@
 
 setup: $(VENV)/.done
@@ -41,6 +41,15 @@ signoff: setup gds
 # run the crossing corners, outside CI
 crossings: setup gds
 	python -m nenwakefilter.crossings
+
+# datasheet curves from a named run, outside CI
+datasheet: setup gds
+	python -m nenwakefilter.datasheet curves $(if $(RUN),--run $(RUN)) \
+		$(if $(MODEL),--model $(MODEL) --model-code $(MODEL_CODE)) $(if $(MODEL_RUN),--model-run $(MODEL_RUN))
+
+# THD against amplitude, too long for CI
+thd-sweep: setup gds
+	python -m nenwakefilter.datasheet thd $(if $(RUN),--run $(RUN))
 
 # draw the conveyor from the kit's PCells
 gds:
