@@ -397,7 +397,9 @@ def runs_record(run: Run, rows, model_drawn: bool) -> str:
         )
     lines += [
         "",
-        "The model plot is drawn when you give two tables of the response at the same code, each with the "
+        "The model plot is drawn from a model bench run at tt, "
+        "`make datasheet MODEL_RUN=build/sim_model_tt/spec/model/tt`, whose transistors are the channel of the "
+        "bench's own configuration, or from two tables of the response at the same code, each with the "
         "columns `frequency_hz` and `gain_db`: "
         "`make datasheet MODEL=\"MODEL_TABLE TRANSISTOR_TABLE\" MODEL_CODE=N`.",
     ]
