@@ -113,7 +113,7 @@ The plan was reviewed against the specification before design work, and a second
      - CCII B takes 10 nA, which raises Rz to 180 R at slow_cold. Its delay grows to 3.9 to 6.5 us, which the trim bench's Q and gain absorb.
      - Follower deck: 180 R at slow_cold (passed). Trim bench at tt: Q 1.94, gain -0.04 dB (passed).
    * - THD
-     - The stretch row thd misses at tt: 1.08 % for 100 mVpp at f0.
+     - The stretch row thd missed at tt: 1.08 % for 100 mVpp at 4 kHz with code 5 picked, in the run of commit e6a4121.
      - low
-     - No fix. The second harmonic dominates and is made in CCII A's follower. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the damping, is modulated at twice the signal frequency.
-     - THD bench at tt: H2 1.81 % and H3 0.16 % at X of CCII A, H2 0.62 % at LP, H2 1.07 % and H3 0.08 % at OUT (open, a stretch row, listed in the pending list).
+     - No circuit fix. The second harmonic dominates and is made in CCII A's follower. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the damping, is modulated at twice the signal frequency. With the trim aimed at 3985 Hz (DR-12) tt picks code 6, and the row is met.
+     - THD bench at tt, run of commit e6a4121 (code 5): H2 1.81 % and H3 0.16 % at X of CCII A, H2 0.62 % at LP, H2 1.07 % and H3 0.08 % at OUT. Run ``signoff run -j 6 signoff/nenwakefilter.toml`` of commit 1c58039 (code 6): 0.91 % (passed, a stretch row). ``make thd-sweep`` (``doc/thd_sweep.md``): over 1 % from 120 mVpp.

@@ -1,6 +1,6 @@
 # nenwakefilter
 
-nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 250 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice.
+nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 345 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice.
 
 ```
                   +-----------+
@@ -23,32 +23,35 @@ The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / 
 
 ## Results
 
-The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/nenwakefilter.toml` that `.ci/run` made on a clean clone of commit 920b4ca on 2026-12-24 (report in `build/signoff/nenwakefilter/spec/table.md` of that clone). An earlier run of commit b9b0fe9, with the same circuits and benches, gave the same figures. Those runs predate the drawn conveyor. The channel's benches now simulate its extracted netlist (see Layout of the conveyor), and the table has not been refreshed since. The verdict of that run is SIGNOFF OPEN: two rows miss at fast_hot and the model is not built, and each of these items stands in `signoff/pending` with its reason.
+The figures below come from the run `signoff run -j 6 signoff/nenwakefilter.toml` of commit 1c58039 on 2026-12-25 (report in `build/signoff/nenwakefilter/spec/table.md`), whose verdict was SIGNOFF PASS. The source column says what was simulated. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Channel" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels the channel rows "on the schematic" because those two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| f0 after trim, at 27 °C and 0.45, 0.5 and 0.55 V | 3880 to 4120 Hz | 3911 Hz (0.5 V) | 4109 Hz, fast_hot at 0.55 V | met |
-| f0 over 0 to 70 °C, code held | 3400 to 4600 Hz | 3669 to 4393 Hz | 4584 Hz, fast_hot at 70 °C | met |
-| Gain at f0, trimmed | ±1 dB | −0.11 dB | +0.29 dB, slow_cold | met |
-| Q, trimmed | 1.7 to 2.3 | 2.02 | 2.12, slow_cold | met |
-| Q, 30 mismatch samples | 1.7 to 2.3 | 1.99 to 2.06 | 2.06, sample 8 | met |
-| Slew ratio into 10 pF | 0.6 or more | 0.866 | 0.563, fast_hot | missed at fast_hot |
-| Slower slew edge into 10 pF | 2 V/ms or more | 11.65 V/ms | 9.84 V/ms, fast_hot | met |
-| Follower gain error, loaded by R | under 2 % | 0.48 % | 1.37 %, fast_hot | met |
-| Follower gain error, 30 mismatch samples | under 2 % | 0.01 to 1.16 % | 1.16 %, sample 3 | met |
-| Output noise, 1 to 10 kHz, from .noise | 250 µVrms | 179.4 µVrms | tt only | met |
-| Total power at 0.5 V, reference included | 400 nW | 252.2 nW | tt only | met |
-| Tone at 4 kHz through the channel (main function) | ±1 dB | −0.54 dB and +0.05 dB | tt only | met |
-| Rejection at 1 and 16 kHz | 14 dB or more | 17.4 dB | 16.3 dB, fast_hot | met |
-| Follower overshoot, R and 10 pF | 25 % | 18.6 % | 26.8 %, fast_hot | missed at fast_hot |
-| Start-up after a 100 µs supply ramp | 5 ms | 0.88 ms | 1.31 ms, slow_cold | met |
-| Model f0 against the transistors | 2 % | not built | | open |
-| THD at f0, 100 mVpp (stretch) | 1 % | 1.89 % | 1.89 %, tt (0.50 % at slow_cold in a single `signoff sim` run) | missed |
-| f0 at 0.40 V, code held (stretch) | 3800 to 4200 Hz | 3902 Hz | tt only | met |
-| f0 after trim with 0.1 and 0.9 pF on OUT (project) | 3880 to 4120 Hz | 3934 and 4072 Hz | 3886 to 4115 Hz | met |
-| 4 kHz ripple on VCM during the tone (project) | 100 µV | 1.27 µV | tt only | met |
+| Row | Limit | tt | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| f0 after trim, at 27 °C and 0.45, 0.5 and 0.55 V | 3880 to 4120 Hz | 3904.8 Hz (0.5 V) | 4103.9 Hz, fast_hot at 0.55 V | channel | met |
+| f0 over 0 to 70 °C, code held | 3400 to 4600 Hz | 3667 to 4387 Hz | 4568.5 Hz, fast_hot at 70 °C and 0.55 V | channel | met |
+| Gain at f0, trimmed | ±1 dB | −0.02 dB | +0.62 dB, fast_hot | channel | met |
+| Q, trimmed | 1.7 to 2.3 | 1.94 | 1.85, slow_cold | channel | met |
+| Q, 30 mismatch samples | 1.7 to 2.3 | 1.86 to 2.03 | 1.86, sample 14 | channel | met |
+| Slew ratio into 10 pF | 0.6 or more | 0.735 | 0.685, slow_cold | extracted | met |
+| Slower slew edge into 10 pF | 2 V/ms or more | 9.41 V/ms | 8.26 V/ms, fast_hot | extracted | met |
+| Follower gain error, loaded by R | under 2 % | 0.41 % | 0.72 %, fast_hot | extracted | met |
+| Follower gain error, 30 mismatch samples | under 2 % | 0.10 to 1.41 % | 1.41 %, sample 10 | extracted | met |
+| Output noise, 1 to 10 kHz, from .noise | 250 µVrms | 176.5 µVrms | tt only | channel | met |
+| Total power at 0.5 V, reference included | 400 nW | 344.5 nW | tt only | channel | met |
+| Tone at 4 kHz through the channel (main function) | ±1 dB | −0.24 dB and +0.06 dB | tt only | channel | met |
+| Rejection at 1 and 16 kHz | 14 dB or more | 17.1 dB | 16.1 dB, slow_cold | channel | met |
+| Follower overshoot, R and 10 pF | 25 % | 19.6 % | 20.4 %, slow_cold | extracted | met |
+| Start-up after a 100 µs supply ramp | 5 ms | 0.80 ms | 1.18 ms, slow_cold | channel | met |
+| Model f0 against the transistors | 2 % | 0.25 % | 0.93 %, fast_hot | model against the channel | met |
+| THD at f0, 100 mVpp (stretch) | 1 % | 0.91 % | tt only | channel | met |
+| f0 at 0.40 V, code held (stretch) | 3800 to 4200 Hz | 3912.8 Hz | tt only | channel | met |
+| f0 after trim with 0.1 and 0.9 pF on OUT (project) | 3880 to 4120 Hz | 3928.8 and 4065.2 Hz | 3882.4 Hz, slow_cold with 0.9 pF | channel | met |
+| Rz of CCII A over R1 (project) | 40 or more | 114 | 54, slow_cold | extracted | met |
+| Rz of CCII B over R2 (project) | 150 or more | 331 | 180, slow_cold | extracted | met |
+| X-to-Z current gain error (project) | 4 % | 0.94 % | 2.55 %, fast_hot | extracted | met |
+| 4 kHz ripple on VCM during the tone (project) | 100 µV | 1.16 µV | tt only | channel | met |
 
-The trim search at tt gives 5362 Hz at code 0 (untrimmed), 2781 Hz at code 15, and picks code 6. At slow_cold it picks code 0 (3914 Hz), and at fast_hot code 15 (4096 Hz), so both ends of the grid are in use. The tone row is run twice, with IN's DC at VCM − 25 mV and at VCM + 25 mV.
+The trim search at tt gives 5366.5 Hz at code 0 (untrimmed) and picks code 6. At slow_cold it picks code 0 (3911.9 Hz), and at fast_hot code 15 (4097.3 Hz), so both ends of the grid are in use. The tone row is run twice, with IN's DC at VCM − 25 mV and at VCM + 25 mV. Both planted circuit faults were caught in the same run. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
 
 ## Ports
 

@@ -51,4 +51,7 @@ With the base placed on the schematic and its estimated wire loads, the extracte
 With M3 and M4 enlarged, the X-well group in the push and mirror row sat 3 um from its neighbour and the well spacing rule failed in the layout script. The group gap is now 5 um.
 
 ## THD above 1 % at tt
-The stretch row thd gave 1.89 % for a 100 mVpp tone at f0 at tt with the first X stage, and about 1 % with the class-AB one. The second harmonic dominates and is made in CCII A's follower: the thd bench prints it at X of CCII A, at LP and at OUT. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the filter's damping, is modulated at twice the signal frequency. This stretch row stays open in `signoff/pending`.
+The stretch row thd gave 1.89 % for a 100 mVpp tone at 4 kHz at tt with the first X stage, and 1.08 % with the class-AB one on the extracted conveyor at code 5. The second harmonic dominates and is made in CCII A's follower: the thd bench prints it at X of CCII A, at LP and at OUT. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the filter's damping, is modulated at twice the signal frequency. No circuit change was made for it. Once the trim was aimed at 3985 Hz, tt picks code 6 and the row gives 0.91 %, but THD still passes 1 % from 120 mVpp (`doc/thd_sweep.md`).
+
+## Code at the top of a step at 70 C
+With the trim aimed at 4 kHz, tt picked code 5 at 4091 Hz, the top of a 4.7 % step, and rhigh's temperature coefficient took it to 4596.6 Hz at 70 C and 0.55 V, 3.4 Hz inside the 4600 Hz limit. f0 rises about 12 % from 27 to 70 C but falls only 6.5 % from 27 to 0 C, so the code is now aimed at 3985 Hz. tt then picks code 6 at 3904.8 Hz and gives 4387.1 Hz at 70 C.
