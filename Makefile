@@ -11,7 +11,7 @@ GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings datasheet thd-sweep gds extract rules layout-png model pending clean
+.PHONY: setup trim test bench signoff crossings datasheet thd-sweep model-record gds extract rules layout-png model pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -46,6 +46,16 @@ crossings: setup gds
 datasheet: setup gds
 	python -m nenwakefilter.datasheet curves $(if $(RUN),--run $(RUN)) \
 		$(if $(MODEL),--model $(MODEL) --model-code $(MODEL_CODE)) $(if $(MODEL_RUN),--model-run $(MODEL_RUN))
+
+# model response at every code and at 0, 27 and 70 C, outside CI
+model-record: setup gds
+	@rm -rf build/model_record; status=0; pids=""; \
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim $(CONFIG) model_record --corner $$corner --samples 0 -j 1 \
+			--out build/model_record/$$corner > build/model_record_$$corner.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "model-record: a corner failed, see build/model_record_*.log"; exit 1; fi
+	python -m nenwakefilter.modelrecord write build/model_record doc/model_response.md
 
 # THD against amplitude, too long for CI
 thd-sweep: setup gds

@@ -146,6 +146,8 @@ The Verilog-A model against the channel at tt and code 6, from the model bench r
 
 These come from `signoff sim signoff/nenwakefilter.toml model --corner CORNER --samples 0 -j 1`, at tt on commit c05ab54 and at slow_cold and fast_hot on commit 4ee1ee0, with the same circuits. slow_cold and fast_hot are measured at 0 °C and 0.45 V and at 70 °C and 0.55 V. The model's Q is 2.3 % high at fast_hot, where CCII B's X impedance at 4 kHz has a reactive part that the model leaves out.
 
+The response at every code at 0, 27 and 70 °C, at each signed corner's process, passives and supply, is recorded from the model in `doc/model_response.md`, written by `make model-record` (commit cfe5a34, 3 min 44 s with the three corners side by side). Those figures come from the model alone. At tt, code 6 gives 3661 Hz at 0 °C and 4342 Hz at 70 °C there.
+
 Compile the model with `make model`, which runs `openvaf model/nenwakefilter.va -o build/model/nenwakefilter.osdi`. Load it in ngspice with `pre_osdi` in a `.control` block before the netlist is read, and instance it as a device whose name begins with N:
 
 ```
