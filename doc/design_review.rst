@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). A third reading of the conveyor's corners and of the revised plan gave DR-9 to DR-17, and the work on them gave DR-18 to DR-20. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures of DR-1 to DR-8 come from the schematic of the first conveyor, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca), and describe that conveyor. Figures of DR-9 and on come from the extracted conveyor, with the bias and capacitor cells from their schematics, in the run ``signoff run signoff/nenwakefilter.toml -j 7`` of commit e6a4121, unless another run is named. The crossing figures come from ``make crossings`` and stand in ``doc/crossings.md`` with the commit they ran on. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
+The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). A third reading of the conveyor's corners and of the revised plan gave DR-9 to DR-17, the work on them gave DR-18 to DR-20, and the model and the datasheet curves gave DR-21 and DR-22. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures of DR-1 to DR-8 come from the schematic of the first conveyor, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca), and describe that conveyor. Figures of DR-9 and on come from the extracted conveyor, with the bias and capacitor cells from their schematics, in the run ``signoff run signoff/nenwakefilter.toml -j 7`` of commit e6a4121, unless another run is named. The crossing figures come from ``make crossings`` and stand in ``doc/crossings.md`` with the commit they ran on. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ The plan was reviewed against the specification before design work, and a second
      - low
      - No circuit fix. The second harmonic dominates and is made in CCII A's follower. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the damping, is modulated at twice the signal frequency. With the trim aimed at 3985 Hz (DR-12) tt picks code 6, and the row is met.
      - THD bench at tt, run of commit e6a4121 (code 5): H2 1.81 % and H3 0.16 % at X of CCII A, H2 0.62 % at LP, H2 1.07 % and H3 0.08 % at OUT. Run ``signoff run -j 6 signoff/nenwakefilter.toml`` of commit 1c58039 (code 6): 0.91 % (passed, a stretch row). ``make thd-sweep`` (``doc/thd_sweep.md``): over 1 % from 120 mVpp.
+   * - DR-21
+     - A 100 mV step on Y with X into 10 pF and no resistive load, as the slew row asks, rings: X overshoots about 40 % for CCII A and 30 % for CCII B and settles within about 35 us at tt.
+     - low
+     - No fix. In the channel each X is loaded by its filter resistor, which damps the loop, and the overshoot there is held by the stability row. The datasheet states the ringing beside the slew curve.
+     - ``make datasheet`` run curves-20261225-033006 (``doc/datasheet_slew.png``). Stability deck with R and 10 pF: 20.4 % at most (passed).
+   * - DR-22
+     - The model's f0 must agree with the transistors within 2 % at every corner, with every parameter from block simulations, never from the channel's own response.
+     - high
+     - The model bench picks the code on the transistors, then takes R1, R2, the bank capacitances and wire loads, and each conveyor's current gain, X and Z resistance, port capacitances, lag, push and pull limits and noise from block simulations at that code and corner. At fast_hot the model leaves out the reactive part of CCII B's X impedance, and its Q is 2.3 % high.
+     - Row model_f0 in the run of commit 1c58039: 0.25 % at tt, 0.01 % at slow_cold, 0.93 % at fast_hot (passed). Planted fault ``tests/faults/z_copy_ratio.patch`` moves the model's Q from 1.944 to 1.773 at tt and is caught by the current_gain row (passed).

@@ -108,7 +108,7 @@ def test_missing_column_fails(tmp_path):
 def test_garbled_table_fails():
     print("a block table with text where a number belongs")
     with pytest.raises(WaveformError, match="text where a number belongs"):
-        read_table(CASES / "model_blocks_garbled.dat", minimum_rows=3)
+        read_table(CASES / "model_blocks_garbled.txt", minimum_rows=3)
 
 
 def test_missing_table_fails(tmp_path):

@@ -1,8 +1,10 @@
 # Trim procedure: corner headers, table and failed corners
 
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -21,7 +23,21 @@ from nenwakefilter.spice import SetupError, SimulationError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-STANDIN_ROOT = CASES / "standin_kit"
+OSDI_NAMES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+
+def standin_root() -> Path:
+    """Copy the stand-in kit and add its empty OSDI files, which are kept out of the repository as build output."""
+    root = Path(tempfile.mkdtemp(prefix="standin_kit_"))
+    shutil.copytree(CASES / "standin_kit", root, dirs_exist_ok=True)
+    osdi = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True, exist_ok=True)
+    for name in OSDI_NAMES:
+        (osdi / name).touch()
+    return root
+
+
+STANDIN_ROOT = standin_root()
 STANDIN_CELLS = ["tests/cases/standin_filter.spice"]
 EXPECTED_SECTIONS = {
     "tt": ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"],
@@ -32,7 +48,7 @@ EXPECTED_SECTIONS = {
 }
 LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"]
 
-# Codes nearest 4 kHz and their f0 in the stand-in simulator
+# Codes nearest the trim target and their f0 in the stand-in simulator
 STANDIN_CODES = {"tt": 6, "ss": 0, "ff": 11, "sf": 5, "fs": 6}
 STANDIN_F0 = {"tt": 3927.3, "ss": 4100.0, "ff": 3970.4, "sf": 4038.1, "fs": 4000.0}
 STANDIN_UNTRIMMED = {"tt": 5400.0, "ss": 4100.0, "ff": 6700.0, "sf": 5300.0, "fs": 5500.0}

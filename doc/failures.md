@@ -55,3 +55,9 @@ The stretch row thd gave 1.89 % for a 100 mVpp tone at 4 kHz at tt with the firs
 
 ## Code at the top of a step at 70 C
 With the trim aimed at 4 kHz, tt picked code 5 at 4091 Hz, the top of a 4.7 % step, and rhigh's temperature coefficient took it to 4596.6 Hz at 70 C and 0.55 V, 3.4 Hz inside the 4600 Hz limit. f0 rises about 12 % from 27 to 70 C but falls only 6.5 % from 27 to 0 C, so the code is now aimed at 3985 Hz. tt then picks code 6 at 3904.8 Hz and gives 4387.1 Hz at 70 C.
+
+## Model edges limited by its own lag
+With the follower lag τ placed on the model's X target, a step reached the X stage late and the model's edges were set by the lag rather than by its push and pull limits. The model gave a slew ratio of 0.985 against 0.734 for the transistors at tt. The lag now sits on the Z copy, so X slews at its current limits, and the model gives 0.739.
+
+## Model Q low at tt from CCII B's lag
+CCII B's lag was first measured from Y to Z, as CCII A's is, although B's Y sits at VCM and its signal enters as the X current through R2. The model gave Q = 1.920 against 1.938 for the transistors at tt. The lag of CCII B is now measured from the X current to Z, and the model gives 1.939 at the same code.
