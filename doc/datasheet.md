@@ -85,7 +85,7 @@ The signed corners are tt (0.5 V, 27 °C), slow_cold (ss transistors with wcs pa
 | X-to-Z current gain error | 4 % | 0.94 % | 2.55 %, fast_hot | extracted |
 | Model f0 against the channel | 2 % | 0.25 % | 0.93 %, fast_hot | model |
 
-The last eight rows and the load and VCM rows are the project's own. The rest are the specification's. The channel was also run outside the sign-off at thirteen crossings of process, supply, temperature and passives (`make crossings`, commit 978a4fb, in `doc/crossings.md`). Every row that applies there is met, with Q from 1.85 to 2.07 and the gain at f0 from −0.48 to +0.51 dB.
+The rows of the load on OUT, the ripple on VCM, both Z output resistances and the current gain are the project's own. The rest are the specification's. The channel was also run outside the sign-off at thirteen crossings of process, supply, temperature and passives (`make crossings`, commit 05c9da2, in `doc/crossings.md`). Every row that applies there is met, with Q from 1.85 to 2.07 and the gain at f0 from −0.48 to +0.51 dB.
 
 ## Trim procedure
 
