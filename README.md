@@ -23,7 +23,7 @@ The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / 
 
 ## Results
 
-The figures below come from the run `signoff run -j 6 signoff/nenwakefilter.toml` of commit 1c58039 on 2026-12-25 (report in `build/signoff/nenwakefilter/spec/table.md`), whose verdict was SIGNOFF PASS. `.ci/run` on a clean clone of commit 7b53495, with the same circuits and benches, gave the same table. The source column says what was simulated. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Channel" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels the channel rows "on the schematic" because those two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
+The figures below come from the run `signoff run -j 6 signoff/nenwakefilter.toml` of commit 1c58039 on 2026-12-25 (report in `build/signoff/nenwakefilter/spec/table.md`), whose verdict was SIGNOFF PASS. `.ci/run` on clean clones of commits 7b53495 and 8838d12, with the same circuits and benches, gave the same table. The source column says what was simulated. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Channel" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels the channel rows "on the schematic" because those two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make model` compiles the Verilog-A model (see Model). `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 383 s for a full run with three simulations at a time. `make datasheet` draws the datasheet's curves into `doc/` from a named run under `build/datasheet/` (`make datasheet RUN=NAME` names it) and writes the run, its commit and the source of every curve to `doc/datasheet_runs.md`. It took 141 s with two simulations at a time. `make model-record` runs the Verilog-A model at every code and at 0, 27 and 70 °C at each signed corner, with its parameters taken from block simulations at each temperature and code, and writes `doc/model_response.md`. Its figures come from the model alone. It took 3 min 44 s with the three corners side by side. `make thd-sweep` measures the THD of 20 to 200 mVpp tones at tt and writes `doc/thd_sweep.md`, which `make datasheet` plots. It took 185 s with two ngspice processes. Neither target is part of CI. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 498 s on this 8-core machine (clean clone of commit 7b53495 with nothing beside it, empty HOME, 2026-12-25), of which the tests took 38 s and the spec group of the channel's `signoff run` 419 s. Both configurations gave SIGNOFF PASS.
+Both commands create the Python environment in `build/venv` on first use. `make model` compiles the Verilog-A model (see Model). `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 383 s for a full run with three simulations at a time. `make datasheet` draws the datasheet's curves into `doc/` from a named run under `build/datasheet/` (`make datasheet RUN=NAME` names it) and writes the run, its commit and the source of every curve to `doc/datasheet_runs.md`. It took 141 s with two simulations at a time. `make model-record` runs the Verilog-A model at every code and at 0, 27 and 70 °C at each signed corner, with its parameters taken from block simulations at each temperature and code, and writes `doc/model_response.md`. Its figures come from the model alone. It took 3 min 44 s with the three corners side by side. `make thd-sweep` measures the THD of 20 to 200 mVpp tones at tt and writes `doc/thd_sweep.md`, which `make datasheet` plots. It took 185 s with two ngspice processes. Neither target is part of CI. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 537 s on this 8-core machine (clean clone of commit 8838d12 with the shared lock beside it, empty HOME, 2026-12-25), of which the tests took 41 s. Both configurations gave SIGNOFF PASS, with the lock compared. An earlier run on commit 7b53495 with nothing beside the clone took 498 s.
 
 ## Measurement package
 
