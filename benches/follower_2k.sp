@@ -1,0 +1,26 @@
+* follower testbench of the 2 kHz channel's conveyors
+
+.param vdd=0.5
+
+* CCII A at 12 nA, CCII B at 5 nA
+.subckt sink_a n
+I n 0 12n
+.ends sink_a
+
+.subckt sink_b n
+I n 0 5n
+.ends sink_b
+
+* R1 and R2 of the 2 kHz channel, each two segments of the 4 kHz resistor
+.subckt load_r1 a b sub
+XRA a m sub rhigh w=0.5u l=745u
+XRB m b sub rhigh w=0.5u l=745u
+.ends load_r1
+
+.subckt load_r2 a b sub
+XRA a m sub rhigh w=0.5u l=791u
+XRB m b sub rhigh w=0.5u l=791u
+.ends load_r2
+
+.include follower.inc
+.end
