@@ -8,8 +8,12 @@ XMREF IBIAS IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ five fingers of 0.5u/
 * CCII A takes 2.4 x IBIAS for the faster follower, CCII B takes 1.0 x IBIAS.
 XMA0 IBA0 IBIAS VSS VSS sg13_lv_nmos w=6u l=40u ng=12 $ twelve fingers, 24 nA
 XMB0 IBB0 IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ five fingers, 10 nA
-XMA1 IBA1 IBIAS VSS VSS sg13_lv_nmos w=6u l=40u ng=12 $ as XMA0, second channel
-XMB1 IBB1 IBIAS VSS VSS sg13_lv_nmos w=2.5u l=40u ng=5 $ as XMB0, second channel
+
+* mirror half the currents into the 2 kHz channel
+XMA1 IBA1 IBIAS VSS VSS sg13_lv_nmos w=3u l=40u ng=6 $ six fingers, 12 nA
+XMB1 IBB1 IBIAS VSS VSS sg13_lv_nmos w=1u l=40u ng=2 $ two fingers, 4 nA of the 5 nA
+XMB1A IBB1 IBIAS NB1 VSS sg13_lv_nmos w=0.5u l=40u ng=1 $ upper finger of a stacked pair, the pair gives half a finger, 1 nA
+XMB1B NB1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1 $ lower finger, bulks at VSS so the pair acts as one finger of twice the length
 
 * split the supply
 * The stack carries only 12 pA at slow_cold (1.2 Gohm at VCM). Keep the DC load
