@@ -12,6 +12,7 @@ FINAL_FRACTION = 0.05
 VOLTAGE_BAND = 1e-3
 CURRENT_BAND = 0.02
 CURRENT_NAME = "supply_current"
+RECORD = "startup.dat"
 
 
 def figure_name(signal: str) -> str:
@@ -59,14 +60,18 @@ def measure(path) -> list[tuple[str, float]]:
     return [("settle_ms", max(times)), *zip(names, times)]
 
 
-def figures() -> list[tuple[str, float]]:
-    path = signoff_file("startup.dat")
+def figures(name: str = RECORD) -> list[tuple[str, float]]:
+    path = signoff_file(name)
     progress(f"reading {path}")
     return measure(path)
 
 
-def main() -> int:
-    return run_command("settle", figures)
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: python3 -m nenwakefilter.settle [RECORD]", file=sys.stderr)
+        return 2
+    return run_command("settle", lambda: figures(*argv))
 
 
 if __name__ == "__main__":

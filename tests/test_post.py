@@ -14,12 +14,12 @@ STEP = 0.1
 BASE = 0.25
 
 
-def run_script(name, folder, extra=None):
+def run_script(name, folder, extra=None, args=()):
     environ = dict(os.environ, SIGNOFF_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     environ.pop("SIGNOFF_F0", None)
     environ.update(extra or {})
     result = subprocess.run(
-        [sys.executable, "-m", f"nenwakefilter.{name}"],
+        [sys.executable, "-m", f"nenwakefilter.{name}", *args],
         cwd=ROOT,
         env=environ,
         capture_output=True,
@@ -183,6 +183,67 @@ def test_settle_rejects_unknown_column(tmp_path):
     names[2] = "i(vdd)"
     write_table(tmp_path / "startup.dat", names, columns)
     assert_fails(*run_script("settle", tmp_path))
+
+
+def test_settle_reads_the_named_record(tmp_path):
+    print("start-up record under another name, with a second output")
+    names, columns = startup_columns()
+    names.insert(2, "v(out2)")
+    columns.insert(2, 0.25 * (1 - np.exp(-columns[0] / 8e-4)))
+    write_table(tmp_path / "startup_two_tone.dat", names, columns)
+    code, figures, _ = run_script("settle", tmp_path, args=["startup_two_tone.dat"])
+    assert code == 0
+    assert figures["settle_v_out2_ms"] == pytest.approx(0.8 * math.log(250), rel=2e-3)
+    assert figures["settle_ms"] == pytest.approx(0.8 * math.log(250), rel=2e-3)
+    assert_fails(*run_script("settle", tmp_path))
+
+
+# Flicker share
+
+NOISE_CASE = ROOT / "tests" / "cases" / "noise_totals.txt"
+
+
+def run_share(folder, text):
+    (folder / "noise.txt").write_text(text)
+    return run_script("noiseshare", folder, args=["noise.txt"])
+
+
+def test_noise_share_known_split(tmp_path):
+    print("flicker share of a listing with 0.12 of 0.4 fV^2 from 1/f sources")
+    code, figures, _ = run_share(tmp_path, NOISE_CASE.read_text())
+    assert code == 0
+    assert figures == {"flicker_pct": pytest.approx(30.0, rel=1e-9)}
+
+
+def test_noise_share_swapped_sources(tmp_path):
+    print("flicker share with the thermal and 1/f values exchanged")
+    text = NOISE_CASE.read_text()
+    text = text.replace("pmos_flicker = 1.0", "pmos_flicker = 2.0").replace("pmos_idid = 2.0", "pmos_idid = 1.0")
+    text = text.replace("body 1/f noise = 2.0", "body 1/f noise = 8.0").replace("thermal noise = 8.0", "thermal noise = 2.0")
+    code, figures, _ = run_share(tmp_path, text)
+    assert code == 0
+    assert figures["flicker_pct"] == pytest.approx(70.0, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "damage",
+    [
+        lambda text: text.replace("onoise_total = 4.0", "onoise_total = 2.0"),
+        lambda text: text.replace("onoise_total = 4.0000000000e-10\n", ""),
+        lambda text: text + "onoise_total = 4.0000000000e-10\n",
+        lambda text: text.replace("idid = 2.0000000000e-10", "idid = 2.0000000000x-10"),
+        lambda text: text.replace("onoise_total_rsrc = ", "onoise_total_rsrc "),
+        lambda text: "\n".join(line for line in text.splitlines() if line.startswith(("inoise", "onoise_total ", "vout"))),
+    ],
+    ids=["sum", "no-total", "two-totals", "number", "line", "no-sources"],
+)
+def test_noise_share_rejects_bad_listing(tmp_path, damage):
+    print("flicker share of a damaged listing")
+    assert_fails(*run_share(tmp_path, damage(NOISE_CASE.read_text())))
+
+
+def test_noise_share_needs_the_listing(tmp_path):
+    assert_fails(*run_script("noiseshare", tmp_path, args=["noise.txt"]))
 
 
 # THD
