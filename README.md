@@ -53,6 +53,27 @@ The figures below come from the run `signoff run -j 6 signoff/nenwakefilter.toml
 
 The trim search at tt gives 5366.5 Hz at code 0 (untrimmed) and picks code 6. At slow_cold it picks code 0 (3911.9 Hz), and at fast_hot code 15 (4097.3 Hz), so both ends of the grid are in use. The tone row is run twice, with IN's DC at VCM − 25 mV and at VCM + 25 mV. Both planted circuit faults were caught in the same run. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
 
+### Second channel
+
+The 2 kHz channel's conveyors and the two-tone top (cells `channel2k` and `nenwakefilter2`) have rows of their own. The figures below come from `signoff sim signoff/nenwakefilter.toml BENCH --corner tt,slow_cold,fast_hot -j 2`, with the follower rows on the tree of commit 3f26794 (runs `build/sim_follower_2k` and `build/sim_follower_2k_mm`) and the others on the tree of commit 5943779 (runs `build/sim_p2_BENCH`). Both trim codes are 6, which tt picks in each channel. The power, noise and start-up rows hold at tt alone where the table says so, and their other corners were run for information.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Follower gain error, 12 and 5 nA | 2 % | 0.62 % | 0.45 % | 0.84 % | extracted | met |
+| Follower gain error, 30 mismatch samples at each corner | 2 % | 1.57 % | 1.90 % | 1.96 % | extracted | met |
+| Rz of CCII A over the 2 kHz R1 | 40 or more | 141 | 75 | 165 | extracted | met |
+| Rz of CCII B over the 2 kHz R2 | 150 or more | 355 | 212 | 248 | extracted | met |
+| X-to-Z current gain error, 12 and 5 nA | 4 % | 0.80 % | 1.49 % | 4.30 % | extracted | missed at fast_hot, pending |
+| Total power of the two-tone top | 550 nW, tt | 516.9 nW | not measured | 770.8 nW | channel | met |
+| Start-up of the two-tone top | 5 ms | 1.56 ms | 2.39 ms | 1.16 ms | channel | met |
+| Output noise of the 2 kHz channel, 0.5 to 5 kHz | 250 µVrms, tt | 174.6 µVrms | 157.7 µVrms | 215.4 µVrms | channel | met |
+
+The current-gain error of the 2 kHz conveyors comes from the forward current of the source-to-well junctions at X, which Z does not copy. Its share is that junction's conductance times R, so it doubles with R and does not fall with the bias current. The record Current gain of the 2 kHz conveyors gives the cause and the attempts. The two-tone power run at slow_cold stops on a singular-matrix warning at the middle node of the 2 kHz R1 in the first operating-point iteration, which the package refuses.
+
+The power benches print each block's current. At tt the one-channel top draws 689.4 nA: 10 nA of reference, 476.9 nA in CCII A, 200.1 nA in CCII B and 2.5 nA in the rest. The two-tone top draws 1033.7 nA, with 241.7 nA and 100.2 nA in the 2 kHz conveyors and 4.5 nA in the rest. At fast_hot the rest grows to 87 nA in the one-channel top and 167 nA in the two-tone top. Of the 2 kHz channel's output noise, 21 % of the power comes from 1/f sources at tt, 30 % at slow_cold and 14 % at fast_hot.
+
+The `capbank_off` bench prints the conductance of one capbank slice at code 0 at 2 and 4 kHz, with every bank off, against 1/R2 of each channel at the same corner. At ff and 70 °C it is 0.0206 nS at fast_hot (bcs passives, 0.55 V) and 0.0204 nS with wcs passives at 0.45 V, a crossing run with a configuration generated under `build/` (run `build/p2/run_capbank_off`), so the sixteen slices on OUT add 0.11 % and 0.19 % of 1/R2 to the 2 kHz channel's damping and half that to the 4 kHz channel's. These are the settled values from the operating point. Right after a bank is switched off its conductance is higher, until its bottom plate has charged through the switch leakage.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -125,7 +146,9 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | modelrecord | runs the model at every code and temperature and writes its record |
 | procedure | builds each process corner's header from the PDK and runs trim at the five corners side by side |
 | tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
-| slew, settle, thd | post-process the slew, start-up and THD transients |
+| slew, settle, thd | post-process the slew, start-up and THD transients (settle reads `startup.dat` or the record it is given) |
+| power | runs a top for 4 ms and splits its supply current into the reference, each conveyor and the rest |
+| noiseshare | reads the integrated noise of each source from `.noise` and gives the share of 1/f sources |
 | crossings | runs the crossing corners through `signoff sim` and judges their figures against the specification's rows |
 | model | extracts the model's parameters from block simulations and compares the model with the transistors |
 
@@ -266,4 +289,4 @@ Each violation is printed with its location, followed by a summary row for each 
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the runs that cover them. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` is the picture of the drawn conveyor, written by `make layout-png`. The `doc/datasheet_*.png` plots and `doc/datasheet_runs.md` are written by `make datasheet`, and `doc/thd_sweep.md` by `make thd-sweep`.
+`doc/design_review.rst` holds the review findings and the runs that cover them. The records under `doc/attempts/` hold the attempts on a row that stays unmet. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` is the picture of the drawn conveyor, written by `make layout-png`. The `doc/datasheet_*.png` plots and `doc/datasheet_runs.md` are written by `make datasheet`, and `doc/thd_sweep.md` by `make thd-sweep`.

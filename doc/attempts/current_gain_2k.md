@@ -47,16 +47,16 @@ What matters for f0 at 70 °C is the rise of β from the trim point (27 °C and 
 
 ## Attempts
 
-Each attempt changed a copy of the conveyor's schematic. Every figure was run through `signoff sim` with a configuration under `build/dr30/` that holds the three signed corners plus ff with bcs passives at 0.5 V and 27 °C, and it comes from the schematic. The figures in the table are taken at fast_hot unless stated. The baseline on the schematic gives 18.75 % overshoot at fast_hot, 0.694 slew ratio at slow_cold and a follower delay of CCII A from 1.57 to 2.25 µs.
+Each attempt changed a copy of the conveyor's schematic, on the tree of commit 3f26794. Every figure was run through `signoff sim` with a configuration generated under `build/dr30/` that holds the three signed corners plus ff with bcs passives at 0.5 V and 27 °C, and it comes from the schematic. The run of each attempt is `build/dr30/run_NAME`, with NAME in the table (base for the conveyor as drawn). The figures in the table are taken at fast_hot unless stated. The baseline on the schematic gives 18.75 % overshoot at fast_hot, 0.694 slew ratio at slow_cold and a follower delay of CCII A from 1.57 to 2.25 µs.
 
-| Attempt | What and why | Current-gain error, 2 kHz | 4 kHz rows | Result |
-|---|---|---|---|---|
-| 1 | M3 and M4 at 10.2/3.9 µm (half W and half L, W/L kept) to halve their source width | 3.01 % | overshoot 310 % at tt | Rejected. Their gate-to-well area is the loop's only Miller capacitance, and a quarter of it leaves the follower oscillating. |
-| 2 | M3 and M4 at 10.2/7.8 µm, M5 at 4.1/3.9 µm (half W, same L, K kept) | 2.77 % | overshoot 57 %, gain error 2.37 % at slow_cold and 3.83 % in the 2 kHz conveyors | Rejected for the same reason, and E leaves its range. |
-| 3 | M3 and M4 at 10.2/15.6 µm, M5 at 4.1/7.8 µm (half W, gate area kept) | 2.81 % | overshoot 28.4 %, slew ratio 0.535, gain error 6.81 % at slow_cold | Rejected. W/L of a quarter moves E by about 50 mV and out of its range. |
-| 4 | M3 and M4 at 11.2/4.3 µm and M5 at 4.2/2 µm (W/L kept), with a 20 × 20 µm cap_cmim from E to X in place of the lost Miller area | 2.86 % (β rise 2.2 % and 2.1 %) | β error 2.59 % at slow_cold, overshoot 18.0 %, slew ratio 0.717, Rz of CCII B 153 R at slow_cold, delay 1.84 to 1.95 µs | Every conveyor row is met, but the specification allows no compensation capacitor, so this cannot be used. |
-| 5 | M5 alone at 4.2/2 µm (K kept), to shed 4 µm of source width | 4.04 % | overshoot 20.8 % | Rejected. The row still misses and the overshoot passes its 20 % target. |
-| 6 | M5's well moved from X to the bias well, so its junction current no longer enters X | 3.74 % | overshoot 40 %, gain error 2.10 % in the 2 kHz conveyors | Rejected. M5's well at X is part of the loop. |
+| Attempt | Run | What and why | Current-gain error, 2 kHz | 4 kHz rows | Result |
+|---|---|---|---|---|---|
+| 1 | a1 | M3 and M4 at 10.2/3.9 µm (half W and half L, W/L kept) to halve their source width | 3.01 % | overshoot 310 % at tt | Rejected. Their gate-to-well area is the loop's only Miller capacitance, and a quarter of it leaves the follower oscillating. |
+| 2 | a2 | M3 and M4 at 10.2/7.8 µm, M5 at 4.1/3.9 µm (half W, same L, K kept) | 2.77 % | overshoot 57 %, gain error 2.37 % at slow_cold and 3.83 % in the 2 kHz conveyors | Rejected for the same reason, and E leaves its range. |
+| 3 | a4 | M3 and M4 at 10.2/15.6 µm, M5 at 4.1/7.8 µm (half W, gate area kept) | 2.81 % | overshoot 28.4 %, slew ratio 0.535, gain error 6.81 % at slow_cold | Rejected. W/L of a quarter moves E by about 50 mV and out of its range. |
+| 4 | a9 | M3 and M4 at 11.2/4.3 µm and M5 at 4.2/2 µm (W/L kept), with a 20 × 20 µm cap_cmim from E to X in place of the lost Miller area (runs a6_16 to a8 sized the capacitor and the devices) | 2.86 % (β rise 2.2 % and 2.1 %) | β error 2.59 % at slow_cold, overshoot 18.0 %, slew ratio 0.717, Rz of CCII B 153 R at slow_cold, delay 1.84 to 1.95 µs | Every conveyor row is met, but the specification allows no compensation capacitor, so this cannot be used. |
+| 5 | a10 | M5 alone at 4.2/2 µm (K kept), to shed 4 µm of source width | 4.04 % | overshoot 20.8 % | Rejected. The row still misses and the overshoot passes its 20 % target. |
+| 6 | a11 | M5's well moved from X to the bias well, so its junction current no longer enters X | 3.74 % | overshoot 40 %, gain error 2.10 % in the 2 kHz conveyors | Rejected. M5's well at X is part of the loop. |
 
 Two testbench variants show the effect of the channel's choice of resistor and current (runs `build/dr30/run_half` and `build/dr30/run_full`).
 
