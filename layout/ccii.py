@@ -57,43 +57,43 @@ DEVICES = [
     ("DY2", "pmos", "5.5u", "4u", 1, "Y", "Y", "Y", "Y"),
     ("DX1", "pmos", "5.5u", "4u", 1, "X", "X", "X", "X"),
     ("DX2", "pmos", "5.5u", "4u", 1, "X", "X", "X", "X"),
-    ("DX3", "pmos", "8u", "2u", 1, "X", "X", "X", "X"),
-    ("DX4", "pmos", "8u", "2u", 1, "X", "X", "X", "X"),
-    ("DN1", "nmos", "1u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
-    ("DN2", "nmos", "1u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
-    ("DN3", "nmos", "0.5u", "4u", 1, "VSS", "VSS", "VSS", "VSS"),
-    ("DN4", "nmos", "0.5u", "4u", 1, "VSS", "VSS", "VSS", "VSS"),
-    ("DN5", "nmos", "10u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
-    ("DN6", "nmos", "10u", "2u", 1, "VSS", "VSS", "VSS", "VSS"),
 ]
 
 # Rows from top to bottom, each facing its routing channel. A group is (space before
-# it in um, well net or None for the substrate, devices from left to right).
+# it in um, well net or None for the substrate, devices from left to right). A pattern
+# such as ("ABBA", "M6", "M7") cuts two devices into equal pieces laid in that order,
+# with a dummy at each end, and a device is cut into as many pieces as its letter
+# appears over every pattern that names it.
 ROWS = [
     ("bias and pair", "down", [
         (0.0, "Y", ["DY1", "M1", "DY2"]),
         (3.0, "X", ["DX1", "M2", "DX2"]),
         (3.0, "VB", ["MVL", "MB1", "MJ", "MC"]),
         (3.0, "VDD", ["MVU"]),
+        (3.0, "X", [("ABBA", "M3", "M4"), "M5"]),
     ]),
-    ("push and mirror", "up", [
-        (0.0, None, ["DN1", "M6", "M7", "DN2"]),
-        (5.0, "X", ["DX3", "M3", "M4", "DX4", "M5"]),
+    ("mirror", "up", [
+        (0.0, None, [("ABBA", "M6", "M7")]),
     ]),
     ("pull", "down", [
-        (0.0, None, ["DN3", "M8", "M9", "DN4", "M10", "M11", "M12"]),
+        (0.0, None, [("ABABABA", "M8", "M9"), "M10", "M11", "M12"]),
     ]),
-    ("cascode", "up", [
-        (0.0, None, ["DN5", "M8C", "M9C", "DN6", "MCD"]),
+    ("pull and cascode", "up", [
+        (0.0, None, [("BABABAB", "M8", "M9"), ("ABBA", "M8C", "M9C"), "MCD"]),
     ]),
 ]
 
+# The two pull rows face one channel with their pieces one above the other, so the
+# lower row takes its drain pins at the left of each piece to keep its P8 and P9
+# stubs clear of the upper row's.
+DRAIN_PIN_LEFT = {"pull and cascode"}
+
 # track order of each channel, from its top
 CHANNELS = {
-    "A": ["VB", "VSS", "C", "S", "Y", "X", "IB", "E", "D", "R", "Z"],
+    "A": ["VB", "VSS", "C", "S", "Y", "X", "IB", "Z", "R", "E", "D"],
     "B": ["S", "R", "P8", "P9", "C", "X", "Z"],
 }
-CHANNEL_OF_ROW = {"bias and pair": "A", "push and mirror": "A", "pull": "B", "cascode": "B"}
+CHANNEL_OF_ROW = {"bias and pair": "A", "mirror": "A", "pull": "B", "pull and cascode": "B"}
 
 PORT_LABELS = ["VDD", "VSS", "IB", "Y", "X", "Z"]
 NET_LABELS = ["E", "D", "S", "R", "C", "P8", "P9", "VB"]
@@ -120,6 +120,7 @@ STUB_WIDTH = 300
 LINK_PITCH = 900
 BAR_WIDTH = 600
 PAD = 420
+DUMMY_LENGTH = 4000
 
 
 def say(text):
@@ -134,6 +135,10 @@ def size_of(text):
     return um(float(text.rstrip("u")))
 
 
+def text_of(size):
+    return f"{size / 1000:g}u"
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -142,6 +147,7 @@ class Drawing:
         self.layers = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.nets = defaultdict(db.Region)
         self.pcells = {}
+        self.centres = defaultdict(list)
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -184,6 +190,7 @@ class Row:
         self.name = name
         self.sign = 1 if facing == "up" else -1
         self.groups = groups
+        self.drain_left = name in DRAIN_PIN_LEFT
         self.y0 = 0
         self.pins = []
         self.rails = []
@@ -233,7 +240,7 @@ def draw_device(row, x, entry, rail_net):
         row.box("Metal1", strips[0] - 80, bottom, strips[-1] + 80, BACK_STRAP[1], source)
         if source != rail_net:
             row.pin(source, strips[0], BACK_CONTACT, "Metal1")
-        return body.width()
+        return body.width(), height
 
     # take the sources to the rail or to a back strap
     sources, drains = strips[0::2], strips[1::2]
@@ -260,9 +267,10 @@ def draw_device(row, x, entry, rail_net):
     for strip in drains:
         row.box("Metal1", strip - 80, 0, strip + 80, height + DRAIN_STRAP[1], drain)
         row.via(strip, height + DRAIN_VIA, "Metal1", "Metal2", drain)
-    row.box("Metal2", drains[0] - 450, height + DRAIN_STRAP[0], drains[-1] + 200, height + DRAIN_STRAP[1], drain)
-    row.pin(drain, drains[0], height + DRAIN_VIA, "Metal2")
-    return body.width()
+    pin = fingers[0][0] + 450 if row.drain_left else drains[0]
+    row.box("Metal2", min(drains[0], pin) - 450, height + DRAIN_STRAP[0], drains[-1] + 200, height + DRAIN_STRAP[1], drain)
+    row.pin(drain, pin, height + DRAIN_VIA, "Metal2")
+    return body.width(), height
 
 
 def draw_tap(row, left, right, y, net, rail_net):
@@ -275,29 +283,31 @@ def draw_tap(row, left, right, y, net, rail_net):
         row.pin(net, left + TAP // 2, y + TAP // 2, "Metal1")
 
 
-def front_of(well, names, devices):
-    front = max(size_of(devices[name][2]) // devices[name][4] for name in names) + FRONT
+def front_of(well, entries):
+    front = max(size_of(entry[2]) // entry[4] for entry in entries) + FRONT
     return front + TAP_GAP + TAP if well else front
 
 
-def draw_row(row, devices, x):
+def draw_row(row, x):
     """Place the row's groups from x and return the right edge."""
-    for space, well, names in row.groups:
+    for space, well, entries in row.groups:
         x += um(space)
         left = x
         x += WELL_MARGIN
         rail_net = "VDD" if well else "VSS"
         x += TAP + TAP_GAP if well else 0
-        for index, name in enumerate(names):
+        for index, entry in enumerate(entries):
             x += DEVICE_GAP if index else 0
-            x += draw_device(row, x, devices[name], rail_net)
+            width, height = draw_device(row, x, entry, rail_net)
+            row.drawing.centres[entry[0]].append((x + width / 2, row.y(height / 2)))
+            x += width
         if well:
-            front = front_of(well, names, devices)
+            front = front_of(well, entries)
             draw_tap(row, left + WELL_MARGIN, x, front - TAP, well, rail_net)
             row.box("NWell", left, BACK_STRAP[0] - 100, x + WELL_MARGIN, front + WELL_MARGIN)
         x += WELL_MARGIN
         if not well:
-            tie = row.drawing.pcell("ptap1", w=f"{(x - left) / 1000:g}u", l=f"{(RAIL[1] - RAIL[0]) / 1000:g}u")
+            tie = row.drawing.pcell("ptap1", w=text_of(x - left), l=text_of(RAIL[1] - RAIL[0]))
             row.place(tie, left, RAIL[0])
         if row.rails and row.rails[-1][0] == rail_net:
             row.rails[-1][2] = x
@@ -306,13 +316,76 @@ def draw_row(row, devices, x):
     return x
 
 
+def patterns():
+    return [item for _, _, groups in ROWS for _, _, items in groups for item in items if isinstance(item, tuple)]
+
+
+def piece_counts():
+    counts = defaultdict(int)
+    for pattern, first, second in patterns():
+        counts[first] += pattern.count("A")
+        counts[second] += pattern.count("B")
+    return counts
+
+
+def cut(entry, count):
+    """Return one of count equal pieces of a device, each with a share of its width and fingers."""
+    name, kind, w, l, ng, drain, gate, source, bulk = entry
+    if ng % count and count % ng:
+        raise SystemExit(f"ccii: {name} has {ng} fingers, which do not cut into {count} pieces")
+    fingers = max(ng // count, 1)
+    width = size_of(w)
+    if width % (count * fingers * 10):
+        raise SystemExit(f"ccii: {name} ({w}) does not cut into {count} pieces on the 10 nm grid")
+    return (name, kind, text_of(width // count), l, fingers, drain, gate, source, bulk)
+
+
+def dummy_beside(piece, well):
+    """Return a dummy as wide as a piece's finger, at most DUMMY_LENGTH long, tied to the well or VSS."""
+    _, kind, w, l, ng, *_ = piece
+    net = well or "VSS"
+    length = text_of(min(size_of(l), DUMMY_LENGTH))
+    return ("dummy", kind, text_of(size_of(w) // ng), length, 1, net, net, net, net)
+
+
+def expand(devices):
+    """Return ROWS with every pattern laid out as pieces between two dummies."""
+    counts = piece_counts()
+    rows = []
+    for name, facing, groups in ROWS:
+        expanded = []
+        for space, well, items in groups:
+            entries = []
+            for item in items:
+                if isinstance(item, str):
+                    entries.append(devices[item])
+                    continue
+                pattern, first, second = item
+                names = [first if letter == "A" else second for letter in pattern]
+                pieces = [cut(devices[name], counts[name]) for name in names]
+                entries += [dummy_beside(pieces[0], well), *pieces, dummy_beside(pieces[-1], well)]
+            expanded.append((space, well, entries))
+        rows.append((name, facing, expanded))
+    return rows
+
+
 def check_groups(devices):
     """Refuse a table in which a device is unplaced, placed twice, or sits outside a well of its bulk."""
-    placed = [name for _, _, groups in ROWS for _, _, names in groups for name in names]
-    problems = [f"{name} is not placed" for name in devices if name not in placed]
-    problems += [f"{name} is placed twice" for name in set(placed) if placed.count(name) > 1]
+    plain = [item for _, _, groups in ROWS for _, _, items in groups for item in items if isinstance(item, str)]
+    cut_up = {name for _, first, second in patterns() for name in (first, second)}
+    problems = [f"{name} is not in the device table" for name in plain + sorted(cut_up) if name not in devices]
+    if problems:
+        raise SystemExit("ccii: " + "; ".join(problems))
+    problems = [f"{name} is not placed" for name in devices if name not in plain and name not in cut_up]
+    problems += [f"{name} is placed twice" for name in set(plain) if plain.count(name) > 1 or name in cut_up]
+    for pattern, first, second in patterns():
+        if set(pattern) != {"A", "B"}:
+            problems.append(f"pattern {pattern} of {first} and {second} is not made of A and B")
+        if devices[first][1] != devices[second][1]:
+            problems.append(f"{first} and {second} are of different kinds")
     for _, _, groups in ROWS:
-        for _, well, names in groups:
+        for _, well, items in groups:
+            names = [name for item in items for name in ([item] if isinstance(item, str) else item[1:])]
             for name in names:
                 _, kind, *_, bulk = devices[name]
                 if (kind == "pmos") != bool(well) or bulk != (well or "VSS"):
@@ -321,12 +394,24 @@ def check_groups(devices):
         raise SystemExit("ccii: " + "; ".join(problems))
 
 
-def stack_rows(rows, devices):
+def centroid_offsets(drawing):
+    """Return the distance between the centres of each cut pair, x and y, in um."""
+    offsets = {}
+    for _, first, second in patterns():
+        means = []
+        for name in (first, second):
+            points = drawing.centres[name]
+            means.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
+        offsets[first, second] = ((means[1][0] - means[0][0]) / 1000, (means[1][1] - means[0][1]) / 1000)
+    return offsets
+
+
+def stack_rows(rows):
     """Give each row its place from the bottom up and return the track heights of each channel."""
     channels = {}
     y = -RAIL[0]
     for index, row in enumerate(reversed(rows)):
-        front = max(front_of(well, names, devices) for _, well, names in row.groups)
+        front = max(front_of(well, entries) for _, well, entries in row.groups)
         channel = CHANNEL_OF_ROW[row.name]
         if row.sign > 0:
             row.y0 = y + (ROW_GAP - RAIL[0] if index else 0)
@@ -409,13 +494,17 @@ def main():
 
     # place the rows and their channels
     drawing = Drawing()
-    rows = [Row(drawing, name, facing, groups) for name, facing, groups in ROWS]
-    channels = stack_rows(rows, devices)
+    rows = [Row(drawing, name, facing, groups) for name, facing, groups in expand(devices)]
+    channels = stack_rows(rows)
     right_edge = 0
     for row in rows:
-        right_edge = max(right_edge, draw_row(row, devices, 2 * BAR_WIDTH))
-        count = sum(len(names) for _, _, names in row.groups)
-        say(f"row {row.name}: {count} devices, {len(row.pins)} pins")
+        right_edge = max(right_edge, draw_row(row, 2 * BAR_WIDTH))
+        order = " | ".join(" ".join(entry[0] for entry in entries) for _, _, entries in row.groups)
+        say(f"row {row.name}, {len(row.pins)} pins: {order}")
+
+    # report how far each cut pair's centres lie apart
+    for (first, second), (dx, dy) in centroid_offsets(drawing).items():
+        say(f"centres of {first} and {second}: {dx:+.3f} um in x, {dy:+.3f} um in y")
 
     # wire the supplies and the signal nets
     links = [net for net in CHANNELS["A"] if net in CHANNELS["B"]]
@@ -441,7 +530,8 @@ def main():
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))
     box = drawing.top.dbbox()
-    say(f"{len(DEVICES)} devices, {box.width():.2f} x {box.height():.2f} um, written to {output}")
+    pieces = sum(len(entries) for row in rows for _, _, entries in row.groups)
+    say(f"{len(DEVICES)} devices in {pieces} PCells, {box.width():.2f} x {box.height():.2f} um, written to {output}")
 
 
 if __name__ == "__main__":

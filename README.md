@@ -206,18 +206,31 @@ make layout-png
 
 ![Layout of ccii](doc/ccii_layout.png)
 
-The cell is 135.3 µm wide and 58.2 µm high (7877 µm²). The script holds a device table, with the size and nets of every device and dummy, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
+The cell is 174.2 µm wide and 47.0 µm high (8180 µm²). The script holds a device table, with the size and nets of every device and of the pair's dummies, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
 
-| Row | Faces | Groups, left to right |
+| Row | Faces | Groups, left to right (d is a dummy) |
 |---|---|---|
-| bias and pair | down, into channel A | well Y (M1), well X (M2), well VB (MVL, MB1, MJ, MC), well VDD (MVU) |
-| push and mirror | up, into channel A | substrate (M6, M7), well X (M3, M4, M5) |
-| pull | down, into channel B | substrate (M8, M9, M10, M11, M12) |
-| cascode | up, into channel B | substrate (M8C, M9C, MCD) |
+| bias and pair | down, into channel A | well Y (DY1 M1 DY2), well X (DX1 M2 DX2), well VB (MVL MB1 MJ MC), well VDD (MVU), well X (d M3 M4 M4 M3 d M5) |
+| mirror | up, into channel A | substrate (d M6 M7 M7 M6 d) |
+| pull | down, into channel B | substrate (d M8 M9 M8 M9 M8 M9 M8 d M10 M11 M12) |
+| pull and cascode | up, into channel B | substrate (d M9 M8 M9 M8 M9 M8 M9 d d M8C M9C M9C M8C d MCD) |
 
-Each n-well holds only devices whose bulk is its net, and an ntap1 strip along its front ties it to that net. M1 and M2 stand in two equal wells side by side with the same orientation, each between two dummies. A dummy in a signal well ties its source, drain and gate to the well's net, and an NMOS dummy ties them to VSS. M6 and M7 stand side by side between dummies. M3 and M4, M8 and M9, and M8C and M9C are each drawn as one PCell with the finger count of the schematic, so their fingers are not interleaved, and each pair stands side by side with the same orientation between dummies. The script refuses a row table that leaves a device out, places one twice or puts one in a well of another bulk, and it stops if two nets of its wiring come closer than their metal's spacing.
+Each n-well holds only devices whose bulk is its net, and an ntap1 strip along its front ties it to that net. M1 and M2 stand in two equal wells side by side with the same orientation, each between two dummies. A dummy in a signal well ties its source, drain and gate to the well's net, and an NMOS dummy ties them to VSS.
 
-`signoff extract signoff/ccii.toml ccii` writes the netlist that every bench simulates to `build/extracted/ccii.spice`. Its devices are renumbered (X0, X1 and so on), each finger of M8 and M9 is a device of its own, and the dummies stay in it with all their terminals on one net. The ports keep their names, and the inner nets are named by their labels in lower case (e, d, s, r, c, p8, p9 and vb), so a deck probes them as `v(xa.e)`. A device probe such as `@n.xa.xm3.nsg13_lv_pmos[ids]` finds nothing in the extracted cell, so the xstage bench runs with `signoff sim signoff/nenwakefilter.toml xstage --schematic`.
+The mirror M6/M7 and the Z copies (M3/M4, M8/M9 and their cascodes M8C/M9C) are interleaved in common centroid, because β is the ratio of each pair and a gradient across two devices drawn side by side moves it with no mismatch draw to show it. The row table names each pair with a pattern such as `("ABBA", "M6", "M7")`. The script cuts every device of a pattern into as many equal pieces as its letter appears over all the patterns that name it, each piece a PCell of its own with the same orientation, and puts a dummy at each end. A dummy is as wide as the finger beside it and as long, up to 4 µm. The pieces take their width and finger count from the device table, so a new W, L or finger count there is drawn without other edits. The script stops if a device's fingers or width do not share out evenly on the 10 nm grid. The schematic is unchanged, because LVS merges the parallel pieces of a device.
+
+| Pair | Order | Piece W/L (µm) | Dummy W/L (µm) | Centre of the second against the first |
+|---|---|---|---|---|
+| M3/M4 | ABBA | 10.2/7.8 | 10.2/4 | 0 |
+| M6/M7 | ABBA | 1/32 | 1/4 | 0 |
+| M8/M9 | ABABABA over BABABAB | 0.5/4 | 0.5/4 | 0 in x, 2.0 µm lower in y |
+| M8C/M9C | ABBA | 5/8 | 5/4 | 0 |
+
+Seven and seven pieces cannot share a centre in one row, so M8 and M9 are laid in the two pull rows with the order reversed in the lower one, each piece of a row straight above one of the other device. This keeps the schematic's seven fingers of 0.5 µm. With four pieces of M8 in the upper row and four of M9 in the lower, their centres still lie 2.0 µm apart in y, one seventh of the 14 µm between the rows, against 31.7 µm in x when the two seven-finger PCells stood side by side. Because the lower pull row faces the same channel with the other device above each piece, it takes its drain pins at the left of each piece to keep its P8 and P9 stubs clear of the upper row's. `make gds` prints the row table and the centre offset of every pair as it draws.
+
+The script refuses a row table that leaves a device out, places one twice or puts one in a well of another bulk, and it stops if two nets of its wiring come closer than their metal's spacing.
+
+`signoff extract signoff/ccii.toml ccii` writes the netlist that every bench simulates to `build/extracted/ccii.spice`. Its devices are renumbered (X0, X1 and so on), each piece of a pair in the row table and each finger of M8 and M9 is a device of its own, and the dummies stay in it with all their terminals on one net. The ports keep their names, and the inner nets are named by their labels in lower case (e, d, s, r, c, p8, p9 and vb), so a deck probes them as `v(xa.e)`. A device probe such as `@n.xa.xm3.nsg13_lv_pmos[ids]` finds nothing in the extracted cell, so the xstage bench runs with `signoff sim signoff/nenwakefilter.toml xstage --schematic`.
 
 Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring, which gives E about 53 fF in all.
 
