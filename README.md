@@ -232,16 +232,32 @@ The script refuses a row table that leaves a device out, places one twice or put
 
 `signoff extract signoff/ccii.toml ccii` writes the netlist that every bench simulates to `build/extracted/ccii.spice`. Its devices are renumbered (X0, X1 and so on), each piece of a pair in the row table and each finger of M8 and M9 is a device of its own, and the dummies stay in it with all their terminals on one net. The ports keep their names, and the inner nets are named by their labels in lower case (e, d, s, r, c, p8, p9 and vb), so a deck probes them as `v(xa.e)`. A device probe such as `@n.xa.xm3.nsg13_lv_pmos[ids]` finds nothing in the extracted cell, so the xstage bench runs with `signoff sim signoff/nenwakefilter.toml xstage --schematic`.
 
-Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring, which gives E about 53 fF in all.
+Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring. In the extraction of commit ff2d676, E carries about 70 fF in all, 41 fF of it to X and 11 fF to D, whose track runs beside E's along the 140 µm mirror row.
 
-`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 3 signoff/ccii.toml` on commit 787a9f7 (2026-12-25) gave SIGNOFF PASS in about 20 s, with the figures below from the extracted cell, and `.ci/run` on a clean clone of commit 7b53495 gave the same.
+`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 1 signoff/ccii.toml` on commit ff2d676 (2026-12-25) gave SIGNOFF PASS in 21 s, with the figures below from the extracted cell. `make rules` on the same commit found no violation, with every N+ point within 6.0 µm of a substrate tie.
 
 | Check | Result |
 |---|---|
 | DRC (density and antenna rules not run) | clean |
 | LVS | match |
-| Follower gain error, limit 2 % | 0.41 % at tt, 0.56 % at slow_cold, 0.72 % at fast_hot |
+| Follower gain error, limit 2 % | 0.35 % at tt, 0.56 % at slow_cold, 0.69 % at fast_hot |
 | Layout fault | caught by LVS |
+
+The channel's rows that the drawn conveyor moves were run on the extracted cell of commit ff2d676 with `signoff sim -j 1 signoff/nenwakefilter.toml follower --corner tt,slow_cold,fast_hot --samples 0` and the same for the slew and stability benches. The Results table above still comes from the previous layout, because the whole channel configuration was not rerun.
+
+| Row, limit | tt | slow_cold | fast_hot | Previous layout, worst (Results table) |
+|---|---|---|---|---|
+| current_gain, 4 % | 0.91 % | 1.79 % | 2.61 % | 2.55 %, fast_hot |
+| follower_gain_error, 2 % | 0.35 % | 0.56 % | 0.69 % | 0.72 %, fast_hot |
+| rz_a, 40 R or more | 120 R | 66 R | 173 R | 54 R, slow_cold |
+| rz_b, 150 R or more | 300 R | 193 R | 311 R | 180 R, slow_cold |
+| slew_ratio, 0.6 or more | 0.758 | 0.701 | 0.779 | 0.685, slow_cold |
+| slew_each_edge, 2 V/ms or more | 9.41 V/ms | 10.25 V/ms | 8.24 V/ms | 8.26 V/ms, fast_hot |
+| stability, 25 % | 21.3 % | 21.9 % | 20.7 % | 20.4 %, slow_cold |
+
+Note that the overshoot rose by about 1.5 points at every corner and now misses the 20 % design target of the architecture (section Conveyor) at all three, while the row's 25 % holds. Moving D's track away from E's, which cut their coupling from 11 to 5 fF, raised it further (22.6 % at slow_cold), so the coupling between the two tracks is not the cause.
+
+The two circuit faults of the channel configuration were regenerated for this script and run on patched copies of commit ff2d676 by `signoff run -j 2 signoff/nenwakefilter.toml --only faults`, which runs each fault's row at every corner. `tests/faults/pull_mirror_two_fingers.patch` (M8 and M9 at two fingers, AB over BA) gave a slew ratio of 0.451 at tt, 0.389 at slow_cold and 0.437 at fast_hot, and `tests/faults/z_copy_ratio.patch` (M4 at half width) gave a current-gain error of 9.08 %, 8.83 % and 22.7 %, so both rows fail as they must.
 
 ## Layout rules
 

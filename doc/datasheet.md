@@ -164,7 +164,7 @@ The trim code is not a pin of the model. Give C1 and C2 at the code you want, wi
 
 ![Layout of the conveyor](ccii_layout.png)
 
-Only the conveyor is drawn. Its cell is 135.3 µm by 58.2 µm (7877 µm²), and the run `signoff run -j 3 signoff/ccii.toml` of commit 787a9f7 found it DRC clean (antenna and density rules not run) and matching its schematic in LVS. The input pair's devices M1 and M2 stand in two separate n-wells of equal size and surroundings, every well whose bulk carries a signal is a well of its own, and `make rules` finds every N+ area within 20 µm of a substrate tie (LU.b) and no wide-line spacing violation. The bias cell and the capacitor slices are not drawn yet.
+Only the conveyor is drawn. Its cell is 174.2 µm by 47.0 µm (8180 µm²), and the run `signoff run -j 1 signoff/ccii.toml` of commit ff2d676 found it DRC clean (antenna and density rules not run) and matching its schematic in LVS. The NMOS mirror and the Z copies with their cascodes are interleaved in common centroid between dummies. The input pair's devices M1 and M2 stand in two separate n-wells of equal size and surroundings, every well whose bulk carries a signal is a well of its own, and `make rules` finds every N+ area within 20 µm of a substrate tie (LU.b) and no wide-line spacing violation. The bias cell and the capacitor slices are not drawn yet.
 
 ## Not met or not covered
 
