@@ -257,7 +257,7 @@ The channel's rows that the drawn conveyor moves were run on the extracted cell 
 
 Note that the overshoot rose by about 1.5 points at every corner and now misses the 20 % design target of the architecture (section Conveyor) at all three, while the row's 25 % holds. Moving D's track away from E's, which cut their coupling from 11 to 5 fF, raised it further (22.6 % at slow_cold), so the coupling between the two tracks is not the cause.
 
-The two circuit faults of the channel configuration were regenerated for this script and run on patched copies of commit ff2d676 by `signoff run -j 2 signoff/nenwakefilter.toml --only faults`, which runs each fault's row at every corner. `tests/faults/pull_mirror_two_fingers.patch` (M8 and M9 at two fingers, AB over BA) gave a slew ratio of 0.451 at tt, 0.389 at slow_cold and 0.437 at fast_hot, and `tests/faults/z_copy_ratio.patch` (M4 at half width) gave a current-gain error of 9.08 %, 8.83 % and 22.7 %, so both rows fail as they must.
+The two circuit faults of the channel configuration were regenerated for this script. Each was applied to a copy of commit ff2d676, drawn with `make gds` and run with `signoff sim -j 2 signoff/nenwakefilter.toml BENCH --corner tt,slow_cold,fast_hot`. `tests/faults/pull_mirror_two_fingers.patch` (M8 and M9 at two fingers, AB over BA) gave a slew ratio of 0.451 at tt, 0.389 at slow_cold and 0.437 at fast_hot, and `tests/faults/z_copy_ratio.patch` (M4 at half width) gave a current-gain error of 9.08 %, 8.83 % and 22.7 %, so both rows fail as they must. `signoff run -j 2 signoff/nenwakefilter.toml --only faults` gave the same worst figures for its two patched runs, but it was stopped after 20 minutes in its unpatched run of the whole spec, which it takes one simulation at a time, so the faults check itself gave no verdict.
 
 ## Layout rules
 
