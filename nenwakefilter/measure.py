@@ -85,7 +85,19 @@ def _level_at(x: np.ndarray, level: np.ndarray, frequency: float) -> float:
     return float(np.interp(target, x, level))
 
 
-def band_pass(frequency, response) -> BandPass:
+def _reject_pair(reject_hz) -> tuple[float, float]:
+    try:
+        low, high = (float(value) for value in reject_hz)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"rejection needs two frequencies, not {reject_hz!r}") from None
+    if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+        raise MeasurementError(f"rejection frequencies must be positive, not {low:g} and {high:g}")
+    return min(low, high), max(low, high)
+
+
+def band_pass(frequency, response, reject_hz=(REJECT_LOW_HZ, REJECT_HIGH_HZ)) -> BandPass:
+    """Figures of a band-pass response, with the rejection judged at the two frequencies of reject_hz."""
+    reject_low_hz, reject_high_hz = _reject_pair(reject_hz)
     frequency, response = _check(frequency, response)
     x = np.log10(frequency)
     level = 20 * np.log10(np.abs(response))
@@ -96,8 +108,8 @@ def band_pass(frequency, response) -> BandPass:
     f_high = 10 ** _edge(x, level, threshold, index, +1)
     f0 = 10 ** peak_x
 
-    gain_low = _level_at(x, level, REJECT_LOW_HZ)
-    gain_high = _level_at(x, level, REJECT_HIGH_HZ)
+    gain_low = _level_at(x, level, reject_low_hz)
+    gain_high = _level_at(x, level, reject_high_hz)
     reject = min(gain_db - gain_low, gain_db - gain_high)
     return BandPass(
         f0_hz=f0,
@@ -109,3 +121,18 @@ def band_pass(frequency, response) -> BandPass:
         gain_low_db=gain_low,
         gain_high_db=gain_high,
     )
+
+
+def attenuation_db(frequency, response, tone_hz: float) -> float:
+    """Gain at the peak over the gain at tone_hz, in dB."""
+    try:
+        tone_hz = float(tone_hz)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"the tone must be a frequency, not {tone_hz!r}") from None
+    if not (math.isfinite(tone_hz) and tone_hz > 0):
+        raise MeasurementError(f"the tone must be a positive frequency, not {tone_hz!r}")
+    frequency, response = _check(frequency, response)
+    x = np.log10(frequency)
+    level = 20 * np.log10(np.abs(response))
+    _, gain_db, _ = _peak(x, level)
+    return gain_db - _level_at(x, level, tone_hz)

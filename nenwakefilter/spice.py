@@ -13,6 +13,7 @@ from . import NenwakeFilterError
 from .waveform import WaveformError, read_table
 
 DEFAULT_INCLUDES = ("ip/channel.spice", "ip/nenwakefilter.spice")
+TWO_TONE_INCLUDES = ("ip/channel.spice", "ip/channel2k.spice", "ip/nenwakefilter2.spice")
 DEFAULT_CLOAD = 0.5e-12
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 0.5
@@ -42,6 +43,7 @@ FAILURE_PATTERNS = [
     )
 ]
 STEPPING_FAILED = re.compile(r"stepping failed", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
 TRANSIENT_OP_DONE = re.compile(r"transient op finished successfully", re.IGNORECASE)
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
@@ -230,18 +232,70 @@ def rewrite_header(text: str) -> str:
 
 # Channel testbench
 
+@dataclass(frozen=True)
+class Top:
+    """A top cell as the testbench sees it: its outputs, and the one that SIGNOFF_CLOAD loads."""
+
+    subckt: str
+    outputs: tuple[str, ...]
+    loaded: str
+    options: tuple[str, ...] = ()
+
+    @property
+    def bits(self) -> int:
+        return TRIM_BITS * len(self.outputs)
+
+
+# Go straight to gmin stepping in the two-tone top. The plain Newton attempt failed at
+# every operating point there, and once stopped on a singular matrix at the node between
+# two R1 segments. gmin stepping reaches the same point, 1.5 s sooner a run of three.
+ONE_CHANNEL = Top("nenwakefilter", ("out",), "out")
+TWO_TONE = Top("nenwakefilter2", ("out", "out2"), "out2", options=("noopiter",))
+
+
 def bit_levels(code: int, vdd: float) -> list[float]:
     if not 0 <= code < 2 ** TRIM_BITS:
         raise SetupError(f"trim code {code} is out of range")
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
 
 
-def write_deck(condition: Condition, includes: list[Path], name: str, title: str) -> Path:
+def load_lines(top: Top, cload: float) -> list[str]:
+    lines = []
+    for output in top.outputs:
+        value = cload if output == top.loaded else DEFAULT_CLOAD
+        name = "CLOAD" + output.removeprefix("out")
+        lines.append(f"{name} {output} 0 {value:g}" if value > 0 else f"* {output.upper()} unloaded")
+    return lines
+
+
+def source_lines(tones: tuple[float, ...]) -> list[str]:
+    """The first tone rides on the aligned DC source, every further one is a source in series below it."""
+    if not tones:
+        raise SetupError("the input needs at least one tone")
+    nodes = ["src", *[f"src{index}" for index in range(1, len(tones))], "0"]
+    first = f"VSRC src {nodes[1]} dc {SEARCH_VDD / 2:g} ac 1 sin({SEARCH_VDD / 2:g} {TONE_AMPLITUDE:g} {tones[0]:g})"
+    further = [
+        f"VTONE{index} {nodes[index]} {nodes[index + 1]} dc 0 sin(0 {TONE_AMPLITUDE:g} {tones[index]:g})"
+        for index in range(1, len(tones))
+    ]
+    return [first, *further]
+
+
+def write_deck(
+    condition: Condition,
+    includes: list[Path],
+    name: str,
+    title: str,
+    top: Top = ONE_CHANNEL,
+    tones: tuple[float, ...] = (TONE_HZ,),
+) -> Path:
     header = rewrite_header(condition.header.read_text())
+    pins = [*top.outputs, "vcm", *[f"t{bit}" for bit in range(top.bits)]]
     lines = [
         f"* {title}",
         f".param vdd={SEARCH_VDD:g}",
         f".temp {SEARCH_TEMP:g}",
+        *[f".option {option}" for option in top.options],
         header.rstrip("\n"),
         f".include {condition.netlist}",
         *[f".include {path}" for path in includes],
@@ -253,14 +307,14 @@ def write_deck(condition: Condition, includes: list[Path], name: str, title: str
         "CREF vdd ibias 0.2p",
         "",
         "* Signal source and load",
-        f"VSRC src 0 dc {SEARCH_VDD / 2:g} ac 1 sin({SEARCH_VDD / 2:g} {TONE_AMPLITUDE:g} {TONE_HZ:g})",
+        *source_lines(tones),
         f"RSRC src in {SOURCE_RESISTANCE:g}",
-        f"CLOAD out 0 {condition.cload:g}" if condition.cload > 0 else "* OUT unloaded",
+        *load_lines(top, condition.cload),
         "",
         "* Trim bits",
-        *[line for bit in range(TRIM_BITS) for line in (f"VT{bit} tdrive{bit} 0 dc 0", f"RT{bit} tdrive{bit} t{bit} 10k")],
+        *[line for bit in range(top.bits) for line in (f"VT{bit} tdrive{bit} 0 dc 0", f"RT{bit} tdrive{bit} t{bit} 10k")],
         "",
-        "XDUT vdd 0 ibias in out vcm t0 t1 t2 t3 nenwakefilter",
+        f"XDUT vdd 0 ibias in {' '.join(pins)} {top.subckt}",
         ".end",
         "",
     ]
@@ -289,21 +343,23 @@ class Script:
         self.temp = temp
         self.add(f"option temp={number(temp)}")
 
-    def set_supply(self, vdd: float, code: int) -> None:
+    def set_supply(self, vdd: float, *codes: int) -> None:
+        """Set the supply and then every channel's code, T0 to T3 first, since the bit levels follow VDD."""
         self.add(f"alter vvdd dc = {number(vdd)}")
-        self.set_code(code, vdd)
+        for index, code in enumerate(codes):
+            self.set_code(code, vdd, index * TRIM_BITS)
 
-    def set_code(self, code: int, vdd: float) -> None:
+    def set_code(self, code: int, vdd: float, first_bit: int = 0) -> None:
         for bit, level in enumerate(bit_levels(code, vdd)):
-            self.add(f"alter vt{bit} dc = {number(level)}")
+            self.add(f"alter vt{first_bit + bit} dc = {number(level)}")
 
-    def align_input(self, offset: float, check_file: str, sine: bool = False) -> None:
+    def align_input(self, offset: float, check_file: str, sine: bool = False, tone_hz: float = TONE_HZ) -> None:
         """Bring the DC of IN to V(VCM) + offset by correcting the source twice."""
         self.analysis("op")
         for _ in range(2):
             self.add(f"let vnew = @vsrc[dc] + v(vcm) + {number(offset)} - v(in)", "alter vsrc dc = vnew")
             if sine:
-                self.add(f"alter vsrc sin = [ $&vnew {TONE_AMPLITUDE:g} {TONE_HZ:g} ]")
+                self.add(f"alter vsrc sin = [ $&vnew {TONE_AMPLITUDE:g} {tone_hz:g} ]")
             self.analysis("op")
         self.add("let check_in = v(in)", "let check_vcm = v(vcm)")
         self.write(check_file, "check_in", "check_vcm")
@@ -311,6 +367,30 @@ class Script:
     def write(self, name: str, *vectors: str) -> None:
         self.add(f"wrdata {name} {' '.join(vectors)}")
         self.outputs.append(name)
+
+
+def analyses(lines: list[str]) -> list[list[str]]:
+    """The log split at every analysis, each piece starting with its "Doing analysis" line."""
+    pieces: list[list[str]] = [[]]
+    for line in lines:
+        if ANALYSIS_TEMP.search(line):
+            pieces.append([])
+        pieces[-1].append(line)
+    return pieces
+
+
+def operating_point_recovery(lines: list[str]) -> str | None:
+    """How one analysis reached its operating point: "direct", "stepping" when a later gmin or source
+    stepping completed after a failed one, "transient" for the transient fallback, or None if it did not."""
+    failed = [index for index, line in enumerate(lines) if STEPPING_FAILED.search(line)]
+    if not failed:
+        return "direct"
+    later = lines[failed[-1] + 1:]
+    if any(TRANSIENT_OP_DONE.search(line) for line in later):
+        return "transient"
+    if any(STEPPING_DONE.search(line) for line in later):
+        return "stepping"
+    return None
 
 
 class Ngspice:
@@ -400,10 +480,12 @@ class Ngspice:
         for line in lines:
             if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
                 raise SimulationError(f"ngspice reported: {line.strip()} (see {self.log_path})")
-        if any(STEPPING_FAILED.search(line) for line in lines):
-            if not any(TRANSIENT_OP_DONE.search(line) for line in lines):
+        for segment in analyses(lines):
+            recovery = operating_point_recovery(segment)
+            if recovery is None:
                 raise SimulationError(f"the operating point did not converge (see {self.log_path})")
-            progress("an operating point needed the transient fallback of ngspice")
+            if recovery == "transient":
+                progress("an operating point needed the transient fallback of ngspice")
 
         # Compare the temperature of every analysis with the one asked for
         found = []

@@ -279,3 +279,121 @@ def test_bad_ngspice_output_fails(tmp_path, mode, message):
     assert code != 0
     assert figures == []
     assert message in stderr
+
+
+# Two-tone top
+
+TWO_TONE_STANDIN = "tests/cases/standin_two_tone.spice"
+TWO_TONE_BROKEN = "tests/cases/broken_two_tone.spice"
+TRIM_2K_FIGURES = [
+    "f0_hz",
+    "gain_db",
+    "q",
+    "reject_db",
+    "code",
+    "f0_untrimmed_hz",
+    "f0_code15_hz",
+    "f0_4k_hz",
+    "gain_4k_db",
+    "q_4k",
+    "reject_4k_db",
+    "code_4k",
+    "f0_untrimmed_4k_hz",
+    "f0_code15_4k_hz",
+    "atten_4k_in_2k_db",
+    "atten_2k_in_4k_db",
+]
+
+
+def octave_loss(ratio: float, q: float = 2.0) -> float:
+    return 10 * math.log10(1 + q ** 2 * (ratio - 1 / ratio) ** 2)
+
+
+def test_trim_2k_picks_both_codes(tmp_path):
+    print("trim_2k on the two-tone stand-in, 1 pF on OUT2")
+    environ = environment(tmp_path, extra={"SIGNOFF_CLOAD": "1e-12"})
+    code, figures, _ = command("trim_2k", environ, include=TWO_TONE_STANDIN)
+    assert code == 0
+    assert [name for name, _ in figures] == TRIM_2K_FIGURES
+    values = dict(figures)
+    print(f"codes {values['code_4k']:.0f} and {values['code']:.0f}, f0 {values['f0_4k_hz']:.1f} and {values['f0_hz']:.1f} Hz")
+
+    # The doubled capacitors halve f0 at every code, so both searches land on code 7
+    assert values["code_4k"] == 7 == expected_code(values["f0_untrimmed_4k_hz"])
+    assert values["code"] == 7
+    assert values["f0_4k_hz"] == pytest.approx(3999.0, rel=2e-3)
+    assert values["f0_hz"] == pytest.approx(values["f0_4k_hz"] / 2, rel=2e-3)
+    assert values["f0_untrimmed_hz"] == pytest.approx(values["f0_untrimmed_4k_hz"] / 2, rel=2e-3)
+    assert values["f0_code15_hz"] == pytest.approx(values["f0_code15_4k_hz"] / 2, rel=2e-3)
+    for name in ("q", "q_4k"):
+        assert values[name] == pytest.approx(2.0, rel=1e-2)
+    for name in ("gain_db", "gain_4k_db"):
+        assert values[name] == pytest.approx(0.0, abs=0.05)
+    assert values["reject_db"] == pytest.approx(octave_loss(0.25), abs=0.3)
+    assert values["reject_4k_db"] == pytest.approx(octave_loss(0.25), abs=0.3)
+    assert values["atten_4k_in_2k_db"] == pytest.approx(octave_loss(4000 / values["f0_hz"]), abs=0.1)
+    assert values["atten_2k_in_4k_db"] == pytest.approx(octave_loss(values["f0_4k_hz"] / 2000), abs=0.1)
+
+    # Only OUT2 takes the condition's load
+    deck = (tmp_path / "run" / "trim_2k.sp").read_text().splitlines()
+    assert "CLOAD out 0 5e-13" in deck
+    assert "CLOAD2 out2 0 1e-12" in deck
+    assert (tmp_path / "run" / "search_2k_ac_15.dat").is_file()
+
+
+def test_trim_2k_holds_the_codes_at_the_condition(tmp_path):
+    print("trim_2k on the two-tone stand-in at 70 C and 0.45 V")
+    environ = environment(tmp_path, vdd=0.45, temp=70)
+    code, figures, _ = command("trim_2k", environ, include=TWO_TONE_STANDIN)
+    assert code == 0
+    values = dict(figures)
+    assert values["code_4k"] == values["code"] == 7
+    log = (tmp_path / "run" / "trim_2k.log").read_text()
+    assert "Doing analysis at TEMP = 70.000000" in log
+    assert "alter vt7 dc = 0.0" in log and "alter vt6 dc = 0.45" in log
+
+
+def test_tone_2k_on_standin(tmp_path):
+    print("tone_2k on the two-tone stand-in at the typical corner")
+    code, figures, _ = command("tone_2k", environment(tmp_path), include=TWO_TONE_STANDIN)
+    assert code == 0
+    assert [name for name, _ in figures] == [
+        "passband_db",
+        "passband_db",
+        "passband_low_db",
+        "passband_high_db",
+        "passband_4k_low_db",
+        "passband_4k_high_db",
+        "vcm_ripple_uv",
+    ]
+    values = dict(figures[2:])
+
+    # The trimmed channels sit at 1999.5 and 3999 Hz, a hair from their tones
+    for name in ("passband_low_db", "passband_high_db", "passband_4k_low_db", "passband_4k_high_db"):
+        assert values[name] == pytest.approx(0.0, abs=0.05)
+    assert 0 <= values["vcm_ripple_uv"] < 1
+
+    run = tmp_path / "run"
+    for name, offset in (("low", -0.025), ("high", 0.025)):
+        rows = (run / f"tone_{name}_dc.dat").read_text().splitlines()
+        check_in, check_vcm = (float(value) for value in rows[1].split()[1:])
+        assert check_in - check_vcm == pytest.approx(offset, abs=1e-3)
+    deck = (run / "tone_2k.sp").read_text()
+    assert "sin(0.25 0.05 2000)" in deck and "VTONE1 src1 0 dc 0 sin(0 0.05 4000)" in deck
+
+
+@pytest.mark.parametrize("name", ["trim_2k", "tone_2k"])
+def test_two_tone_commands_fail_on_a_broken_top(tmp_path, name):
+    print(f"{name} on a stand-in that refers to a missing cell, then on a missing file")
+    code, figures, stderr = command(name, environment(tmp_path / "broken"), include=TWO_TONE_BROKEN)
+    assert code != 0 and figures == []
+    assert "ngspice reported" in stderr
+    code, figures, stderr = command(name, environment(tmp_path / "absent"), include="tests/cases/absent.spice")
+    assert code != 0 and figures == []
+    assert "missing" in stderr
+
+
+def test_trim_2k_fails_on_the_one_channel_top(tmp_path):
+    print("trim_2k against the one-channel stand-in, which has no OUT2")
+    code, figures, stderr = command("trim_2k", environment(tmp_path), include=STANDIN)
+    assert code != 0 and figures == []
