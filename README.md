@@ -16,7 +16,7 @@ nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up rece
             |                                +-----------+  |
             +-------------------------------------------LP--+--= C2 (4 slices) -- VSS
 
-  IBIAS --> bias mirror --> IB of CCII A, IB of CCII B, two reserved sinks, VCM
+  IBIAS --> bias mirror --> IB of CCII A, IB of CCII B, two half-current sinks for a 2 kHz channel, VCM
 ```
 
 The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s² + s/(R2·C1) + 1/(R1·R2·C1·C2)) for ideal conveyors. LP carries the low-pass response and swings twice the output at f0.
@@ -78,8 +78,49 @@ A change of trim code needs 15 to 20 ms to settle, because a bank that is switch
 | capbank | ip/capbank.spice | TOP VDD VSS T0 T1 T2 T3 |
 | channel | ip/channel.spice | VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3 |
 | nenwakefilter | ip/nenwakefilter.spice | VDD VSS IBIAS IN OUT VCM T0 T1 T2 T3 |
+| channel2k | ip/channel2k.spice | VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3 |
+| nenwakefilter2 | ip/nenwakefilter2.spice | VDD VSS IBIAS IN OUT OUT2 VCM T0 T1 T2 T3 T4 T5 T6 T7 |
 
 The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X and an NMOS mirror load, so the Y − X error forms at one node (E). M3 pushes X from that node. M8 pulls with seven times the current that J leaves after a replica of the push (M5, K = 1.25) is taken from it, so the pull can rise to 7 J on a falling edge while the push rises freely on a rising one, and the quiescent current is set by matching to the IB branch. The bias devices sit in a well held at VDD/2 by a PMOS divider, so the pair's current does not follow the process through their bulk. M4 and M9 copy both halves to Z. The pull devices are cascoded because the LV NMOS has an Early voltage of only a few volts. The capbank slice needs VDD for the PMOS keepers that hold an off switch's middle node high, which keeps the off banks from damping the filter.
+
+## Two-tone top
+
+The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 16 and 4 capbank slices and the same conveyors. Both conveyors run at half the current (12 nA from IBA1, 5 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is six fingers of the reference's unit device, and IBB1 is two fingers plus a stacked pair of single fingers, which carries half a finger. An operating point of the two-tone top at each signed corner, with every cell from its schematic, put IBA1 at 0.504 to 0.506 of IBA0 and IBB1 at 0.499 to 0.503 of IBB0. In the one-channel top both sinks are open and draw nothing.
+
+| Port | Direction | Description |
+|---|---|---|
+| OUT2 | output | 2 kHz band-pass output, high impedance, 0.1 to 0.9 pF load and no DC load |
+| T4 to T7 | input | static trim code of the 2 kHz channel, T7 is the MSB, code 0 is the highest f0 |
+
+Every other port is as in the one-channel top. Note that the two channels' R1 load IN in parallel (2.4 and 4.8 MΩ), which is negligible beside the 20 kΩ source.
+
+The bench `trim_2k` picks the 4 kHz code nearest 3985 Hz with the 2 kHz channel at code 0, then the 2 kHz code nearest 1992.5 Hz with the 4 kHz code held, both at 27 °C and 0.5 V. It then measures both channels with both codes held at the condition's temperature and supply. OUT carries 0.5 pF, and OUT2 takes the row's load (0.5 pF unless a row gives one). The 2 kHz figures keep the names of the trim bench (`f0_hz`, `q`, `gain_db`, `reject_db` at 0.5 and 8 kHz, `code`, `f0_untrimmed_hz`, `f0_code15_hz`). The 4 kHz figures carry `4k` in their names (`f0_4k_hz`, `q_4k`, `gain_4k_db`, `code_4k` and so on). `atten_4k_in_2k_db` is the 2 kHz channel's gain at its f0 over its gain at 4 kHz, and `atten_2k_in_4k_db` the reverse. The bench `tone_2k` trims both channels the same way and passes 100 mVpp tones at 2 and 4 kHz together into IN, with IN's DC at VCM − 25 mV and at VCM + 25 mV. It prints the gain of OUT2 at 2 kHz as `passband_db`, that of OUT at 4 kHz beside it, and the 4 kHz amplitude on VCM as `vcm_ripple_uv`. Run either one at one corner with:
+
+```
+signoff sim -j 2 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --out build/sim_trim_2k_tt
+```
+
+The figures below come from `signoff sim` of commit 08b8102 on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The trim_2k runs are `build/sim_trim_2k_tt`, `build/sim_trim_2k_slow_cold` and `build/sim_trim_2k_fast_hot`, and the tone_2k run is `build/sim_tone_2k_tt`. Trimmed figures are at the corner's own temperature and supply.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| 2 kHz f0 at code 0 and code 15, 27 °C, 0.5 V | 2683.9 and 1386.5 Hz | 1953.8 and 1009.2 Hz | 3970.7 and 2050.6 Hz | |
+| 2 kHz code | 6 | 0 | 15 | |
+| 2 kHz f0 after trim, 27 °C, 0.45 to 0.55 V | 1950.8 to 1957.4 Hz | 1953.8 to 1957.6 Hz | 2046.7 to 2055.1 Hz | 1940 to 2060 Hz |
+| 2 kHz f0 at 0 and 70 °C, 0.45 and 0.55 V | 1830.8 to 2224.3 Hz | 1832.6 to 2233.6 Hz | 1922.5 to 2293.4 Hz | 1700 to 2300 Hz |
+| 2 kHz f0 after trim with 0.1 and 0.9 pF on OUT2 | 1965.1 and 2033.4 Hz | 1968.8 and 1939.1 Hz | 2060.5 and 2040.8 Hz | 1940 to 2060 Hz |
+| 2 kHz Q | 1.930 | 1.849 | 2.081 | 1.7 to 2.3 |
+| 2 kHz gain at f0 | −0.09 dB | −0.44 dB | +0.47 dB | ±1 dB |
+| 2 kHz rejection at 0.5 and 8 kHz | 17.0 dB | 16.1 dB | 16.6 dB | 14 dB or more |
+| 4 kHz code, f0 after trim, 27 °C, 0.45 to 0.55 V | 6, 3904.8 to 3909.6 Hz | 0, 3911.9 to 3916.9 Hz | 15, 4093.8 to 4103.9 Hz | 3880 to 4120 Hz |
+| 4 kHz Q and gain at f0 | 1.942, −0.02 dB | 1.854, −0.43 dB | 2.100, +0.62 dB | |
+| 4 kHz tone in the 2 kHz channel, down by | 10.0 dB | 10.5 dB | 8.4 dB | 8 dB or more |
+| 2 kHz tone in the 4 kHz channel, down by | 9.5 dB | 8.3 dB | 12.0 dB | 8 dB or more |
+| 2 kHz tone at OUT2, IN at VCM − 25 and + 25 mV | −0.29 and +0.01 dB | | | ±1 dB |
+| 4 kHz tone at OUT in the same runs | −0.27 and +0.02 dB | | | |
+| 4 kHz ripple on VCM, both tones passing | 1.33 µV | | | 100 µV |
+
+The 4 kHz channel gives the same f0, Q and gain in the two-tone top as in the one-channel top, to within 0.2 Hz, 0.002 and 0.01 dB. The 2 kHz grid spans about 0.2 % more than half the 4 kHz grid between slow_cold and fast_hot, so f0_trimmed_load_2k misses by 0.05 % at both ends. The Q mismatch row of the 2 kHz channel has not been run. One trim_2k run took about 145 s of CPU time and one tone_2k run 204 s. A corner's ten trim_2k conditions took 23 to 25 min with one process.
 
 ## Using the project
 
@@ -120,8 +161,10 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | Module | Does |
 |---|---|
 | spice | runs ngspice in pipe mode, one process per search so that a mismatch sample holds across runs |
-| measure | f0 as the interpolated peak of \|H\|, gain at f0, Q from the −3 dB points, rejection at 1 and 16 kHz |
-| trim | searches the code at 27 °C and 0.5 V, then measures at the corner's own temperature and supply |
+| measure | f0 as the interpolated peak of \|H\|, gain at f0, Q from the −3 dB points, rejection at two frequencies (1 and 16 kHz unless given), attenuation at another channel's tone |
+| trim | searches the code of one channel at 27 °C and 0.5 V, then measures at the corner's own temperature and supply |
+| trim_2k | searches the 4 kHz code and then the 2 kHz code of the two-tone top, and measures both channels with both codes held |
+| tone_2k | runs 2 and 4 kHz tones together through the trimmed two-tone top and measures each channel's passband gain and the 4 kHz ripple on VCM |
 | modelrecord | runs the model at every code and temperature and writes its record |
 | procedure | builds each process corner's header from the PDK and runs trim at the five corners side by side |
 | tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
