@@ -14,11 +14,11 @@ I n 0 10n
 .ends sink_b
 
 .subckt load_r1 a b sub
-XR a b sub rhigh w=0.5u l=745u
+XR a b sub rhigh w=0.5u l=611.7u
 .ends load_r1
 
 .subckt load_r2 a b sub
-XR a b sub rhigh w=0.5u l=791u
+XR a b sub rhigh w=0.5u l=617.7u
 .ends load_r2
 
 .include follower.inc

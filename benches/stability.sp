@@ -22,41 +22,41 @@ RBCB ibcb 0 10G
 VYS yss 0 dc {vdd/2} pulse({vdd/2} {vdd/2+5m} 100u 1u 1u 1 2)
 RYSA yss ysa 20k
 XSA vdd 0 ibsa ysa xsa zsa ccii
-XRSA xsa vcm 0 rhigh w=0.5u l=745u
+XRSA xsa vcm 0 rhigh w=0.5u l=611.7u
 CXSA xsa 0 10p
 CZSA zsa 0 10p
-XRZSA zsa vcm 0 rhigh w=0.5u l=745u
+XRZSA zsa vcm 0 rhigh w=0.5u l=611.7u
 RYSB yss ysb 20k
 XSB vdd 0 ibsb ysb xsb zsb ccii
-XRSB xsb vcm 0 rhigh w=0.5u l=791u
+XRSB xsb vcm 0 rhigh w=0.5u l=617.7u
 CXSB xsb 0 10p
 CZSB zsb 0 10p
-XRZSB zsb vcm 0 rhigh w=0.5u l=745u
+XRZSB zsb vcm 0 rhigh w=0.5u l=611.7u
 
 * AC: X loaded by R alone, as in the filter, and by R with 10 pF
 VYA ysac 0 dc {vdd/2} ac 1
 RYRA ysac yra 20k
 XRA vdd 0 ibra yra xra zra ccii
-XRRA xra vcm 0 rhigh w=0.5u l=745u
+XRRA xra vcm 0 rhigh w=0.5u l=611.7u
 CZRA zra 0 10p
-XRZRA zra vcm 0 rhigh w=0.5u l=745u
+XRZRA zra vcm 0 rhigh w=0.5u l=611.7u
 RYRB ysac yrb 20k
 XRB vdd 0 ibrb yrb xrb zrb ccii
-XRRB xrb vcm 0 rhigh w=0.5u l=791u
+XRRB xrb vcm 0 rhigh w=0.5u l=617.7u
 CZRB zrb 0 10p
-XRZRB zrb vcm 0 rhigh w=0.5u l=745u
+XRZRB zrb vcm 0 rhigh w=0.5u l=611.7u
 RYCA ysac yca 20k
 XCA vdd 0 ibca yca xca zca ccii
-XRCA xca vcm 0 rhigh w=0.5u l=745u
+XRCA xca vcm 0 rhigh w=0.5u l=611.7u
 CXCA xca 0 10p
 CZCA zca 0 10p
-XRZCA zca vcm 0 rhigh w=0.5u l=745u
+XRZCA zca vcm 0 rhigh w=0.5u l=611.7u
 RYCB ysac ycb 20k
 XCB vdd 0 ibcb ycb xcb zcb ccii
-XRCB xcb vcm 0 rhigh w=0.5u l=791u
+XRCB xcb vcm 0 rhigh w=0.5u l=617.7u
 CXCB xcb 0 10p
 CZCB zcb 0 10p
-XRZCB zcb vcm 0 rhigh w=0.5u l=745u
+XRZCB zcb vcm 0 rhigh w=0.5u l=611.7u
 
 .control
 set num_threads=1

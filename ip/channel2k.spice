@@ -5,16 +5,16 @@
 * input resistor and summing conveyor
 * Each resistor is two segments of its 4 kHz counterpart, so the ratio between
 * the channels is set by matching and not by the rhigh head resistance.
-XR1A IN R1M VSS rhigh w=0.5u l=745u            $ first half of R1, the 4 kHz R1 (2.41 Mohm)
-XR1B R1M XA VSS rhigh w=0.5u l=745u            $ second half, R1 = 4.82 Mohm for half the f0 at the same capacitors
+XR1A IN R1M VSS rhigh w=0.5u l=611.7u          $ first half of R1, the 4 kHz R1 (1.98 Mohm)
+XR1B R1M XA VSS rhigh w=0.5u l=611.7u          $ second half, R1 = 3.96 Mohm for half the f0 at the same capacitors
 XA VDD VSS IBA LP XA OUT ccii                  $ 12 nA from IBA1, half the current at twice R keeps R/Rz and w0 tau
 
 * damping resistor and integrating conveyor
-XR2A OUT R2M VSS rhigh w=0.5u l=791u           $ first half of R2, the 4 kHz R2
-XR2B R2M XB VSS rhigh w=0.5u l=791u            $ second half, keeps R2/R1 at 1.06 as in the 4 kHz channel
+XR2A OUT R2M VSS rhigh w=0.5u l=617.7u         $ first half of R2, the 4 kHz R2
+XR2B R2M XB VSS rhigh w=0.5u l=617.7u          $ second half, keeps R2/R1 at 1.01 as in the 4 kHz channel
 XB VDD VSS IBB VCM XB LP ccii
 
-* C1 on OUT, sixteen slices
+* C1 on OUT, twenty slices
 XC1S1 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S2 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S3 OUT VDD VSS T0 T1 T2 T3 capbank
@@ -31,12 +31,17 @@ XC1S13 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S14 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S15 OUT VDD VSS T0 T1 T2 T3 capbank
 XC1S16 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S17 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S18 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S19 OUT VDD VSS T0 T1 T2 T3 capbank
+XC1S20 OUT VDD VSS T0 T1 T2 T3 capbank
 
-* C2 on LP, four slices
+* C2 on LP, five slices
 XC2S1 LP VDD VSS T0 T1 T2 T3 capbank
 XC2S2 LP VDD VSS T0 T1 T2 T3 capbank
 XC2S3 LP VDD VSS T0 T1 T2 T3 capbank
 XC2S4 LP VDD VSS T0 T1 T2 T3 capbank
+XC2S5 LP VDD VSS T0 T1 T2 T3 capbank
 
 * estimated wire loads
 XWIN IN VSS cparasitic c=20f
@@ -44,7 +49,7 @@ XWXA XA VSS cparasitic c=15f
 XWXB XB VSS cparasitic c=15f
 XWR1M R1M VSS cparasitic c=5f                  $ link between the R1 segments
 XWR2M R2M VSS cparasitic c=5f                  $ link between the R2 segments
-XWLP LP VSS cparasitic c=60f                   $ runs to the four slices of C2 and to CCII A
-XWOUT OUT VSS cparasitic c=150f                $ runs along the sixteen slices of C1
+XWLP LP VSS cparasitic c=75f                   $ runs to the five slices of C2 and to CCII A, 15 fF a slice
+XWOUT OUT VSS cparasitic c=190f                $ runs along the twenty slices of C1, 9.5 fF a slice
 
 .ends channel2k

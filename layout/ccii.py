@@ -348,6 +348,18 @@ def dummy_beside(piece, well):
     return ("dummy", kind, text_of(size_of(w) // ng), length, 1, net, net, net, net)
 
 
+def merge_neighbours(pieces):
+    """Join neighbouring pieces of one device into one PCell, so that they share a drain."""
+    merged = [pieces[0]]
+    for piece in pieces[1:]:
+        name, kind, w, l, ng, *nets = merged[-1]
+        if piece[0] == name:
+            merged[-1] = (name, kind, text_of(size_of(w) + size_of(piece[2])), l, ng + piece[4], *nets)
+        else:
+            merged.append(piece)
+    return merged
+
+
 def expand(devices):
     """Return ROWS with every pattern laid out as pieces between two dummies."""
     counts = piece_counts()
@@ -362,7 +374,7 @@ def expand(devices):
                     continue
                 pattern, first, second = item
                 names = [first if letter == "A" else second for letter in pattern]
-                pieces = [cut(devices[name], counts[name]) for name in names]
+                pieces = merge_neighbours([cut(devices[name], counts[name]) for name in names])
                 entries += [dummy_beside(pieces[0], well), *pieces, dummy_beside(pieces[-1], well)]
             expanded.append((space, well, entries))
         rows.append((name, facing, expanded))
