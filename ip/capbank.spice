@@ -2,7 +2,7 @@
 .subckt capbank TOP VDD VSS T0 T1 T2 T3
 
 * set the base capacitance
-XCBASE TOP VSS cap_cmim w=31.1u l=31.1u $ 1.45 pF, placed on the extracted conveyor so that the rows f0_trimmed_load at slow_cold (code 0, 0.9 pF) and at fast_hot (code 15, 0.1 pF) keep equal slack
+XCBASE TOP VSS cap_cmim w=31.07u l=31.07u $ 1.45 pF, placed on the extracted conveyor so that the rows f0_trimmed_load at slow_cold (code 0, 0.9 pF) and at fast_hot (code 15, 0.1 pF) keep equal slack
 
 * An off bank's bottom plate floats and is charged only by XN1 leakage. Its shunt
 * conductance falls roughly as C/t, so it reaches 0.2 nS about 15 ms after a bank
