@@ -2,15 +2,15 @@
 
 .param vdd=0.5
 
-* CCII A at 24 nA with R1, CCII B at 10 nA with R2
+* CCII A at 22 nA with R1, CCII B at 14 nA with R2
 * The sinks hold literal values because a .param value is rounded to 15 digits,
 * which moves the figures in their sixth digit.
 .subckt sink_a n
-I n 0 24n
+I n 0 22n
 .ends sink_a
 
 .subckt sink_b n
-I n 0 10n
+I n 0 14n
 .ends sink_b
 
 .subckt load_r1 a b sub

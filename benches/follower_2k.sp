@@ -2,13 +2,13 @@
 
 .param vdd=0.5
 
-* CCII A at 12 nA, CCII B at 5 nA
+* CCII A at 11 nA, CCII B at 7 nA
 .subckt sink_a n
-I n 0 12n
+I n 0 11n
 .ends sink_a
 
 .subckt sink_b n
-I n 0 5n
+I n 0 7n
 .ends sink_b
 
 * R1 and R2 of the 2 kHz channel, each two segments of the 4 kHz resistor

@@ -4,14 +4,14 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (24 nA) and CCII B (10 nA), with a real output impedance
-IBUA ibua 0 24n
+* bias currents of CCII A (22 nA) and CCII B (14 nA), with a real output impedance
+IBUA ibua 0 22n
 RBUA ibua 0 10G
-IBDA ibda 0 24n
+IBDA ibda 0 22n
 RBDA ibda 0 10G
-IBUB ibub 0 10n
+IBUB ibub 0 14n
 RBUB ibub 0 10G
-IBDB ibdb 0 10n
+IBDB ibdb 0 14n
 RBDB ibdb 0 10G
 
 * order up: Y steps up at 100 us and back down at 400 us

@@ -4,18 +4,18 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (24 nA) and CCII B (10 nA), with a real output impedance
-IBSA ibsa 0 24n
+* bias currents of CCII A (22 nA) and CCII B (14 nA), with a real output impedance
+IBSA ibsa 0 22n
 RBSA ibsa 0 10G
-IBSB ibsb 0 10n
+IBSB ibsb 0 14n
 RBSB ibsb 0 10G
-IBRA ibra 0 24n
+IBRA ibra 0 22n
 RBRA ibra 0 10G
-IBRB ibrb 0 10n
+IBRB ibrb 0 14n
 RBRB ibrb 0 10G
-IBCA ibca 0 24n
+IBCA ibca 0 22n
 RBCA ibca 0 10G
-IBCB ibcb 0 10n
+IBCB ibcb 0 14n
 RBCB ibcb 0 10G
 
 * step: 5 mV on Y with a 1 us edge, X into R and 10 pF, Z into C2

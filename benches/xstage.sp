@@ -4,10 +4,10 @@
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 
-* bias currents of CCII A (24 nA) and CCII B (10 nA), with a real output impedance
-IBA iba 0 24n
+* bias currents of CCII A (22 nA) and CCII B (14 nA), with a real output impedance
+IBA iba 0 22n
 RBA iba 0 10G
-IBB ibb 0 10n
+IBB ibb 0 14n
 RBB ibb 0 10G
 
 * each conveyor as in the follower deck, Z held at VCM
@@ -20,9 +20,9 @@ XR2 xb vcm 0 rhigh w=0.5u l=617.7u
 VZB zb vcm 0
 
 * 100 mV steps up and back down into 10 pF, as in the slew deck
-IBSA ibsa 0 24n
+IBSA ibsa 0 22n
 RBSA ibsa 0 10G
-IBSB ibsb 0 10n
+IBSB ibsb 0 14n
 RBSB ibsb 0 10G
 VYS ysu 0 dc {vdd/2-0.05} pulse({vdd/2-0.05} {vdd/2+0.05} 100u 1u 1u 300u 1)
 RYSA ysu ysa 20k
