@@ -4,7 +4,8 @@ import math
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from collections.abc import Callable
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,8 @@ from .slew import LOAD_FARAD
 from .slew import measure as measure_slew
 from .spice import (
     BIAS_CURRENT,
+    DEFAULT_INCLUDES,
+    ONE_CHANNEL,
     SOURCE_RESISTANCE,
     TONE_HZ,
     TRIM_BITS,
@@ -23,6 +26,7 @@ from .spice import (
     Script,
     SetupError,
     SimulationError,
+    Top,
     bit_levels,
     number,
     progress,
@@ -31,16 +35,13 @@ from .spice import (
     run_command,
     write_deck,
 )
-from .trim import add_sweep, arguments, measure_at_condition, read_response, search
+from .trim import CHANNEL_4K, Channel, add_sweep, arguments, read_response, response_figures, search, sweep_at_condition
 from .waveform import Table, WaveformError
 
 SOURCE = Path(__file__).resolve().parents[1] / "model" / "nenwakefilter.va"
 COMPILED = "nenwakefilter.osdi"
 LOW_HZ = 100.0
 HIGH_HZ = TONE_HZ
-BLOCK_SWEEP = f"ac lin 3 {LOW_HZ:g} {HIGH_HZ:g}"
-BLOCK_NOISE = "dec 10 1k 10k"
-CHANNEL_NOISE = "dec 50 1k 10k"
 SENSE_GAIN = 1e6
 CONDUCTANCE_FLOOR = 1e-4
 CONVEYORS = ("a", "b")
@@ -52,19 +53,75 @@ EXCITATIONS = {
     "z": ["vz_a", "vz_b"],
 }
 
-# Channel elements that the model's equations stand for, as ip/channel.spice connects them
+# Conveyors and filter resistor ends that the model's equations stand for, as ip/channel.spice connects them
 TOPOLOGY = {
-    "XR1": (("IN", "XA", "VSS"), "rhigh"),
-    "XR2": (("OUT", "XB", "VSS"), "rhigh"),
     "XA": (("VDD", "VSS", "IBA", "LP", "XA", "OUT"), "ccii"),
     "XB": (("VDD", "VSS", "IBB", "VCM", "XB", "LP"), "ccii"),
 }
+RESISTOR_ENDS = {"1": ("IN", "XA"), "2": ("OUT", "XB")}
 LOAD_MODELS = ("capbank", "cparasitic")
 LOAD_SUPPLIES = ("VDD", "VSS", *[f"T{bit}" for bit in range(TRIM_BITS)])
+TOPOLOGY_NODES = ("VDD", "VSS", "IN", "OUT", "VCM", "IBA", "IBB", "LP", "XA", "XB")
+BIAS_PORTS = ("IBA0", "IBB0", "IBA1", "IBB1")
 
 
 class ModelError(NenwakeFilterError):
     """A block measurement that gives no usable model parameter."""
+
+
+def search_one(simulator: Ngspice) -> tuple[tuple[int, ...], dict[int, BandPass]]:
+    code, results = search(simulator)
+    return (code,), results
+
+
+@dataclass(frozen=True)
+class ModelBench:
+    """One channel of a top as the model bench simulates it, in its top and in its blocks."""
+
+    name: str
+    subckt: str
+    includes: tuple[str, ...]
+    top: Top
+    channel: Channel
+    search: Callable[[Ngspice], tuple[tuple[int, ...], dict[int, BandPass]]]
+    bias_pins: tuple[str, str]
+    slew_pins: dict[str, tuple[str, str]]
+    slew_own_bias: bool
+    resistors: dict[str, tuple[str, ...]]
+    tone_hz: float
+    noise_band: tuple[float, float]
+    held: dict[str, Channel] = field(default_factory=dict)
+
+    @property
+    def block_sweep(self) -> str:
+        return f"ac lin 3 {LOW_HZ:g} {self.tone_hz:g}"
+
+    @property
+    def block_noise(self) -> str:
+        return f"dec 10 {self.noise_band[0]:g} {self.noise_band[1]:g}"
+
+    @property
+    def channel_noise(self) -> str:
+        return f"dec 50 {self.noise_band[0]:g} {self.noise_band[1]:g}"
+
+
+# The down edges take IBA1 and IBB1 of the same bias cell as the up edges take IBA0 and IBB0.
+# Since the 2 kHz sinks were resized these carry 12 and 5 nA, so the pull limits come from
+# conveyors at half their channel's current.
+MODEL_4K = ModelBench(
+    name="model",
+    subckt="channel",
+    includes=DEFAULT_INCLUDES,
+    top=ONE_CHANNEL,
+    channel=CHANNEL_4K,
+    search=search_one,
+    bias_pins=("IBA0", "IBB0"),
+    slew_pins={"up": ("IBA0", "IBB0"), "down": ("IBA1", "IBB1")},
+    slew_own_bias=False,
+    resistors={"1": ("XR1",), "2": ("XR2",)},
+    tone_hz=TONE_HZ,
+    noise_band=(1e3, 1e4),
+)
 
 
 # Channel netlist
@@ -90,15 +147,15 @@ def logical_lines(text: str) -> list[str]:
     return lines
 
 
-def channel_elements(text: str) -> dict[str, Element]:
-    """Elements of the subcircuit channel, by upper-case instance name."""
+def channel_elements(text: str, subckt: str = "channel") -> dict[str, Element]:
+    """Elements of one channel subcircuit, by upper-case instance name."""
     elements: dict[str, Element] = {}
     inside = False
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "channel"
+            inside = len(words) > 1 and words[1].lower() == subckt
             continue
         if keyword == ".ends":
             if inside:
@@ -107,19 +164,49 @@ def channel_elements(text: str) -> dict[str, Element]:
         if not inside:
             continue
         if not words[0].upper().startswith("X"):
-            raise ModelError(f"channel holds {words[0]}, which is not a subcircuit instance the model knows")
+            raise ModelError(f"{subckt} holds {words[0]}, which is not a subcircuit instance the model knows")
         names = [word for word in words[1:] if "=" not in word]
         if len(names) < 2:
-            raise ModelError(f"cannot read the channel line: {line}")
+            raise ModelError(f"cannot read the {subckt} line: {line}")
         parameters = " ".join(word for word in words[1:] if "=" in word)
         elements[words[0].upper()] = Element(words[0].upper(), tuple(name.upper() for name in names[:-1]), names[-1].lower(), parameters)
     if not elements:
-        raise ModelError("no subcircuit channel in the included netlists")
+        raise ModelError(f"no subcircuit {subckt} in the included netlists")
     return elements
 
 
-def check_topology(elements: dict[str, Element]) -> dict[str, list[Element]]:
-    """Compare the channel with the model's equations and return the loads on each node."""
+def resistor_chain(elements: dict[str, Element], resistor: str, names: tuple[str, ...]) -> list[str]:
+    """Check that the named rhigh segments run in order between the ends of one filter resistor, and
+    return the nodes between them."""
+    start, end = RESISTOR_ENDS[resistor]
+    node = start
+    inner = []
+    for index, name in enumerate(names):
+        element = elements.get(name)
+        if element is None:
+            raise ModelError(f"channel has no {name}")
+        last = index == len(names) - 1
+        connected = element.model == "rhigh" and len(element.nodes) == 3 and element.nodes[0] == node and element.nodes[2] == "VSS"
+        after = element.nodes[1] if connected else ""
+        if last:
+            connected = connected and after == end
+        else:
+            connected = connected and after not in (*TOPOLOGY_NODES, *LOAD_SUPPLIES, *inner)
+        if not connected:
+            expected = f"{node} {end if last else 'a node of its own'} VSS rhigh"
+            raise ModelError(
+                f"channel connects {name} as {' '.join(element.nodes)} {element.model}, "
+                f"R{resistor} expects {expected}"
+            )
+        if not last:
+            inner.append(after)
+        node = after
+    return inner
+
+
+def check_topology(elements: dict[str, Element], bench: ModelBench = MODEL_4K) -> dict[str, list[Element]]:
+    """Compare the channel with the model's equations and return the loads on each node, those between
+    resistor segments included."""
     for name, (nodes, model) in TOPOLOGY.items():
         element = elements.get(name)
         if element is None:
@@ -129,10 +216,12 @@ def check_topology(elements: dict[str, Element]) -> dict[str, list[Element]]:
                 f"channel connects {name} as {' '.join(element.nodes)} {element.model}, "
                 f"the model expects {' '.join(nodes)} {model}"
             )
+    inner = [node for resistor, names in bench.resistors.items() for node in resistor_chain(elements, resistor, names)]
+    segments = {name for names in bench.resistors.values() for name in names}
 
-    loads: dict[str, list[Element]] = {node: [] for node in LOAD_NODES}
+    loads: dict[str, list[Element]] = {node: [] for node in (*LOAD_NODES, *inner)}
     for element in elements.values():
-        if element.name in TOPOLOGY:
+        if element.name in TOPOLOGY or element.name in segments:
             continue
         node = element.nodes[0] if element.nodes else ""
         if element.model not in LOAD_MODELS or node not in loads:
@@ -144,20 +233,20 @@ def check_topology(elements: dict[str, Element]) -> dict[str, list[Element]]:
     return loads
 
 
-def read_channel(includes: list[Path]) -> tuple[dict[str, Element], dict[str, list[Element]]]:
+def read_channel(includes: list[Path], bench: ModelBench = MODEL_4K) -> tuple[dict[str, Element], dict[str, list[Element]]]:
     for path in includes:
         text = path.read_text()
-        if any(line.split()[:2] == [".subckt", "channel"] for line in (row.lower() for row in text.splitlines()) if line.strip()):
-            elements = channel_elements(text)
-            return elements, check_topology(elements)
-    raise SetupError("no included netlist defines the subcircuit channel")
+        if any(line.split()[:2] == [".subckt", bench.subckt] for line in (row.lower() for row in text.splitlines()) if line.strip()):
+            elements = channel_elements(text, bench.subckt)
+            return elements, check_topology(elements, bench)
+    raise SetupError(f"no included netlist defines the subcircuit {bench.subckt}")
 
 
 # Block testbenches
 
-def deck_head(condition: Condition, title: str) -> list[str]:
+def deck_head(condition: Condition, title: str, references: tuple[str, ...] = ("",)) -> list[str]:
     header = rewrite_header(condition.header.read_text())
-    return [
+    lines = [
         f"* {title}",
         f".param vdd={number(condition.vdd)}",
         f".temp {number(condition.temp)}",
@@ -167,31 +256,77 @@ def deck_head(condition: Condition, title: str) -> list[str]:
         "* Supply, mid-supply and bias reference",
         f"VVDD vdd 0 dc {number(condition.vdd)}",
         f"VVCM vcm 0 dc {number(condition.vdd / 2)}",
-        f"IREF vdd ibias dc {BIAS_CURRENT:g}",
-        "RREF vdd ibias 10g",
-        "CREF vdd ibias 0.2p",
     ]
+    for suffix in references:
+        lines += [
+            f"IREF{suffix} vdd ibias{suffix} dc {BIAS_CURRENT:g}",
+            f"RREF{suffix} vdd ibias{suffix} 10g",
+            f"CREF{suffix} vdd ibias{suffix} 0.2p",
+        ]
+    return lines
 
 
-def block_deck(condition: Condition, elements: dict[str, Element], loads: dict[str, list[Element]], code: int) -> Path:
+def bias_line(suffix: str, nets: dict[str, str]) -> str:
+    """A bias cell whose named ports drive the given nets, the others left open."""
+    unknown = set(nets) - set(BIAS_PORTS)
+    if unknown:
+        raise SetupError(f"the bias cell has no port {' '.join(sorted(unknown))}")
+    ports = [nets.get(port, f"{port.lower()[:3]}_spare") + suffix for port in BIAS_PORTS]
+    return f"XBIAS{suffix} vdd 0 ibias{suffix} {' '.join(ports)} vcm_bias{suffix} bias"
+
+
+def deck_node(mapping: dict[str, str], node: str, owner: str) -> str:
+    if node not in mapping:
+        raise ModelError(f"{owner} reaches {node}, which its block testbench does not drive")
+    return mapping[node]
+
+
+def chain_lines(
+    name: str, start: str, end: str, segments: list[Element], loads: dict[str, list[Element]], mapping: dict[str, str]
+) -> list[str]:
+    """A filter resistor between two testbench nodes, segment by segment, with the loads between them."""
+    lines = []
+    node = start
+    for index, segment in enumerate(segments):
+        last = index == len(segments) - 1
+        label = name if len(segments) == 1 else f"{name}_{index + 1}"
+        after = end if last else f"{name.lower()}_m{index + 1}"
+        lines.append(f"{label} {node} {after} 0 rhigh {segment.parameters}")
+        if not last:
+            for element in loads[segment.nodes[1]]:
+                nodes = [after] + [deck_node(mapping, other, element.name) for other in element.nodes[1:]]
+                lines.append(f"{label}_{element.name.lower()} {' '.join(nodes)} {element.model} {element.parameters}".rstrip())
+        node = after
+    return lines
+
+
+def block_deck(
+    condition: Condition,
+    elements: dict[str, Element],
+    loads: dict[str, list[Element]],
+    code: int,
+    bench: ModelBench = MODEL_4K,
+) -> Path:
     lines = deck_head(condition, "nenwakefilter model block testbench")
     lines += [
-        "XBIAS vdd 0 ibias iba ibb iba_spare ibb_spare vcm_bias bias",
+        bias_line("", dict(zip(bench.bias_pins, ("iba", "ibb")))),
         "",
         "* Trim bits at the picked code",
     ]
     for bit, level in enumerate(bit_levels(code, condition.vdd)):
         lines += [f"VT{bit} tdrive{bit} 0 dc {number(level)}", f"RT{bit} tdrive{bit} t{bit} 10k"]
+    mapping = {"VDD": "vdd", "VSS": "0", **{f"T{bit}": f"t{bit}" for bit in range(TRIM_BITS)}}
+    segments = {resistor: [elements[name] for name in names] for resistor, names in bench.resistors.items()}
 
     # Each conveyor: Y driven, X into its filter resistor through a sense source, Z held at VCM
-    for conveyor, resistor in (("a", "XR1"), ("b", "XR2")):
+    for conveyor, resistor in zip(CONVEYORS, RESISTORS):
         lines += [
             "",
             f"* CCII {conveyor.upper()}",
             f"VY_{conveyor} y_{conveyor} vcm dc 0 ac 0",
             f"XC_{conveyor} vdd 0 ib{conveyor} y_{conveyor} x_{conveyor} z_{conveyor} ccii",
             f"VSX_{conveyor} x_{conveyor} xl_{conveyor} dc 0",
-            f"XRL_{conveyor} xl_{conveyor} vcm 0 rhigh {elements[resistor].parameters}",
+            *chain_lines(f"XRL_{conveyor}", f"xl_{conveyor}", "vcm", segments[resistor], loads, mapping),
             f"IX_{conveyor} vcm xl_{conveyor} dc 0 ac 0",
             f"VZ_{conveyor} z_{conveyor} vcm dc 0 ac 0",
             f"HZ_{conveyor} zsense_{conveyor} 0 VZ_{conveyor} {SENSE_GAIN:g}",
@@ -203,17 +338,16 @@ def block_deck(condition: Condition, elements: dict[str, Element], loads: dict[s
             "",
             f"* R{resistor} alone",
             f"VRD_{resistor} rd_{resistor} vcm dc 0 ac 0",
-            f"XR_{resistor} rd_{resistor} rs_{resistor} 0 rhigh {elements['XR' + resistor].parameters}",
+            *chain_lines(f"XR_{resistor}", f"rd_{resistor}", f"rs_{resistor}", segments[resistor], loads, mapping),
             f"VRS_{resistor} rs_{resistor} vcm dc 0",
         ]
 
     # Banks and wire loads of each channel node
-    mapping = {"VDD": "vdd", "VSS": "0", **{f"T{bit}": f"t{bit}" for bit in range(TRIM_BITS)}}
     for node in LOAD_NODES:
         test = f"load_{node.lower()}"
         lines += ["", f"* loads on {node}", f"VLOAD_{node.lower()} {test} vcm dc 0 ac 0"]
         for element in loads[node]:
-            nodes = [test] + [mapping[other] for other in element.nodes[1:]]
+            nodes = [test] + [deck_node(mapping, other, element.name) for other in element.nodes[1:]]
             lines.append(f"X{node.lower()}_{element.name.lower()} {' '.join(nodes)} {element.model} {element.parameters}".rstrip())
     lines += [".end", ""]
     deck = condition.folder / "blocks.sp"
@@ -241,7 +375,7 @@ def block_vectors() -> dict[str, str]:
     return vectors
 
 
-def block_script(condition: Condition) -> tuple[Script, dict[str, str]]:
+def block_script(condition: Condition, bench: ModelBench = MODEL_4K) -> tuple[Script, dict[str, str]]:
     script = Script()
     script.set_temperature(condition.temp)
     vectors = block_vectors()
@@ -251,7 +385,7 @@ def block_script(condition: Condition) -> tuple[Script, dict[str, str]]:
     for excitation, driven in EXCITATIONS.items():
         for source in sources:
             script.add(f"alter @{source}[acmag] = {1 if source in driven else 0}")
-        script.analysis(BLOCK_SWEEP)
+        script.analysis(bench.block_sweep)
         for name, expression in vectors.items():
             script.add(f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})")
         files[excitation] = f"blocks_{excitation}.dat"
@@ -263,7 +397,7 @@ def block_script(condition: Condition) -> tuple[Script, dict[str, str]]:
     for conveyor in CONVEYORS:
         for port, node in (("x", f"x_{conveyor}"), ("z", f"zsense_{conveyor}")):
             # A noise analysis leaves its totals plot current, the spectrum is the one before
-            script.analysis(f"noise v({node}) vy_{conveyor} {BLOCK_NOISE}")
+            script.analysis(f"noise v({node}) vy_{conveyor} {bench.block_noise}")
             script.add("setplot previous")
             files[f"noise_{port}_{conveyor}"] = f"blocks_noise_{port}_{conveyor}.dat"
             script.write(files[f"noise_{port}_{conveyor}"], "onoise_spectrum", "inoise_spectrum")
@@ -324,8 +458,10 @@ def positive(value: float, what: str) -> float:
     return value
 
 
-def conveyor_parameters(runs: dict[str, Table], conveyor: str, follows_y: bool, resistance: float) -> Conveyor:
-    """Port parameters of one conveyor from its Y-, X- and Z-driven runs at LOW_HZ and HIGH_HZ.
+def conveyor_parameters(
+    runs: dict[str, Table], conveyor: str, follows_y: bool, resistance: float, high_hz: float = HIGH_HZ
+) -> Conveyor:
+    """Port parameters of one conveyor from its Y-, X- and Z-driven runs at LOW_HZ and at its channel's tone.
 
     The lag of the Z copy is taken in the conveyor's own role in the channel: from Y to Z with the
     filter resistor on X when its Y carries the signal, and from the X current to Z through the
@@ -333,7 +469,7 @@ def conveyor_parameters(runs: dict[str, Table], conveyor: str, follows_y: bool, 
     """
     label = f"CCII {conveyor.upper()}"
     low = 2 * math.pi * LOW_HZ
-    high = 2 * math.pi * HIGH_HZ
+    high = 2 * math.pi * high_hz
 
     def get(run, frequency, name):
         return quantity(phasors(runs[run], frequency), f"{conveyor}_{name}", f"{runs[run].path}")
@@ -343,11 +479,11 @@ def conveyor_parameters(runs: dict[str, Table], conveyor: str, follows_y: bool, 
 
     # X capacitance whose current Z copies, Y and Z ports
     beta_y = positive((get("y", LOW_HZ, "iz") / get("y", LOW_HZ, "ix")).real, f"{label} beta from Y")
-    vx = get("y", HIGH_HZ, "vx")
-    cx = ((get("y", HIGH_HZ, "iz") / beta_y - get("y", HIGH_HZ, "ix")) / vx).imag / high
-    cy = (get("y", HIGH_HZ, "iy") / get("y", HIGH_HZ, "vy")).imag / high
+    vx = get("y", high_hz, "vx")
+    cx = ((get("y", high_hz, "iz") / beta_y - get("y", high_hz, "ix")) / vx).imag / high
+    cy = (get("y", high_hz, "iy") / get("y", high_hz, "vy")).imag / high
     admittance_low = -get("z", LOW_HZ, "iz") / get("z", LOW_HZ, "vz")
-    admittance_high = -get("z", HIGH_HZ, "iz") / get("z", HIGH_HZ, "vz")
+    admittance_high = -get("z", high_hz, "iz") / get("z", high_hz, "vz")
     rz = 1 / positive(admittance_low.real, f"{label} Z output conductance")
     cz = admittance_high.imag / high
     for name, value in (("Cx", cx), ("Cy", cy), ("Cz", cz)):
@@ -362,26 +498,26 @@ def conveyor_parameters(runs: dict[str, Table], conveyor: str, follows_y: bool, 
     if follows_y:
         # Y to Z: the model's X follows at once, so its lag holds the follower's delay
         beta = beta_y
-        load = get("y", HIGH_HZ, "ix") / vx + 1j * high * cx
-        undelayed = beta * alpha * get("y", HIGH_HZ, "vy") * load / (1 + rx * load)
-        lag = undelayed / get("y", HIGH_HZ, "iz")
+        load = get("y", high_hz, "ix") / vx + 1j * high * cx
+        undelayed = beta * alpha * get("y", high_hz, "vy") * load / (1 + rx * load)
+        lag = undelayed / get("y", high_hz, "iz")
     else:
-        # X current to Z through the filter resistor, the X impedance at HIGH_HZ included
+        # X current to Z through the filter resistor, the X impedance at the tone included
         beta = positive((get("x", LOW_HZ, "iz") / get("x", LOW_HZ, "ix")).real, f"{label} beta from X")
-        transfer = get("x", HIGH_HZ, "iz") / get("x", HIGH_HZ, "ix")
-        impedance = -get("x", HIGH_HZ, "vx") / get("x", HIGH_HZ, "ix")
+        transfer = get("x", high_hz, "iz") / get("x", high_hz, "ix")
+        impedance = -get("x", high_hz, "vx") / get("x", high_hz, "ix")
         lag = beta * (resistance + impedance) / (transfer * (1 + 1j * high * cx * rx) * (resistance + rx))
     phase = math.atan2(lag.imag, lag.real)
     if not 0 <= phase < math.pi / 2:
-        raise ModelError(f"{label} Z copy phase at {HIGH_HZ:g} Hz is {math.degrees(-phase):.4g} degrees, not a lag")
+        raise ModelError(f"{label} Z copy phase at {high_hz:g} Hz is {math.degrees(-phase):.4g} degrees, not a lag")
     tau = math.tan(phase) / high
     return Conveyor(beta, alpha, rx, tau, cx, cy, rz, cz, rload)
 
 
-def resistor_parameters(run: Table, resistor: str) -> tuple[float, float]:
+def resistor_parameters(run: Table, resistor: str, high_hz: float = HIGH_HZ) -> tuple[float, float]:
     """Resistance and the capacitance at each end of one filter resistor."""
     low = phasors(run, LOW_HZ)
-    high = phasors(run, HIGH_HZ)
+    high = phasors(run, high_hz)
     source = str(run.path)
     resistance = 1 / positive(
         (quantity(low, f"r{resistor}_through", source) / quantity(low, f"r{resistor}_v", source)).real, f"R{resistor} conductance"
@@ -389,19 +525,19 @@ def resistor_parameters(run: Table, resistor: str) -> tuple[float, float]:
     ends = (quantity(high, f"r{resistor}_drive", source) - quantity(high, f"r{resistor}_through", source)) / quantity(
         high, f"r{resistor}_v", source
     )
-    capacitance = ends.imag / (2 * math.pi * HIGH_HZ)
+    capacitance = ends.imag / (2 * math.pi * high_hz)
     if not capacitance >= 0:
         raise ModelError(f"R{resistor} end capacitance is {capacitance:.6g} F")
     return resistance, capacitance
 
 
-def load_parameters(run: Table, node: str) -> tuple[float, float]:
-    """Capacitance and conductance of one node's loads at HIGH_HZ."""
-    high = phasors(run, HIGH_HZ)
+def load_parameters(run: Table, node: str, high_hz: float = HIGH_HZ) -> tuple[float, float]:
+    """Capacitance and conductance of one node's loads at the channel's tone."""
+    high = phasors(run, high_hz)
     source = str(run.path)
     name = node.lower()
     admittance = quantity(high, f"load_{name}_i", source) / quantity(high, f"load_{name}_v", source)
-    capacitance = admittance.imag / (2 * math.pi * HIGH_HZ)
+    capacitance = admittance.imag / (2 * math.pi * high_hz)
 
     # Take a conductance within the solver's noise of zero as zero
     conductance = admittance.real
@@ -603,15 +739,35 @@ def slew_script(name: str, temp: float) -> Script:
     return script
 
 
-def transistor_slew_deck(condition: Condition, elements: dict[str, Element]) -> Path:
+def slew_bias(bench: ModelBench) -> tuple[tuple[str, ...], list[str], dict[str, str]]:
+    """References, bias cells and the bias net of each slew conveyor, one cell for both orders or one each."""
+    cells = {order: f"_{order}" if bench.slew_own_bias else "" for order, _ in SLEW_ORDERS}
+    nets = {}
+    for order, _ in SLEW_ORDERS:
+        for conveyor, pin in zip(CONVEYORS, bench.slew_pins[order]):
+            if pin not in BIAS_PORTS:
+                raise SetupError(f"the bias cell has no port {pin}")
+            nets[f"{order}_{conveyor}"] = pin.lower() + cells[order]
+    if len(set(nets.values())) != len(nets):
+        raise SetupError("two slew conveyors share one bias pin")
+    suffixes = tuple(dict.fromkeys(cells.values()))
+    lines = [bias_line(suffix, {port: port.lower() for port in BIAS_PORTS}) for suffix in suffixes]
+    return suffixes, lines, nets
+
+
+def transistor_slew_deck(
+    condition: Condition, elements: dict[str, Element], loads: dict[str, list[Element]], bench: ModelBench = MODEL_4K
+) -> Path:
+    references, cells, bias = slew_bias(bench)
+    return_path = [elements[name] for name in bench.resistors["1"]]
+    mapping = {"VDD": "vdd", "VSS": "0"}
+
     # Z returns to VCM through R1, as in the slew deck
-    bias = {"up_a": "iba0", "down_a": "iba1", "up_b": "ibb0", "down_b": "ibb1"}
-
     def instance(tag, conveyor, y, x, z):
-        return f"XS_{tag} vdd 0 {bias[tag]} {y} {x} {z} ccii\nXRZ_{tag} {z} vcm 0 rhigh {elements['XR1'].parameters}"
+        return "\n".join([f"XS_{tag} vdd 0 {bias[tag]} {y} {x} {z} ccii", *chain_lines(f"XRZ_{tag}", z, "vcm", return_path, loads, mapping)])
 
-    lines = deck_head(condition, "nenwakefilter model slew testbench, transistors")
-    lines += ["XBIAS vdd 0 ibias iba0 ibb0 iba1 ibb1 vcm_bias bias", ""]
+    lines = deck_head(condition, "nenwakefilter model slew testbench, transistors", references)
+    lines += [*cells, ""]
     lines += slew_lines(condition, instance)
     lines += [".end", ""]
     deck = condition.folder / "slew_transistors.sp"
@@ -661,59 +817,74 @@ def noise_total(simulator: Ngspice, name: str) -> float:
     return value
 
 
-def add_noise(script: Script, name: str) -> None:
-    script.analysis(f"noise v(out) vsrc {CHANNEL_NOISE}")
+def add_noise(script: Script, name: str, output: str = "out", band: str = MODEL_4K.channel_noise) -> None:
+    script.analysis(f"noise v({output}) vsrc {band}")
     script.write(name, "onoise_total")
 
 
-def transistor_channel(condition: Condition, includes: list[Path]) -> tuple[int, BandPass, float]:
-    deck = write_deck(condition, includes, "channel_transistors.sp", "nenwakefilter model testbench, transistors")
+def transistor_channel(
+    condition: Condition, includes: list[Path], bench: ModelBench = MODEL_4K
+) -> tuple[tuple[int, ...], BandPass, float]:
+    """Codes picked at the search point, and the response and output noise of the bench's channel at the condition."""
+    channel = bench.channel
+    deck = write_deck(condition, includes, "channel_transistors.sp", "nenwakefilter model testbench, transistors", top=bench.top)
     with Ngspice(deck, condition.folder / "channel_transistors.log") as simulator:
-        code, results = search(simulator)
-        response = results[code] if condition.is_search_point else measure_at_condition(simulator, condition, code)
+        codes, results = bench.search(simulator)
+        code = codes[channel.index]
+        if condition.is_search_point:
+            response = results[code]
+        else:
+            sweeps = sweep_at_condition(simulator, condition, codes, (channel,))
+            response = response_figures(f"{channel.file('condition')}_ac.dat", *sweeps[channel], channel)
 
         script = Script()
         script.set_temperature(condition.temp)
-        script.set_supply(condition.vdd, code)
+        script.set_supply(condition.vdd, *codes)
         script.align_input(0.0, "noise_transistors_dc.dat")
-        add_noise(script, "noise_transistors.dat")
-        progress(f"output noise of the transistors with code {code}")
+        add_noise(script, "noise_transistors.dat", channel.output, bench.channel_noise)
+        listed = " and ".join(str(each) for each in codes)
+        progress(f"output noise of the transistors with code{'s' if len(codes) > 1 else ''} {listed}")
         simulator.run(script)
         simulator.check_input("noise_transistors_dc.dat", 0.0)
         noise = noise_total(simulator, "noise_transistors.dat")
-    return code, response, noise
+    return codes, response, noise
 
 
-def model_channel(condition: Condition, osdi: Path, parameters: dict[str, float]) -> tuple[BandPass, float]:
+def model_channel(
+    condition: Condition, osdi: Path, parameters: dict[str, float], bench: ModelBench = MODEL_4K
+) -> tuple[BandPass, float]:
+    # The model's band-pass output is OUT whichever channel it stands for
+    channel = replace(bench.channel, output="out")
     deck = channel_model_deck(condition, osdi, parameters)
     with Ngspice(deck, condition.folder / "channel_model.log") as simulator:
         script = Script()
         script.set_temperature(condition.temp)
         script.align_input(0.0, "model_dc.dat")
-        add_sweep(script, "model_ac.dat")
-        add_noise(script, "noise_model.dat")
+        add_sweep(script, "model_ac.dat", channel)
+        add_noise(script, "noise_model.dat", channel.output, bench.channel_noise)
         progress(f"model channel at {condition.temp:g} C and {condition.vdd:g} V")
         simulator.run(script)
         simulator.check_input("model_dc.dat", 0.0)
-        response = read_response(simulator, "model_ac.dat")
+        response = read_response(simulator, "model_ac.dat", channel)
         noise = noise_total(simulator, "noise_model.dat")
     return response, noise
 
 
-def blocks(condition: Condition, elements, loads, code: int):
-    deck = block_deck(condition, elements, loads, code)
-    script, files = block_script(condition)
+def blocks(condition: Condition, elements, loads, code: int, bench: ModelBench = MODEL_4K):
+    deck = block_deck(condition, elements, loads, code, bench)
+    script, files = block_script(condition, bench)
     progress(f"block simulations with code {code} at {condition.temp:g} C and {condition.vdd:g} V")
     with Ngspice(deck, condition.folder / "blocks.log") as simulator:
         simulator.run(script)
         tables = {key: simulator.table(name, minimum_rows=3) for key, name in files.items()}
     runs = {key: tables[key] for key in EXCITATIONS}
 
-    resistors = {resistor: resistor_parameters(runs["y"], resistor) for resistor in RESISTORS}
-    node_loads = {node: load_parameters(runs["y"], node) for node in LOAD_NODES}
+    tone = bench.tone_hz
+    resistors = {resistor: resistor_parameters(runs["y"], resistor, tone) for resistor in RESISTORS}
+    node_loads = {node: load_parameters(runs["y"], node, tone) for node in LOAD_NODES}
     conveyors = {
-        "a": conveyor_parameters(runs, "a", True, resistors["1"][0]),
-        "b": conveyor_parameters(runs, "b", False, resistors["2"][0]),
+        "a": conveyor_parameters(runs, "a", True, resistors["1"][0], tone),
+        "b": conveyor_parameters(runs, "b", False, resistors["2"][0], tone),
     }
     noises = {
         name: conveyor_noise(tables[f"noise_x_{name}"], tables[f"noise_z_{name}"], conveyors[name]) for name in CONVEYORS
@@ -721,22 +892,24 @@ def blocks(condition: Condition, elements, loads, code: int):
     return resistors, node_loads, conveyors, noises
 
 
-def run(condition: Condition, includes: list[Path]) -> list[tuple[str, float]]:
-    elements, loads = read_channel(includes)
+def run(condition: Condition, includes: list[Path], bench: ModelBench = MODEL_4K) -> list[tuple[str, float]]:
+    elements, loads = read_channel(includes, bench)
     osdi = compile_model(condition.folder)
 
-    # Transistors: code at the search point, response and noise at the condition
-    code, transistors, noise_transistors = transistor_channel(condition, includes)
+    # Transistors: codes at the search point, response and noise at the condition
+    codes, transistors, noise_transistors = transistor_channel(condition, includes, bench)
+    code = codes[bench.channel.index]
 
-    # Blocks at the condition with that code
-    resistors, node_loads, conveyors, noises = blocks(condition, elements, loads, code)
+    # Blocks at the condition with the channel's code
+    resistors, node_loads, conveyors, noises = blocks(condition, elements, loads, code, bench)
     progress("slew of the transistor conveyors")
-    slew_transistors = run_slew(transistor_slew_deck(condition, elements), "slew_transistors", condition.temp)
+    slew_deck = transistor_slew_deck(condition, elements, loads, bench)
+    slew_transistors = run_slew(slew_deck, "slew_transistors", condition.temp)
     limits = {name: slew_currents(slew_transistors, name, conveyors[name].cx) for name in CONVEYORS}
     parameters = model_parameters(resistors, node_loads, conveyors, limits, noises)
 
     # Model: channel and slew
-    model, noise_model = model_channel(condition, osdi, parameters["channel"])
+    model, noise_model = model_channel(condition, osdi, parameters["channel"], bench)
     progress("slew of the model conveyors")
     slew_model = run_slew(model_slew_deck(condition, osdi, parameters, resistors["1"][0]), "slew_model", condition.temp)
 
@@ -745,6 +918,7 @@ def run(condition: Condition, includes: list[Path]) -> list[tuple[str, float]]:
     figures = [
         ("f0_error_pct", error),
         ("code", int(code)),
+        *[(f"code_{name}", int(codes[other.index])) for name, other in bench.held.items()],
         ("f0_model_hz", model.f0_hz),
         ("f0_transistors_hz", transistors.f0_hz),
         ("q_model", model.q),
@@ -782,9 +956,14 @@ def run(condition: Condition, includes: list[Path]) -> list[tuple[str, float]]:
     return figures
 
 
-def main(argv=None) -> int:
-    options = arguments("model", "Extract the model's parameters from block simulations and compare it with the transistors.", argv)
-    return run_command("model", lambda: run(Condition.from_environment(), resolve_includes(options.include)))
+def main(argv=None, bench: ModelBench = MODEL_4K) -> int:
+    options = arguments(
+        bench.name,
+        "Extract the model's parameters from block simulations and compare it with the transistors.",
+        argv,
+        bench.includes,
+    )
+    return run_command(bench.name, lambda: run(Condition.from_environment(), resolve_includes(options.include), bench))
 
 
 if __name__ == "__main__":

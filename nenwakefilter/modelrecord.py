@@ -44,7 +44,7 @@ def sweep(condition: Condition, includes: list[Path]) -> list[tuple[str, float]]
 
         # slew limits depend on temperature, not on the code
         progress(f"slew of the transistor conveyors at {temp:g} C")
-        slew = run_slew(transistor_slew_deck(at, elements), "slew_transistors", temp)
+        slew = run_slew(transistor_slew_deck(at, elements, loads), "slew_transistors", temp)
 
         for code in range(2 ** TRIM_BITS):
             resistors, node_loads, conveyors, noises = blocks(at, elements, loads, code)

@@ -10,8 +10,11 @@ import numpy as np
 import pytest
 
 from nenwakefilter.model import (
+    MODEL_4K,
     ModelError,
     Noise,
+    bias_line,
+    chain_lines,
     check_topology,
     channel_elements,
     compile_model,
@@ -25,9 +28,11 @@ from nenwakefilter.model import (
     read_channel,
     resistor_parameters,
     run_slew,
+    slew_bias,
     slew_currents,
 )
-from nenwakefilter.spice import Condition
+from nenwakefilter.model_2k import MODEL_2K
+from nenwakefilter.spice import Condition, SetupError
 from nenwakefilter.waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,8 +44,8 @@ import model_cases  # noqa: E402
 TIGHT = 1e-4
 
 
-def block_runs(folder, conveyors=None):
-    paths = model_cases.write_blocks(folder, conveyors)
+def block_runs(folder, conveyors=None, frequencies=model_cases.FREQUENCIES):
+    paths = model_cases.write_blocks(folder, conveyors, frequencies)
     return {key: read_table(path, minimum_rows=3) for key, path in paths.items()}
 
 
@@ -75,6 +80,27 @@ def test_current_conveyor_known_answer(tmp_path):
 
     # Seen from Y, the copy's lag takes its share from the X capacitance
     assert found.cx == pytest.approx(truth.cx - truth.copy_lag / truth.load, rel=1e-2)
+
+
+@pytest.mark.parametrize("tone, frequencies", [(2000.0, model_cases.FREQUENCIES_2K), (4000.0, model_cases.FREQUENCIES)])
+def test_conveyor_at_its_own_tone(tmp_path, tone, frequencies):
+    print(f"both conveyors from tables that end at {tone:g} Hz")
+    runs = block_runs(tmp_path, frequencies=frequencies)
+    follower = conveyor_parameters(runs, "a", True, model_cases.CCII_A.load, tone)
+    current = conveyor_parameters(runs, "b", False, model_cases.CCII_B.load, tone)
+    assert follower.tau == pytest.approx(model_cases.CCII_A.follower_lag, rel=TIGHT)
+    assert follower.cx == pytest.approx(model_cases.CCII_A.cx, rel=TIGHT)
+    assert current.tau == pytest.approx(model_cases.CCII_B.copy_lag, rel=1e-2)
+    for name, (resistance, end) in model_cases.RESISTORS.items():
+        assert resistor_parameters(runs["y"], name, tone) == pytest.approx((resistance, end), rel=TIGHT)
+    assert load_parameters(runs["y"], "OUT", tone)[0] == pytest.approx(model_cases.LOADS["out"][0], rel=TIGHT)
+
+
+def test_tone_missing_from_the_tables_fails(tmp_path):
+    print("2 kHz parameters asked of tables that end at 4 kHz")
+    runs = block_runs(tmp_path)
+    with pytest.raises(ModelError, match="0 rows at 2000 Hz"):
+        conveyor_parameters(runs, "a", True, model_cases.CCII_A.load, 2000.0)
 
 
 def test_inverted_z_copy_fails(tmp_path):
@@ -217,9 +243,106 @@ def test_channel_of_the_project():
     elements, loads = read_channel([ROOT / "ip" / "channel.spice"])
     banks = {node: sum(element.model == "capbank" for element in found) for node, found in loads.items()}
     wires = {node: sum(element.model == "cparasitic" for element in found) for node, found in loads.items()}
-    assert banks == {"OUT": 16, "LP": 4, "IN": 0, "XA": 0, "XB": 0}
+    assert banks == {"OUT": 20, "LP": 5, "IN": 0, "XA": 0, "XB": 0}
     assert wires == {"OUT": 1, "LP": 1, "IN": 1, "XA": 1, "XB": 1}
-    assert elements["XR1"].parameters == "w=0.5u l=745u"
+    assert elements["XR1"].parameters == "w=0.5u l=611.7u"
+
+
+def test_channel2k_of_the_project():
+    print("the 2 kHz channel's elements, its resistors in two segments")
+    elements, loads = read_channel([ROOT / "ip" / "channel.spice", ROOT / "ip" / "channel2k.spice"], MODEL_2K)
+    banks = {node: sum(element.model == "capbank" for element in found) for node, found in loads.items()}
+    wires = {node: [element.name for element in found if element.model == "cparasitic"] for node, found in loads.items()}
+    print(wires)
+    assert banks == {"OUT": 20, "LP": 5, "IN": 0, "XA": 0, "XB": 0, "R1M": 0, "R2M": 0}
+    assert wires["R1M"] == ["XWR1M"] and wires["R2M"] == ["XWR2M"]
+    assert [elements[name].parameters for name in MODEL_2K.resistors["2"]] == ["w=0.5u l=617.7u"] * 2
+
+
+def test_segments_named_in_the_wrong_order_fail():
+    print("the 2 kHz R1 segments named second before first")
+    elements = channel_elements((ROOT / "ip" / "channel2k.spice").read_text(), "channel2k")
+    swapped = dataclasses.replace(MODEL_2K, resistors={"1": ("XR1B", "XR1A"), "2": ("XR2A", "XR2B")})
+    with pytest.raises(ModelError, match="XR1B"):
+        check_topology(elements, swapped)
+
+
+def test_segment_the_channel_lacks_fails():
+    print("an R1 segment that the 2 kHz channel does not hold")
+    elements = channel_elements((ROOT / "ip" / "channel2k.spice").read_text(), "channel2k")
+    unknown = dataclasses.replace(MODEL_2K, resistors={"1": ("XR1A", "XR1C"), "2": ("XR2A", "XR2B")})
+    with pytest.raises(ModelError, match="channel has no XR1C"):
+        check_topology(elements, unknown)
+
+
+@pytest.mark.parametrize("case, culprit", [("model_swapped_segments.spice", "XR1A"), ("model_shorted_segment.spice", "XR2A")])
+def test_miswired_segments_fail(case, culprit):
+    print(f"{case}: segments that do not run from one end of their resistor to the other")
+    elements = channel_elements((CASES / case).read_text(), "channel2k")
+    with pytest.raises(ModelError, match=culprit):
+        check_topology(elements, MODEL_2K)
+
+
+def test_missing_subcircuit_fails():
+    print("a netlist without the 2 kHz channel")
+    with pytest.raises(SetupError, match="channel2k"):
+        read_channel([ROOT / "ip" / "channel.spice"], MODEL_2K)
+
+
+# Block testbench lines
+
+def test_chain_lines_known_answer():
+    print("two segments with the wire load between them")
+    elements = channel_elements((ROOT / "ip" / "channel2k.spice").read_text(), "channel2k")
+    loads = check_topology(elements, MODEL_2K)
+    lines = chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"], elements["XR1B"]], loads, {"VSS": "0"})
+    print("\n".join(lines))
+    assert lines == [
+        "XR_1_1 rd_1 xr_1_m1 0 rhigh w=0.5u l=611.7u",
+        "XR_1_1_xwr1m xr_1_m1 0 cparasitic c=5f",
+        "XR_1_2 xr_1_m1 rs_1 0 rhigh w=0.5u l=611.7u",
+    ]
+    single = chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"]], loads, {"VSS": "0"})
+    assert single == ["XR_1 rd_1 rs_1 0 rhigh w=0.5u l=611.7u"]
+
+
+def test_chain_load_on_an_undriven_node_fails():
+    print("a wire load between segments that reaches a node the testbench does not drive")
+    elements = channel_elements((ROOT / "ip" / "channel2k.spice").read_text(), "channel2k")
+    loads = check_topology(elements, MODEL_2K)
+    with pytest.raises(ModelError, match="XWR1M reaches VSS"):
+        chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"], elements["XR1B"]], loads, {"VDD": "vdd"})
+
+
+def test_bias_line_known_answer():
+    print("the conveyors on IBA0 and IBB0, then on IBA1 and IBB1")
+    assert bias_line("", {"IBA0": "iba", "IBB0": "ibb"}) == "XBIAS vdd 0 ibias iba ibb iba_spare ibb_spare vcm_bias bias"
+    assert bias_line("", {"IBB1": "ibb", "IBA1": "iba"}) == "XBIAS vdd 0 ibias iba_spare ibb_spare iba ibb vcm_bias bias"
+    with pytest.raises(SetupError, match="IBC1"):
+        bias_line("", {"IBC1": "iba"})
+
+
+def test_slew_bias_of_both_benches():
+    print("one bias cell for both slew orders at 4 kHz, one each at 2 kHz")
+    references, cells, nets = slew_bias(MODEL_4K)
+    assert references == ("",) and len(cells) == 1
+    assert nets == {"up_a": "iba0", "up_b": "ibb0", "down_a": "iba1", "down_b": "ibb1"}
+    references, cells, nets = slew_bias(MODEL_2K)
+    assert references == ("_up", "_down") and len(cells) == 2
+    assert nets == {"up_a": "iba1_up", "up_b": "ibb1_up", "down_a": "iba1_down", "down_b": "ibb1_down"}
+
+
+def test_sweeps_of_both_benches():
+    print("block and channel sweeps at each channel's own tone and noise band")
+    assert MODEL_4K.block_sweep == "ac lin 3 100 4000" and MODEL_4K.channel_noise == "dec 50 1000 10000"
+    assert MODEL_2K.block_sweep == "ac lin 3 100 2000" and MODEL_2K.channel_noise == "dec 50 500 5000"
+
+
+def test_slew_bias_shared_pin_fails():
+    print("both orders on IBA1 and IBB1 of one bias cell")
+    shared = dataclasses.replace(MODEL_2K, slew_own_bias=False)
+    with pytest.raises(SetupError, match="share one bias pin"):
+        slew_bias(shared)
 
 
 def test_rewired_channel_fails():
@@ -273,6 +396,17 @@ def test_model_channel_is_the_ideal_band_pass(tmp_path, osdi):
     assert response.f0_hz == pytest.approx(f0, rel=1e-3)
     assert response.q == pytest.approx(q, rel=3e-3)
     assert response.gain_db == pytest.approx(20 * math.log10(r2 / r1), abs=0.02)
+    assert noise > 0
+
+
+def test_model_channel_of_the_2k_bench(tmp_path, osdi):
+    print("model with ideal conveyors and the 2 kHz channel's resistors, swept and integrated in its own band")
+    r1, r2, c1, c2 = 4.0e6, 4.04e6, 40e-12, 10e-12
+    response, noise = model_channel(condition(tmp_path), osdi, ideal_channel(r1, r2, c1, c2), MODEL_2K)
+    f0 = 1 / (2 * math.pi * math.sqrt(r1 * r2 * c1 * c2))
+    print(f"f0 {response.f0_hz:.2f} Hz (formula {f0:.2f}), noise {noise * 1e6:.1f} uVrms")
+    assert response.f0_hz == pytest.approx(f0, rel=1e-3)
+    assert response.q == pytest.approx(math.sqrt(r2 * c1 / (r1 * c2)), rel=3e-3)
     assert noise > 0
 
 

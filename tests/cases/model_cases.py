@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 FREQUENCIES = (100.0, 2050.0, 4000.0)
+FREQUENCIES_2K = (100.0, 1050.0, 2000.0)
 
 
 @dataclass
@@ -78,14 +79,14 @@ def write_run(path: Path, rows: list[tuple[float, dict[str, complex]]]) -> Path:
     return path
 
 
-def write_blocks(folder: Path, conveyors=None) -> dict[str, Path]:
+def write_blocks(folder: Path, conveyors=None, frequencies=FREQUENCIES) -> dict[str, Path]:
     """blocks_y.dat, blocks_x.dat and blocks_z.dat as the model bench writes them."""
     conveyors = conveyors or {"a": CCII_A, "b": CCII_B}
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
     for excitation in ("y", "x", "z"):
         rows = []
-        for frequency in FREQUENCIES:
+        for frequency in frequencies:
             values = {}
             for name, truth in conveyors.items():
                 values |= {f"{name}_{key}": value for key, value in conveyor_run(truth, excitation, frequency).items()}

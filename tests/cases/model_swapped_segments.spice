@@ -1,0 +1,13 @@
+* 2 kHz channel with the two R1 segments joined at the wrong ends
+
+.subckt channel2k VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3
+XR1A R1M IN VSS rhigh w=0.5u l=611.7u
+XR1B R1M XA VSS rhigh w=0.5u l=611.7u
+XA VDD VSS IBA LP XA OUT ccii
+XR2A OUT R2M VSS rhigh w=0.5u l=617.7u
+XR2B R2M XB VSS rhigh w=0.5u l=617.7u
+XB VDD VSS IBB VCM XB LP ccii
+XC1S1 OUT VDD VSS T0 T1 T2 T3 capbank
+XC2S1 LP VDD VSS T0 T1 T2 T3 capbank
+XWR1M R1M VSS cparasitic c=5f
+.ends channel2k
