@@ -194,6 +194,7 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | noiseshare | reads the integrated noise of each source from `.noise` and gives the share of 1/f sources |
 | crossings | runs the crossing corners through `signoff sim` and judges their figures against the specification's rows |
 | model | extracts the model's parameters from block simulations and compares the model with the transistors |
+| model_2k | runs the model comparison on the 2 kHz channel of the two-tone top, with its blocks at their own bias |
 
 A failed or garbled simulation ends the command with a non-zero exit and an error, never a number.
 
@@ -257,6 +258,27 @@ The `model` bench (`make bench BENCH=model CORNER=tt`) picks the trim code on th
 | Output noise, 1 to 10 kHz | 178.4 µVrms | 176.5 µVrms | 183.2 µVrms | 180.3 µVrms | 187.3 µVrms | 186.4 µVrms |
 
 Note that the figures at slow_cold and fast_hot are taken at 0 °C and 0.45 V and at 70 °C and 0.55 V, with the code picked at 27 °C and 0.5 V. The largest gap is at fast_hot, where the model's Q is 2.3 % high and its gain 0.34 dB high. The X impedance of CCII B at 4 kHz is then 38 + j50 kΩ, of which the model keeps only the resistance at 100 Hz (33 kΩ) and the phase that it gives the Z current, so the current that R2 draws from OUT is not modelled exactly.
+
+### Model of the 2 kHz channel
+
+The `model_2k` bench compares the same Verilog-A module with the 2 kHz channel of the two-tone top. It picks both codes on the transistors as the trim_2k bench does, measures OUT2 with both codes held at the corner's own temperature and supply, and takes every parameter from block simulations of the 2 kHz channel's own parts. These are the conveyors at 12 and 5 nA from IBA1 and IBB1 of the bias cell, R1 and R2 as their two rhigh segments with the wire load between them, the twenty and five capbank slices at the 2 kHz code, and the wire loads of `ip/channel2k.spice`. The block sweeps end at 2 kHz instead of 4 kHz, and the noise is fitted and integrated from 0.5 to 5 kHz, the band of the noise_2k row. Each slew order takes a bias cell of its own, because both orders draw from IBA1 and IBB1. The bench prints the figures of the `model` bench, with `code_4k` after `code`, and the row model_f0_2k holds its `f0_error_pct` to 2 % at every corner. Run it with:
+
+```
+signoff sim -j 2 signoff/nenwakefilter.toml model_2k --corner tt,slow_cold,fast_hot --samples 0 --out build/sim_model_2k
+```
+
+The figures below come from that run on the tree of commit 1993b1d on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The three corners took 5 min 9 s with two processes, about 3 min of CPU time each. Both codes are 6 at tt, 0 at slow_cold and 15 at fast_hot.
+
+| Figure | tt, model | tt, transistors | slow_cold, model | slow_cold, transistors | fast_hot, model | fast_hot, transistors |
+|---|---|---|---|---|---|---|
+| f0 | 1943.3 Hz | 1953.0 Hz | 1824.8 Hz | 1830.8 Hz | 2250.6 Hz | 2281.5 Hz |
+| f0 error (model_f0_2k, limit 2 %) | 0.50 % | | 0.33 % | | 1.35 % | |
+| Q | 1.889 | 1.885 | 1.780 | 1.791 | 2.226 | 2.138 |
+| Gain at f0 | −0.43 dB | −0.44 dB | −0.90 dB | −0.86 dB | +1.19 dB | +0.62 dB |
+| Slew ratio into 10 pF | 0.756 | 0.742 | 0.764 | 0.753 | 0.791 | 0.764 |
+| Output noise, 0.5 to 5 kHz | 158.2 µVrms | 156.1 µVrms | 158.0 µVrms | 155.1 µVrms | 178.7 µVrms | 175.2 µVrms |
+
+As in the 4 kHz channel, the largest gap is at fast_hot, where the model's Q is 4.1 % high and its gain 0.58 dB high. The X impedance of the 2 kHz CCII B there is 114 kΩ at 100 Hz and 133 + j147 kΩ at 2 kHz, against 2.72 MΩ of R2, and the model keeps only the resistance at 100 Hz and the phase that it gives the Z current. At tt the same impedance is 25 kΩ at 100 Hz and 33 + j74 kΩ at 2 kHz.
 
 The current gain of both conveyors is held by the project row current_gain (follower bench, limit 4 %), which gives 0.94 % at tt, 2.27 % at slow_cold and 2.55 % at fast_hot over ±50 mV on Y. The planted fault `tests/faults/z_copy_ratio.patch` gives M4 one finger's width as its total width, in the schematic and in the layout, so LVS still matches. On a patched copy the row gave 8.97 % at tt, 8.68 % at slow_cold and 22.7 % at fast_hot, and the model bench at tt (commit c05ab54) read a current gain β of 0.919 instead of 1.008 and gave a model Q of 1.773 instead of 1.944 and a model gain of −0.77 dB instead of +0.02 dB, with code 4 instead of 6.
 
