@@ -9,10 +9,10 @@ XS top vdd 0 0 0 0 0 capbank
 
 * R2 of the 4 kHz channel and of the 2 kHz channel (two segments), 0.1 V across
 VRS rs 0 0.1
-XR2 rs r2e 0 rhigh w=0.5u l=617.7u
+XR2 rs r2e 0 rhigh w=0.5u l=629.3u
 VR2 r2e 0 0
-XR2A rs r2m 0 rhigh w=0.5u l=617.7u
-XR2B r2m r2k 0 rhigh w=0.5u l=617.7u
+XR2A rs r2m 0 rhigh w=0.5u l=629.3u
+XR2B r2m r2k 0 rhigh w=0.5u l=629.3u
 VR2K r2k 0 0
 
 .control

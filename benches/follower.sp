@@ -14,11 +14,11 @@ I n 0 14n
 .ends sink_b
 
 .subckt load_r1 a b sub
-XR a b sub rhigh w=0.5u l=611.7u
+XR a b sub rhigh w=0.5u l=599u
 .ends load_r1
 
 .subckt load_r2 a b sub
-XR a b sub rhigh w=0.5u l=617.7u
+XR a b sub rhigh w=0.5u l=629.3u
 .ends load_r2
 
 .include follower.inc

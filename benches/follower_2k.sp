@@ -13,13 +13,13 @@ I n 0 7n
 
 * R1 and R2 of the 2 kHz channel, each two segments of the 4 kHz resistor
 .subckt load_r1 a b sub
-XRA a m sub rhigh w=0.5u l=611.7u
-XRB m b sub rhigh w=0.5u l=611.7u
+XRA a m sub rhigh w=0.5u l=599u
+XRB m b sub rhigh w=0.5u l=599u
 .ends load_r1
 
 .subckt load_r2 a b sub
-XRA a m sub rhigh w=0.5u l=617.7u
-XRB m b sub rhigh w=0.5u l=617.7u
+XRA a m sub rhigh w=0.5u l=629.3u
+XRB m b sub rhigh w=0.5u l=629.3u
 .ends load_r2
 
 .include follower.inc

@@ -25,13 +25,13 @@ XUPA vdd 0 ibua y_up_a x_up_a z_up_a ccii
 CXUA x_up_a cua 10p
 VCXUA cua 0 0
 CZUA z_up_a 0 10p
-XRZUA z_up_a vcm 0 rhigh w=0.5u l=611.7u
+XRZUA z_up_a vcm 0 rhigh w=0.5u l=599u
 RYDA ysd y_down_a 20k
 XDNA vdd 0 ibda y_down_a x_down_a z_down_a ccii
 CXDA x_down_a cda 10p
 VCXDA cda 0 0
 CZDA z_down_a 0 10p
-XRZDA z_down_a vcm 0 rhigh w=0.5u l=611.7u
+XRZDA z_down_a vcm 0 rhigh w=0.5u l=599u
 
 * CCII B bias
 RYUB ysu y_up_b 20k
@@ -39,13 +39,13 @@ XUPB vdd 0 ibub y_up_b x_up_b z_up_b ccii
 CXUB x_up_b cub 10p
 VCXUB cub 0 0
 CZUB z_up_b 0 10p
-XRZUB z_up_b vcm 0 rhigh w=0.5u l=611.7u
+XRZUB z_up_b vcm 0 rhigh w=0.5u l=599u
 RYDB ysd y_down_b 20k
 XDNB vdd 0 ibdb y_down_b x_down_b z_down_b ccii
 CXDB x_down_b cdb 10p
 VCXDB cdb 0 0
 CZDB z_down_b 0 10p
-XRZDB z_down_b vcm 0 rhigh w=0.5u l=611.7u
+XRZDB z_down_b vcm 0 rhigh w=0.5u l=599u
 
 * The X port's current is the current into the 10 pF, through VCX*.
 

@@ -22,41 +22,41 @@ RBCB ibcb 0 10G
 VYS yss 0 dc {vdd/2} pulse({vdd/2} {vdd/2+5m} 100u 1u 1u 1 2)
 RYSA yss ysa 20k
 XSA vdd 0 ibsa ysa xsa zsa ccii
-XRSA xsa vcm 0 rhigh w=0.5u l=611.7u
+XRSA xsa vcm 0 rhigh w=0.5u l=599u
 CXSA xsa 0 10p
 CZSA zsa 0 10p
-XRZSA zsa vcm 0 rhigh w=0.5u l=611.7u
+XRZSA zsa vcm 0 rhigh w=0.5u l=599u
 RYSB yss ysb 20k
 XSB vdd 0 ibsb ysb xsb zsb ccii
-XRSB xsb vcm 0 rhigh w=0.5u l=617.7u
+XRSB xsb vcm 0 rhigh w=0.5u l=629.3u
 CXSB xsb 0 10p
 CZSB zsb 0 10p
-XRZSB zsb vcm 0 rhigh w=0.5u l=611.7u
+XRZSB zsb vcm 0 rhigh w=0.5u l=599u
 
 * AC: X loaded by R alone, as in the filter, and by R with 10 pF
 VYA ysac 0 dc {vdd/2} ac 1
 RYRA ysac yra 20k
 XRA vdd 0 ibra yra xra zra ccii
-XRRA xra vcm 0 rhigh w=0.5u l=611.7u
+XRRA xra vcm 0 rhigh w=0.5u l=599u
 CZRA zra 0 10p
-XRZRA zra vcm 0 rhigh w=0.5u l=611.7u
+XRZRA zra vcm 0 rhigh w=0.5u l=599u
 RYRB ysac yrb 20k
 XRB vdd 0 ibrb yrb xrb zrb ccii
-XRRB xrb vcm 0 rhigh w=0.5u l=617.7u
+XRRB xrb vcm 0 rhigh w=0.5u l=629.3u
 CZRB zrb 0 10p
-XRZRB zrb vcm 0 rhigh w=0.5u l=611.7u
+XRZRB zrb vcm 0 rhigh w=0.5u l=599u
 RYCA ysac yca 20k
 XCA vdd 0 ibca yca xca zca ccii
-XRCA xca vcm 0 rhigh w=0.5u l=611.7u
+XRCA xca vcm 0 rhigh w=0.5u l=599u
 CXCA xca 0 10p
 CZCA zca 0 10p
-XRZCA zca vcm 0 rhigh w=0.5u l=611.7u
+XRZCA zca vcm 0 rhigh w=0.5u l=599u
 RYCB ysac ycb 20k
 XCB vdd 0 ibcb ycb xcb zcb ccii
-XRCB xcb vcm 0 rhigh w=0.5u l=617.7u
+XRCB xcb vcm 0 rhigh w=0.5u l=629.3u
 CXCB xcb 0 10p
 CZCB zcb 0 10p
-XRZCB zcb vcm 0 rhigh w=0.5u l=611.7u
+XRZCB zcb vcm 0 rhigh w=0.5u l=599u
 
 .control
 set num_threads=1

@@ -13,10 +13,10 @@ RBB ibb 0 10G
 * each conveyor as in the follower deck, Z held at VCM
 VY y 0 {vdd/2}
 XA vdd 0 iba y xa za ccii
-XR1 xa vcm 0 rhigh w=0.5u l=611.7u
+XR1 xa vcm 0 rhigh w=0.5u l=599u
 VZA za vcm 0
 XB vdd 0 ibb y xb zb ccii
-XR2 xb vcm 0 rhigh w=0.5u l=617.7u
+XR2 xb vcm 0 rhigh w=0.5u l=629.3u
 VZB zb vcm 0
 
 * 100 mV steps up and back down into 10 pF, as in the slew deck
@@ -29,12 +29,12 @@ RYSA ysu ysa 20k
 XSA vdd 0 ibsa ysa xsa zsa ccii
 CXSA xsa 0 10p
 CZSA zsa 0 10p
-XRZSA zsa vcm 0 rhigh w=0.5u l=611.7u
+XRZSA zsa vcm 0 rhigh w=0.5u l=599u
 RYSB ysu ysb 20k
 XSB vdd 0 ibsb ysb xsb zsb ccii
 CXSB xsb 0 10p
 CZSB zsb 0 10p
-XRZSB zsb vcm 0 rhigh w=0.5u l=611.7u
+XRZSB zsb vcm 0 rhigh w=0.5u l=599u
 
 * Devices are probed by name, so this deck runs on the schematic only
 * (signoff sim ... xstage --schematic).

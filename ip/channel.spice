@@ -3,11 +3,11 @@
 .subckt channel VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3
 
 * input resistor and summing conveyor
-XR1 IN XA VSS rhigh w=0.5u l=611.7u            $ 1.98 Mohm, near the low end of the rhigh range for Rz margin
+XR1 IN XA VSS rhigh w=0.5u l=599u              $ 1.94 Mohm, near the low end of the rhigh range for Rz margin
 XA VDD VSS IBA LP XA OUT ccii
 
 * damping resistor and integrating conveyor
-XR2 OUT XB VSS rhigh w=0.5u l=617.7u            $ 1.01 R1, centres the gain at f0 on the middle of its spread over corners and crossings
+XR2 OUT XB VSS rhigh w=0.5u l=629.3u            $ 1.05 R1, centres the gain at f0 on the middle of its spread over corners and crossings
 XB VDD VSS IBB VCM XB LP ccii
 
 * C1 on OUT, twenty slices

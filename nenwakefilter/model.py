@@ -105,9 +105,7 @@ class ModelBench:
         return f"dec 50 {self.noise_band[0]:g} {self.noise_band[1]:g}"
 
 
-# The down edges take IBA1 and IBB1 of the same bias cell as the up edges take IBA0 and IBB0.
-# Since the 2 kHz sinks were resized these carry 12 and 5 nA, so the pull limits come from
-# conveyors at half their channel's current.
+# Both slew orders run at the 4 kHz currents, so each order takes a bias cell of its own
 MODEL_4K = ModelBench(
     name="model",
     subckt="channel",
@@ -116,8 +114,8 @@ MODEL_4K = ModelBench(
     channel=CHANNEL_4K,
     search=search_one,
     bias_pins=("IBA0", "IBB0"),
-    slew_pins={"up": ("IBA0", "IBB0"), "down": ("IBA1", "IBB1")},
-    slew_own_bias=False,
+    slew_pins={"up": ("IBA0", "IBB0"), "down": ("IBA0", "IBB0")},
+    slew_own_bias=True,
     resistors={"1": ("XR1",), "2": ("XR2",)},
     tone_hz=TONE_HZ,
     noise_band=(1e3, 1e4),

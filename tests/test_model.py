@@ -245,7 +245,7 @@ def test_channel_of_the_project():
     wires = {node: sum(element.model == "cparasitic" for element in found) for node, found in loads.items()}
     assert banks == {"OUT": 20, "LP": 5, "IN": 0, "XA": 0, "XB": 0}
     assert wires == {"OUT": 1, "LP": 1, "IN": 1, "XA": 1, "XB": 1}
-    assert elements["XR1"].parameters == "w=0.5u l=611.7u"
+    assert elements["XR1"].parameters == "w=0.5u l=599u"
 
 
 def test_channel2k_of_the_project():
@@ -256,7 +256,7 @@ def test_channel2k_of_the_project():
     print(wires)
     assert banks == {"OUT": 20, "LP": 5, "IN": 0, "XA": 0, "XB": 0, "R1M": 0, "R2M": 0}
     assert wires["R1M"] == ["XWR1M"] and wires["R2M"] == ["XWR2M"]
-    assert [elements[name].parameters for name in MODEL_2K.resistors["2"]] == ["w=0.5u l=617.7u"] * 2
+    assert [elements[name].parameters for name in MODEL_2K.resistors["2"]] == ["w=0.5u l=629.3u"] * 2
 
 
 def test_segments_named_in_the_wrong_order_fail():
@@ -298,12 +298,12 @@ def test_chain_lines_known_answer():
     lines = chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"], elements["XR1B"]], loads, {"VSS": "0"})
     print("\n".join(lines))
     assert lines == [
-        "XR_1_1 rd_1 xr_1_m1 0 rhigh w=0.5u l=611.7u",
+        "XR_1_1 rd_1 xr_1_m1 0 rhigh w=0.5u l=599u",
         "XR_1_1_xwr1m xr_1_m1 0 cparasitic c=5f",
-        "XR_1_2 xr_1_m1 rs_1 0 rhigh w=0.5u l=611.7u",
+        "XR_1_2 xr_1_m1 rs_1 0 rhigh w=0.5u l=599u",
     ]
     single = chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"]], loads, {"VSS": "0"})
-    assert single == ["XR_1 rd_1 rs_1 0 rhigh w=0.5u l=611.7u"]
+    assert single == ["XR_1 rd_1 rs_1 0 rhigh w=0.5u l=599u"]
 
 
 def test_chain_load_on_an_undriven_node_fails():
@@ -323,10 +323,10 @@ def test_bias_line_known_answer():
 
 
 def test_slew_bias_of_both_benches():
-    print("one bias cell for both slew orders at 4 kHz, one each at 2 kHz")
+    print("one bias cell for each slew order at both tones")
     references, cells, nets = slew_bias(MODEL_4K)
-    assert references == ("",) and len(cells) == 1
-    assert nets == {"up_a": "iba0", "up_b": "ibb0", "down_a": "iba1", "down_b": "ibb1"}
+    assert references == ("_up", "_down") and len(cells) == 2
+    assert nets == {"up_a": "iba0_up", "up_b": "ibb0_up", "down_a": "iba0_down", "down_b": "ibb0_down"}
     references, cells, nets = slew_bias(MODEL_2K)
     assert references == ("_up", "_down") and len(cells) == 2
     assert nets == {"up_a": "iba1_up", "up_b": "ibb1_up", "down_a": "iba1_down", "down_b": "ibb1_down"}
