@@ -31,7 +31,7 @@ from .spice import (
     run_command,
     write_deck,
 )
-from .trim import add_sweep, arguments, measure_at_condition, read_response, search
+from .trim import add_sweep, arguments, read_response, search
 from .waveform import Table, WaveformError
 
 SOURCE = Path(__file__).resolve().parents[1] / "model" / "nenwakefilter.va"
@@ -669,17 +669,23 @@ def add_noise(script: Script, name: str) -> None:
 def transistor_channel(condition: Condition, includes: list[Path]) -> tuple[int, BandPass, float]:
     deck = write_deck(condition, includes, "channel_transistors.sp", "nenwakefilter model testbench, transistors")
     with Ngspice(deck, condition.folder / "channel_transistors.log") as simulator:
-        code, results = search(simulator)
-        response = results[code] if condition.is_search_point else measure_at_condition(simulator, condition, code)
+        code, results = search(simulator, full=True)
 
+        # Measure response and noise on one alignment, or on the search's at the search point
         script = Script()
         script.set_temperature(condition.temp)
         script.set_supply(condition.vdd, code)
-        script.align_input(0.0, "noise_transistors_dc.dat")
+        if not condition.is_search_point:
+            script.align_input(0.0, "condition_dc.dat")
+            add_sweep(script, "condition_ac.dat")
         add_noise(script, "noise_transistors.dat")
-        progress(f"output noise of the transistors with code {code}")
+        progress(f"response and output noise of the transistors with code {code} at {condition.temp:g} C and {condition.vdd:g} V")
         simulator.run(script)
-        simulator.check_input("noise_transistors_dc.dat", 0.0)
+        if condition.is_search_point:
+            response = results[code]
+        else:
+            simulator.check_input("condition_dc.dat", 0.0)
+            response = read_response(simulator, "condition_ac.dat")
         noise = noise_total(simulator, "noise_transistors.dat")
     return code, response, noise
 

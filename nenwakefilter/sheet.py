@@ -73,7 +73,7 @@ def run(condition: Condition, includes) -> list[tuple[str, float]]:
     deck = write_deck(condition, includes, "sheet.sp", "nenwakefilter datasheet testbench")
     try:
         with Ngspice(deck, condition.folder / "sheet.log") as simulator:
-            code, results = search(simulator)
+            code, results = search(simulator, full=True)
 
             # Keep the responses at both ends of the grid and at the picked code
             codes = sorted({0, code, 2 ** TRIM_BITS - 1})

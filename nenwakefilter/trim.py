@@ -1,6 +1,8 @@
 # Trim code search and trimmed response
 
 import argparse
+import math
+import re
 import sys
 from dataclasses import dataclass
 
@@ -14,6 +16,7 @@ from .spice import (
     Condition,
     Ngspice,
     Script,
+    SetupError,
     progress,
     resolve_includes,
     run_command,
@@ -25,6 +28,44 @@ from .spice import (
 # leave 70 C at the 4600 Hz limit.
 TARGET_HZ = 3985.0
 SWEEP = "ac dec 200 500 40k"
+DECADE_SWEEP = re.compile(r"^ac\s+dec\s+(\d+)\s+(\S+)\s+(\S+)$", re.IGNORECASE)
+SUFFIXES = {"": 1.0, "k": 1e3, "meg": 1e6}
+
+
+def frequency_value(text: str) -> float:
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(k|meg)?", text.strip().lower())
+    if not match:
+        raise SetupError(f"{text!r} is not a frequency")
+    value = float(match.group(1)) * SUFFIXES[match.group(2) or ""]
+    if not (math.isfinite(value) and value > 0):
+        raise SetupError(f"{text!r} is not a positive frequency")
+    return value
+
+
+def narrowed_sweep(sweep: str, band_hz) -> str:
+    """The part of a decade sweep that brackets both frequencies of band_hz, on the same points."""
+    match = DECADE_SWEEP.match(sweep.strip())
+    if not match:
+        raise SetupError(f"{sweep!r} is not a decade AC sweep")
+    points = int(match.group(1))
+    start, stop = frequency_value(match.group(2)), frequency_value(match.group(3))
+    try:
+        low, high = sorted(float(value) for value in band_hz)
+    except (TypeError, ValueError):
+        raise SetupError(f"the band needs two frequencies, not {band_hz!r}") from None
+    if not (points > 0 and start < stop):
+        raise SetupError(f"{sweep!r} holds no points")
+    if not (start <= low and high <= stop):
+        raise SetupError(f"{low:g} to {high:g} Hz does not lie within {sweep!r}")
+
+    # Round outwards to whole steps from the start, so that every point is one of the full sweep's
+    first = math.floor(points * math.log10(low / start) + 1e-9)
+    last = math.ceil(points * math.log10(high / start) - 1e-9)
+    low_edge = start * 10 ** (first / points)
+    high_edge = min(start * 10 ** (last / points), stop)
+
+    # Give the stop a hair of margin, so that rounding in ngspice cannot drop the last point
+    return f"ac dec {points} {low_edge:.12g} {high_edge * (1 + 1e-7):.12g}"
 
 
 @dataclass(frozen=True)
@@ -41,6 +82,10 @@ class Channel:
     @property
     def index(self) -> int:
         return self.first_bit // TRIM_BITS
+
+    @property
+    def figures_sweep(self) -> str:
+        return narrowed_sweep(self.sweep, self.reject_hz)
 
     def file(self, stem: str) -> str:
         return f"{stem}_{self.label}" if self.label else stem
@@ -64,8 +109,8 @@ def arguments(command: str, description: str, argv=None, includes=DEFAULT_INCLUD
     return parser.parse_args(argv)
 
 
-def add_sweep(script: Script, name: str, channel: Channel = CHANNEL_4K) -> None:
-    script.analysis(channel.sweep)
+def add_sweep(script: Script, name: str, channel: Channel = CHANNEL_4K, sweep: str | None = None) -> None:
+    script.analysis(sweep or channel.sweep)
     script.add(f"let hre = real(v({channel.output})/v(in))", f"let him = imag(v({channel.output})/v(in))")
     script.write(name, "hre", "him")
 
@@ -86,44 +131,57 @@ def read_response(simulator: Ngspice, name: str, channel: Channel = CHANNEL_4K) 
     return response_figures(name, *read_sweep(simulator, name), channel)
 
 
-def search(simulator: Ngspice, channel: Channel = CHANNEL_4K, codes=(0,)) -> tuple[int, dict[int, BandPass]]:
+def search(
+    simulator: Ngspice, channel: Channel = CHANNEL_4K, codes=(0,), align: bool = True, full: bool = False
+) -> tuple[int, dict[int, BandPass]]:
     """Sweep every code of one channel at the search point, the other channels held at codes, and pick
-    the code nearest the channel's target f0."""
+    the code nearest the channel's target f0.
+
+    IN is aligned once for all codes, because the code only switches capacitor banks. With align off,
+    the search keeps the alignment that the previous search left at the same point. The sweeps span
+    what the figures read, or the channel's whole sweep with full on, for curves."""
     held = list(codes)
     held[channel.index] = 0
+    stem = channel.file("search")
+    sweep = channel.sweep if full else channel.figures_sweep
     script = Script()
     script.set_temperature(SEARCH_TEMP)
     script.set_supply(SEARCH_VDD, *held)
+    if align:
+        script.align_input(0.0, f"{stem}_dc.dat")
     for code in range(2 ** TRIM_BITS):
         script.set_code(code, SEARCH_VDD, channel.first_bit)
-        script.align_input(0.0, f"{channel.file('search')}_dc_{code:02d}.dat")
-        add_sweep(script, f"{channel.file('search')}_ac_{code:02d}.dat", channel)
+        add_sweep(script, f"{stem}_ac_{code:02d}.dat", channel, sweep)
     owner = f" of the {channel.label} channel" if channel.label else ""
     progress(f"searching {2 ** TRIM_BITS} trim codes{owner} at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V")
     simulator.run(script)
+    if align:
+        simulator.check_input(f"{stem}_dc.dat", 0.0)
 
     results = {}
     for code in range(2 ** TRIM_BITS):
-        simulator.check_input(f"{channel.file('search')}_dc_{code:02d}.dat", 0.0)
-        results[code] = read_response(simulator, f"{channel.file('search')}_ac_{code:02d}.dat", channel)
+        results[code] = read_response(simulator, f"{stem}_ac_{code:02d}.dat", channel)
         progress(f"code {code:2d}: f0 {results[code].f0_hz:.1f} Hz")
     picked = min(results, key=lambda code: abs(results[code].f0_hz - channel.target_hz))
     progress(f"picked code {picked}")
     return picked, results
 
 
-def sweep_at_condition(simulator: Ngspice, condition: Condition, codes, channels=(CHANNEL_4K,)) -> dict:
-    """Sweep each channel with every code held, at the condition's temperature and supply."""
+def sweep_at_condition(simulator: Ngspice, condition: Condition, codes, channels=(CHANNEL_4K,), align: bool = True) -> dict:
+    """Sweep each channel with every code held, at the condition's temperature and supply. With align
+    off, the sweeps keep the alignment of a search at the same point."""
     script = Script()
     script.set_temperature(condition.temp)
     script.set_supply(condition.vdd, *codes)
-    script.align_input(0.0, "condition_dc.dat")
+    if align:
+        script.align_input(0.0, "condition_dc.dat")
     for channel in channels:
-        add_sweep(script, f"{channel.file('condition')}_ac.dat", channel)
+        add_sweep(script, f"{channel.file('condition')}_ac.dat", channel, channel.figures_sweep)
     listed = " and ".join(str(code) for code in codes)
     progress(f"measuring code{'s' if len(codes) > 1 else ''} {listed} at {condition.temp:g} C and {condition.vdd:g} V")
     simulator.run(script)
-    simulator.check_input("condition_dc.dat", 0.0)
+    if align:
+        simulator.check_input("condition_dc.dat", 0.0)
     return {channel: read_sweep(simulator, f"{channel.file('condition')}_ac.dat") for channel in channels}
 
 

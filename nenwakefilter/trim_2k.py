@@ -4,16 +4,17 @@ import sys
 
 from .measure import attenuation_db
 from .spice import TRIM_BITS, TWO_TONE, TWO_TONE_INCLUDES, Condition, Ngspice, progress, resolve_includes, run_command, write_deck
-from .trim import CHANNEL_2K, CHANNEL_4K, arguments, response_figures, search, sweep_at_condition
+from .trim import CHANNEL_2K, CHANNEL_4K, arguments, read_sweep, response_figures, search, sweep_at_condition
 
 TONE_4K_HZ = 4000.0
 TONE_2K_HZ = 2000.0
 
 
 def search_both(simulator: Ngspice):
-    """Pick the 4 kHz code with the 2 kHz channel at code 0, then the 2 kHz code with the 4 kHz code held."""
+    """Pick the 4 kHz code with the 2 kHz channel at code 0, then the 2 kHz code with the 4 kHz code held.
+    Both searches run at the same point, so the second keeps the alignment of the first."""
     code_4k, results_4k = search(simulator, CHANNEL_4K, (0, 0))
-    code_2k, results_2k = search(simulator, CHANNEL_2K, (code_4k, 0))
+    code_2k, results_2k = search(simulator, CHANNEL_2K, (code_4k, 0), align=False)
     return (code_4k, code_2k), {CHANNEL_4K: results_4k, CHANNEL_2K: results_2k}
 
 
@@ -22,8 +23,12 @@ def run(condition: Condition, includes) -> list[tuple[str, float]]:
     with Ngspice(deck, condition.folder / "trim_2k.log") as simulator:
         codes, searches = search_both(simulator)
 
-        # Measure with both codes held, at the search point too
-        sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K, CHANNEL_2K))
+        # Measure with both codes held. At the search point the 2 kHz search has swept them already.
+        if condition.is_search_point:
+            sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K,), align=False)
+            sweeps[CHANNEL_2K] = read_sweep(simulator, f"{CHANNEL_2K.file('search')}_ac_{codes[CHANNEL_2K.index]:02d}.dat")
+        else:
+            sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K, CHANNEL_2K))
 
     four = response_figures("condition_ac.dat", *sweeps[CHANNEL_4K], CHANNEL_4K)
     two = response_figures("condition_2k_ac.dat", *sweeps[CHANNEL_2K], CHANNEL_2K)

@@ -158,6 +158,11 @@ def test_trim_typical_values(tmp_path):
     assert figures["gain_db"] == pytest.approx(0.0, abs=0.05)
     assert figures["reject_db"] == pytest.approx(10 * math.log10(1 + 4 * (0.25 - 4) ** 2), abs=0.3)
 
+    # Align IN once with three operating points, then sweep the 16 codes
+    log = (tmp_path / "run" / "trim.log").read_text()
+    assert log.count("Doing analysis at TEMP") == 3 + 16
+    assert (tmp_path / "run" / "search_dc.dat").is_file()
+
 
 def test_trim_measures_at_the_condition_temperature(tmp_path):
     print("trim at 70 C against a lone rhigh resistor")
@@ -340,6 +345,10 @@ def test_trim_2k_picks_both_codes(tmp_path):
     assert "CLOAD2 out2 0 1e-12" in deck
     assert (tmp_path / "run" / "search_2k_ac_15.dat").is_file()
 
+    # One alignment for both searches, and only the 4 kHz channel swept again at the search point
+    log = (tmp_path / "run" / "trim_2k.log").read_text()
+    assert log.count("Doing analysis at TEMP") == 3 + 16 + 16 + 1
+
 
 def test_trim_2k_holds_the_codes_at_the_condition(tmp_path):
     print("trim_2k on the two-tone stand-in at 70 C and 0.45 V")
@@ -351,6 +360,7 @@ def test_trim_2k_holds_the_codes_at_the_condition(tmp_path):
     log = (tmp_path / "run" / "trim_2k.log").read_text()
     assert "Doing analysis at TEMP = 70.000000" in log
     assert "alter vt7 dc = 0.0" in log and "alter vt6 dc = 0.45" in log
+    assert log.count("Doing analysis at TEMP") == 3 + 16 + 16 + 3 + 2
 
 
 def test_tone_2k_on_standin(tmp_path):
