@@ -15,10 +15,10 @@ from pathlib import Path
 from . import NenwakeFilterError
 from .spice import (
     DEFAULT_CLOAD,
-    DEFAULT_INCLUDES,
     SEARCH_TEMP,
     SEARCH_VDD,
     TRIM_BITS,
+    TWO_TONE_INCLUDES,
     SetupError,
     SimulationError,
     progress,
@@ -33,7 +33,25 @@ MODELS = Path("libs.tech/ngspice/models")
 OSDI = Path("libs.tech/ngspice/osdi")
 CELLS = ("build/extracted/ccii.spice", "ip/bias.spice", "ip/capbank.spice")
 FOLDER = Path("build/trim")
-FIGURES = ("f0_untrimmed_hz", "code", "f0_hz", "q", "gain_db")
+COMMAND = "trim_2k"
+
+
+@dataclass(frozen=True)
+class Names:
+    """Names of one channel's figures in the output of the two-tone trim command."""
+
+    channel: str
+    f0_untrimmed_hz: str
+    code: str
+    f0_hz: str
+    q: str
+    gain_db: str
+
+
+CHANNELS = (
+    Names("4 kHz", "f0_untrimmed_4k_hz", "code_4k", "f0_4k_hz", "q_4k", "gain_4k_db"),
+    Names("2 kHz", "f0_untrimmed_hz", "code", "f0_hz", "q", "gain_db"),
+)
 
 
 @dataclass(frozen=True)
@@ -73,13 +91,19 @@ CORNERS = (
 
 
 @dataclass
-class Result:
-    corner: Corner
+class Trimmed:
+    channel: str
     f0_untrimmed_hz: float
     code: int
     f0_hz: float
     q: float
     gain_db: float
+
+
+@dataclass
+class Result:
+    corner: Corner
+    channels: list[Trimmed]
 
 
 class CornerError(NenwakeFilterError):
@@ -162,23 +186,30 @@ def parse_result(corner: Corner, text: str) -> Result:
         figures = read_figures(text)
     except SimulationError as error:
         raise CornerError(str(error)) from None
-    missing = [name for name in FIGURES if name not in figures]
+    wanted = [getattr(names, field) for names in CHANNELS for field in ("f0_untrimmed_hz", "code", "f0_hz", "q", "gain_db")]
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise CornerError(f"the trim run printed no {', '.join(missing)}")
-    code = figures["code"]
-    if not code.is_integer() or not 0 <= code < 2 ** TRIM_BITS:
-        raise CornerError(f"the trim run printed code {code:g}, which is not a trim code")
-    for name in ("f0_untrimmed_hz", "f0_hz", "q"):
-        if figures[name] <= 0:
-            raise CornerError(f"the trim run printed {name} = {figures[name]:g}")
-    return Result(
-        corner=corner,
-        f0_untrimmed_hz=figures["f0_untrimmed_hz"],
-        code=int(code),
-        f0_hz=figures["f0_hz"],
-        q=figures["q"],
-        gain_db=figures["gain_db"],
-    )
+
+    channels = []
+    for names in CHANNELS:
+        code = figures[names.code]
+        if not code.is_integer() or not 0 <= code < 2 ** TRIM_BITS:
+            raise CornerError(f"the trim run printed {names.code} = {code:g}, which is not a trim code")
+        for name in (names.f0_untrimmed_hz, names.f0_hz, names.q):
+            if figures[name] <= 0:
+                raise CornerError(f"the trim run printed {name} = {figures[name]:g}")
+        channels.append(
+            Trimmed(
+                channel=names.channel,
+                f0_untrimmed_hz=figures[names.f0_untrimmed_hz],
+                code=int(code),
+                f0_hz=figures[names.f0_hz],
+                q=figures[names.q],
+                gain_db=figures[names.gain_db],
+            )
+        )
+    return Result(corner=corner, channels=channels)
 
 
 def corner_environment(corner: Corner, header: Path, netlist: Path, folder: Path) -> dict:
@@ -204,7 +235,7 @@ def corner_environment(corner: Corner, header: Path, netlist: Path, folder: Path
 
 
 def run_corner(corner: Corner, kit: Path, netlist: Path, includes: list[Path], folder: Path, relay: Relay) -> Result:
-    """Run the trim command of the package on one corner and read its figures."""
+    """Run the two-tone trim command of the package on one corner and read both channels' figures."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -214,7 +245,7 @@ def run_corner(corner: Corner, kit: Path, netlist: Path, includes: list[Path], f
     relay(corner, f"started, {corner.description()}")
     started = time.monotonic()
     process = subprocess.Popen(
-        [sys.executable, "-m", "nenwakefilter.trim", "--include", *map(str, includes)],
+        [sys.executable, "-m", f"nenwakefilter.{COMMAND}", "--include", *map(str, includes)],
         cwd=ROOT,
         env=corner_environment(corner, header, netlist, folder),
         stdin=subprocess.DEVNULL,
@@ -224,21 +255,24 @@ def run_corner(corner: Corner, kit: Path, netlist: Path, includes: list[Path], f
     )
 
     # Pass on the progress lines while the run goes on, and keep its error for the summary
+    failed = f"{COMMAND} failed: "
     last = ""
     for line in process.stderr:
         line = line.rstrip("\n")
         if not line.strip():
             continue
         last = line.strip()
-        if not last.startswith("trim failed: "):
+        if not last.startswith(failed):
             relay(corner, line)
     output = process.stdout.read()
     status = process.wait()
     if status != 0:
-        raise CornerError(last.removeprefix("trim failed: ") or f"the trim run exited with status {status}")
+        raise CornerError(last.removeprefix(failed) or f"the trim run exited with status {status}")
 
     result = parse_result(corner, output)
-    relay(corner, f"done in {time.monotonic() - started:.0f} s, code {result.code}, f0 {result.f0_hz:.1f} Hz")
+    codes = " and ".join(str(trimmed.code) for trimmed in result.channels)
+    f0 = " and ".join(f"{trimmed.f0_hz:.1f}" for trimmed in result.channels)
+    relay(corner, f"done in {time.monotonic() - started:.0f} s, codes {codes}, f0 {f0} Hz")
     return result
 
 
@@ -265,7 +299,17 @@ def run_corners(corners, kit: Path, cells, includes, folder: Path, jobs: int) ->
 
 # Table
 
-COLUMNS = ("Corner", "Transistors", "Passives", "Untrimmed f0 (Hz)", "Code", "Trimmed f0 (Hz)", "Q", "Gain at f0 (dB)")
+COLUMNS = (
+    "Corner",
+    "Transistors",
+    "Passives",
+    "Channel",
+    "Untrimmed f0 (Hz)",
+    "Code",
+    "Trimmed f0 (Hz)",
+    "Q",
+    "Gain at f0 (dB)",
+)
 
 
 def table(results: list[Result]) -> str:
@@ -274,13 +318,15 @@ def table(results: list[Result]) -> str:
             result.corner.name,
             result.corner.process,
             result.corner.passive_name,
-            f"{result.f0_untrimmed_hz:.1f}",
-            str(result.code),
-            f"{result.f0_hz:.1f}",
-            f"{result.q:.3f}",
-            f"{result.gain_db:+.2f}",
+            trimmed.channel,
+            f"{trimmed.f0_untrimmed_hz:.1f}",
+            str(trimmed.code),
+            f"{trimmed.f0_hz:.1f}",
+            f"{trimmed.q:.3f}",
+            f"{trimmed.gain_db:+.2f}",
         )
         for result in results
+        for trimmed in result.channels
     ]
     widths = [max(len(row[index]) for row in [COLUMNS, *rows]) for index in range(len(COLUMNS))]
 
@@ -294,8 +340,8 @@ def table(results: list[Result]) -> str:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m nenwakefilter.procedure",
-        description=f"Pick the trim code at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V for each process corner "
-        "and print the untrimmed f0, the code, the trimmed f0, Q and the gain at f0.",
+        description=f"Pick both trim codes of the two-tone top at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V for each "
+        "process corner and print each channel's untrimmed f0, code, trimmed f0, Q and gain at f0.",
     )
     parser.add_argument(
         "--corner", action="append", metavar="NAME", help="run only this corner (repeatable, default: all five)"
@@ -305,7 +351,7 @@ def main(argv=None) -> int:
         "--cells", nargs="+", default=list(CELLS), metavar="FILE", help="leaf cell netlists (default: %(default)s)"
     )
     parser.add_argument(
-        "--include", nargs="+", default=list(DEFAULT_INCLUDES), metavar="FILE", help="top-level netlists (default: %(default)s)"
+        "--include", nargs="+", default=list(TWO_TONE_INCLUDES), metavar="FILE", help="top-level netlists (default: %(default)s)"
     )
     parser.add_argument("--folder", default=str(FOLDER), help="run folder, one subfolder a corner (default: %(default)s)")
     options = parser.parse_args(argv)
@@ -325,8 +371,8 @@ def main(argv=None) -> int:
 
         jobs = min(options.jobs, len(corners))
         progress(
-            f"trim: {len(corners)} corners, {jobs} at a time, at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V "
-            f"with {DEFAULT_CLOAD * 1e12:g} pF on OUT, kit {kit}"
+            f"trim: {len(corners)} corners of the two-tone top, {jobs} at a time, at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V "
+            f"with {DEFAULT_CLOAD * 1e12:g} pF on OUT and OUT2, kit {kit}"
         )
         results, failures = run_corners(corners, kit, cells, includes, folder, jobs)
     except NenwakeFilterError as error:

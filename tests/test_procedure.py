@@ -13,6 +13,7 @@ from nenwakefilter.procedure import (
     CORNERS,
     CornerError,
     Result,
+    Trimmed,
     corner_header,
     find_corner,
     find_kit,
@@ -39,6 +40,7 @@ def standin_root() -> Path:
 
 STANDIN_ROOT = standin_root()
 STANDIN_CELLS = ["tests/cases/standin_filter.spice"]
+STANDIN_TOP = "tests/cases/standin_two_tone.spice"
 EXPECTED_SECTIONS = {
     "tt": ["mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt"],
     "ss": ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"],
@@ -48,7 +50,8 @@ EXPECTED_SECTIONS = {
 }
 LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"]
 
-# Codes nearest the trim target and their f0 in the stand-in simulator
+# Codes nearest the trim target and their f0 in the stand-in simulator, whose OUT2 sits at half the
+# f0 of OUT at every code, so both channels pick the same code
 STANDIN_CODES = {"tt": 6, "ss": 0, "ff": 11, "sf": 5, "fs": 6}
 STANDIN_F0 = {"tt": 3927.3, "ss": 4100.0, "ff": 3970.4, "sf": 4038.1, "fs": 4000.0}
 STANDIN_UNTRIMMED = {"tt": 5400.0, "ss": 4100.0, "ff": 6700.0, "sf": 5300.0, "fs": 5500.0}
@@ -80,7 +83,7 @@ def procedure(tmp_path, *arguments, crash=None, garble=None, pdk_root=STANDIN_RO
         sys.executable, "-m", "nenwakefilter.procedure",
         "--jobs", "2",
         "--cells", *STANDIN_CELLS,
-        "--include", "tests/cases/standin_filter.spice",
+        "--include", STANDIN_TOP,
         "--folder", str(tmp_path / "trim"),
         *arguments,
     ]
@@ -152,17 +155,31 @@ def test_figures_are_read_back():
             read_figures(text)
 
 
+TWO_CHANNELS = (
+    "f0_hz = 1952.4\ngain_db = -0.09\nq = 1.93\nreject_db = 17\ncode = 6\nf0_untrimmed_hz = 2683.9\n"
+    "f0_code15_hz = 1386.5\nf0_4k_hz = 3904.8\ngain_4k_db = -0.02\nq_4k = 1.942\nreject_4k_db = 17.1\n"
+    "code_4k = 5\nf0_untrimmed_4k_hz = 5366.5\nf0_code15_4k_hz = 2772\natten_4k_in_2k_db = 10\natten_2k_in_4k_db = 9.5\n"
+)
+
+
+def test_result_reads_both_channels():
+    print("figures of the two-tone trim command, 4 kHz code 5 and 2 kHz code 6")
+    result = parse_result(find_corner("tt"), TWO_CHANNELS)
+    four, two = result.channels
+    assert (four.channel, four.code, four.f0_hz, four.f0_untrimmed_hz, four.q) == ("4 kHz", 5, 3904.8, 5366.5, 1.942)
+    assert (two.channel, two.code, two.f0_hz, two.f0_untrimmed_hz, two.q) == ("2 kHz", 6, 1952.4, 2683.9, 1.93)
+    assert (four.gain_db, two.gain_db) == (-0.02, -0.09)
+
+
 def test_result_needs_every_figure():
     corner = find_corner("tt")
-    good = "f0_untrimmed_hz = 5366.5\ncode = 5\nf0_hz = 4091.1\nq = 1.938\ngain_db = -0.04\n"
-    result = parse_result(corner, good)
-    assert (result.code, result.f0_hz, result.f0_untrimmed_hz) == (5, 4091.1, 5366.5)
     for text, message in (
-        (good.replace("q = 1.938\n", ""), "no q"),
-        (good.replace("code = 5", "code = 5.5"), "not a trim code"),
-        (good.replace("code = 5", "code = 16"), "not a trim code"),
-        (good.replace("f0_hz = 4091.1", "f0_hz = -4091.1"), "f0_hz"),
-        (good + "ngspice 10002 -> quit\n", "unreadable"),
+        (TWO_CHANNELS.replace("q_4k = 1.942\n", ""), "no q_4k"),
+        (TWO_CHANNELS.replace("gain_db = -0.09\n", ""), "no gain_db"),
+        (TWO_CHANNELS.replace("code = 6", "code = 5.5"), "code = 5.5, which is not a trim code"),
+        (TWO_CHANNELS.replace("code_4k = 5", "code_4k = 16"), "code_4k = 16, which is not a trim code"),
+        (TWO_CHANNELS.replace("f0_hz = 1952.4", "f0_hz = -1952.4"), "f0_hz"),
+        (TWO_CHANNELS + "ngspice 10002 -> quit\n", "unreadable"),
     ):
         with pytest.raises(CornerError, match=message):
             parse_result(corner, text)
@@ -171,8 +188,14 @@ def test_result_needs_every_figure():
 def test_table_formatting():
     print("table of two corners against tests/cases/trim_table.md")
     results = [
-        Result(find_corner("tt"), 5366.51, 5, 4091.06, 1.93796, -0.0398741),
-        Result(find_corner("ss"), 3914.2, 0, 3914.2, 2.1234, 0.294),
+        Result(
+            find_corner("tt"),
+            [Trimmed("4 kHz", 5366.51, 5, 4091.06, 1.93796, -0.0398741), Trimmed("2 kHz", 2683.93, 6, 1952.44, 1.9301, -0.0912)],
+        ),
+        Result(
+            find_corner("ss"),
+            [Trimmed("4 kHz", 3914.2, 0, 3914.2, 2.1234, 0.294), Trimmed("2 kHz", 1953.8, 0, 1953.8, 1.849, -0.4417)],
+        ),
     ]
     assert table(results) == (CASES / "trim_table.md").read_text()
 
@@ -180,29 +203,34 @@ def test_table_formatting():
 # Whole command on the stand-in simulator
 
 def test_procedure_prints_every_corner(tmp_path):
-    print("five corners through the stand-in ngspice")
+    print("five corners of the two-tone top through the stand-in ngspice")
     result = procedure(tmp_path)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
-    assert len(lines) == 2 + len(CORNERS)
+    assert len(lines) == 2 + 2 * len(CORNERS)
     rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
-    assert [row[0] for row in rows] == ["tt", "ss", "ff", "sf", "fs"]
+    assert [row[0] for row in rows] == ["tt", "tt", "ss", "ss", "ff", "ff", "sf", "sf", "fs", "fs"]
+    assert [row[3] for row in rows] == ["4 kHz", "2 kHz"] * len(CORNERS)
     for row in rows:
-        name, untrimmed, code, trimmed, q, gain = row[0], float(row[3]), int(row[4]), float(row[5]), float(row[6]), float(row[7])
-        print(f"{name}: code {code}, f0 {trimmed} Hz")
+        name, channel = row[0], row[3]
+        untrimmed, code, trimmed, q, gain = float(row[4]), int(row[5]), float(row[6]), float(row[7]), float(row[8])
+        scale = 1 if channel == "4 kHz" else 0.5
+        print(f"{name}, {channel}: code {code}, f0 {trimmed} Hz")
         assert code == STANDIN_CODES[name]
-        assert untrimmed == pytest.approx(STANDIN_UNTRIMMED[name], abs=0.5)
-        assert trimmed == pytest.approx(STANDIN_F0[name], abs=0.5)
+        assert untrimmed == pytest.approx(STANDIN_UNTRIMMED[name] * scale, abs=0.5)
+        assert trimmed == pytest.approx(STANDIN_F0[name] * scale, abs=0.5)
         assert q == pytest.approx(2.0, abs=0.01)
         assert gain == pytest.approx(0.0, abs=0.01)
     assert "ss: picked code 0" in result.stderr
+    assert "searching 16 trim codes of the 2k channel" in result.stderr
     assert ".lib" in (tmp_path / "trim" / "ff" / "header.spice").read_text()
+    assert (tmp_path / "trim" / "ff" / "trim_2k.sp").is_file()
 
 
 def test_procedure_runs_one_corner(tmp_path):
     result = procedure(tmp_path, "--corner", "ff")
     assert result.returncode == 0
-    assert len(result.stdout.splitlines()) == 3 and "| ff " in result.stdout
+    assert len(result.stdout.splitlines()) == 4 and "| ff " in result.stdout
 
 
 @pytest.mark.parametrize("mode", ["crash", "garble"])

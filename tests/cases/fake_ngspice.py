@@ -16,9 +16,9 @@ def value(text: str) -> float:
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-# Add 1/16 of the base capacitance for every code step
-def f0(process: str, code: int) -> float:
-    return F0_CODE0[process] / (1 + code / 16)
+# Add 1/16 of the base capacitance for every code step, and halve f0 on OUT2
+def f0(process: str, code: int, output: str = "out") -> float:
+    return F0_CODE0[process] / (1 + code / 16) / (2 if output == "out2" else 1)
 
 
 def sweep(words: list[str]) -> list[float]:
@@ -37,7 +37,8 @@ def main() -> int:
 
     print("Circuit: * stand-in", flush=True)
     temp = 27.0
-    bits = [0, 0, 0, 0]
+    bits = [0] * 8
+    output = "out"
     frequencies: list[float] = []
     for line in sys.stdin:
         words = line.split()
@@ -52,6 +53,8 @@ def main() -> int:
             temp = float(words[1][5:])
         elif command == "alter" and re.fullmatch(r"vt\d", words[1]):
             bits[int(words[1][2])] = 1 if float(words[-1]) > 0 else 0
+        elif command == "let" and words[1] == "hre":
+            output = re.search(r"v\((\w+)\)/v\(in\)", line).group(1)
         elif command in ("op", "ac"):
             if crash and command == "ac":
                 print("fake: stopping", flush=True)
@@ -62,8 +65,9 @@ def main() -> int:
         elif command == "wrdata":
             name, vectors = words[1], words[2:]
             if vectors == ["hre", "him"]:
-                code = sum(bit << index for index, bit in enumerate(bits))
-                center = f0(process, code)
+                first = 4 if output == "out2" else 0
+                code = sum(bit << index for index, bit in enumerate(bits[first:first + 4]))
+                center = f0(process, code, output)
                 rows = []
                 for frequency in frequencies:
                     s = 1j * frequency / center
