@@ -141,7 +141,7 @@ The figures below come from `signoff sim` of commit 08b8102 on 2026-12-25, with 
 | 4 kHz tone at OUT in the same runs | −0.27 and +0.02 dB | | | |
 | 4 kHz ripple on VCM, both tones passing | 1.33 µV | | | 100 µV |
 
-The 4 kHz channel gives the same f0, Q and gain in the two-tone top as in the one-channel top, to within 0.2 Hz, 0.002 and 0.01 dB. The 2 kHz grid spans about 0.2 % more than half the 4 kHz grid between slow_cold and fast_hot, so f0_trimmed_load_2k misses by 0.05 % at both ends. The Q mismatch row of the 2 kHz channel has not been run. One trim_2k run took about 145 s of CPU time and one tone_2k run 204 s. A corner's ten trim_2k conditions took 23 to 25 min with one process.
+The 4 kHz channel gives the same f0, Q and gain in the two-tone top as in the one-channel top, to within 0.2 Hz, 0.002 and 0.01 dB. The 2 kHz grid spans about 0.2 % more than half the 4 kHz grid between slow_cold and fast_hot, so f0_trimmed_load_2k misses by 0.05 % at both ends. The Q mismatch row of the 2 kHz channel has not been run. These runs used the earlier trim search, which aligned IN at every code. The present search gives the same figures (see Measurement package), and Bench run times gives the CPU time of each bench.
 
 ## Using the project
 
@@ -153,19 +153,26 @@ Run the trim procedure with:
 make trim
 ```
 
-It draws and extracts the conveyor, then searches the trim code of the channel at 27 °C and 0.5 V with 0.5 pF on OUT at each of the five process corners. The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code, with its name in front. When all have finished, one table is printed. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 3985 Hz. The target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C but lowers it by only 6.5 % at 0 °C, so a code at the top of a 4.7 % step would leave the 70 °C end at its 4600 Hz limit. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
+It draws and extracts the conveyor, then searches both trim codes of the two-tone top at 27 °C and 0.5 V with 0.5 pF on OUT and on OUT2 at each of the five process corners, as the trim_2k bench does (see Two-tone top). The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code of both channels, with its name in front. When all have finished, one table is printed with a row for each channel at each corner. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 3985 Hz in the 4 kHz channel and nearest 1992.5 Hz in the 2 kHz channel. The 4 kHz target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C but lowers it by only 6.5 % at 0 °C, so a code at the top of a 4.7 % step would leave the 70 °C end at its 4600 Hz limit. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
 
-The table below was printed by `make trim` on commit 280d864 on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners and the whole command with drawing and extraction took 59 s and 61 s on this 8-core machine.
+The table below was printed by `make trim` on commit a0d1b6c on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 92 s and the whole command with drawing and extraction 95 s on this 8-core machine, which other simulations shared at the time (load average 7.6). The corners finished in 54 s (ff) to 92 s (ss), because every AC sweep of the ss corner took about 2.5 s against 1.5 s at ff.
 
-| Corner | Transistors | Passives | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
-|--------|-------------|----------|-------------------|------|-----------------|-------|-----------------|
-| tt     | tt          | typical  | 5366.5            | 6    | 3904.8          | 1.942 | -0.02           |
-| ss     | ss          | wcs      | 3911.9            | 0    | 3911.9          | 1.864 | -0.39           |
-| ff     | ff          | bcs      | 7934.3            | 15   | 4097.3          | 2.046 | +0.45           |
-| sf     | sf          | typical  | 5368.8            | 6    | 3906.4          | 1.947 | -0.01           |
-| fs     | fs          | typical  | 5365.4            | 6    | 3903.8          | 1.940 | -0.03           |
+| Corner | Transistors | Passives | Channel | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
+|--------|-------------|----------|---------|-------------------|------|-----------------|-------|-----------------|
+| tt     | tt          | typical  | 4 kHz   | 5372.3            | 6    | 3903.8          | 1.897 | -0.37           |
+| tt     | tt          | typical  | 2 kHz   | 2686.5            | 6    | 1953.0          | 1.885 | -0.44           |
+| ss     | ss          | wcs      | 4 kHz   | 3907.4            | 0    | 3907.4          | 1.805 | -0.79           |
+| ss     | ss          | wcs      | 2 kHz   | 1953.1            | 0    | 1953.1          | 1.796 | -0.84           |
+| ff     | ff          | bcs      | 4 kHz   | 7960.3            | 15   | 4100.3          | 2.035 | +0.26           |
+| ff     | ff          | bcs      | 2 kHz   | 3978.4            | 15   | 2051.3          | 2.026 | +0.20           |
+| sf     | sf          | typical  | 4 kHz   | 5373.3            | 6    | 3904.4          | 1.902 | -0.34           |
+| sf     | sf          | typical  | 2 kHz   | 2686.4            | 6    | 1952.9          | 1.891 | -0.41           |
+| fs     | fs          | typical  | 4 kHz   | 5372.8            | 6    | 3904.0          | 1.894 | -0.38           |
+| fs     | fs          | typical  | 2 kHz   | 2687.5            | 6    | 1953.4          | 1.883 | -0.45           |
 
-The table covers the search point alone. The signed trim bench also measures the picked code over supply and temperature, and `make bench BENCH=trim CORNER=slow_cold` runs it through `signoff sim` at one signed corner.
+The untrimmed f0 and the code of the 4 kHz channel come from its search with the 2 kHz channel at code 0, and the trimmed figures of both channels from sweeps with both codes held.
+
+The table covers the search point alone. The signed trim and trim_2k benches also measure the picked codes over supply and temperature, and `make bench BENCH=trim_2k CORNER=slow_cold` runs one of them through `signoff sim` at one signed corner.
 
 Run the tests of the measurement package:
 
@@ -174,6 +181,36 @@ make test
 ```
 
 Both commands create the Python environment in `build/venv` on first use. `make model` compiles the Verilog-A model (see Model). `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 383 s for a full run with three simulations at a time. `make datasheet` draws the datasheet's curves into `doc/` from a named run under `build/datasheet/` (`make datasheet RUN=NAME` names it) and writes the run, its commit and the source of every curve to `doc/datasheet_runs.md`. It took 141 s with two simulations at a time. `make model-record` runs the Verilog-A model at every code and at 0, 27 and 70 °C at each signed corner, with its parameters taken from block simulations at each temperature and code, and writes `doc/model_response.md`. Its figures come from the model alone. It took 3 min 44 s with the three corners side by side. `make thd-sweep` measures the THD of 20 to 200 mVpp tones at tt and writes `doc/thd_sweep.md`, which `make datasheet` plots. It took 185 s with two ngspice processes. Neither target is part of CI. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 537 s on this 8-core machine (clean clone of commit 8838d12 with the shared lock beside it, empty HOME, 2026-12-25), of which the tests took 41 s. Both configurations gave SIGNOFF PASS, with the lock compared. An earlier run on commit 7b53495 with nothing beside the clone took 498 s.
+
+### Bench run times
+
+The CPU time of one run of each bench was measured on commit a0d1b6c on 2026-12-25 with `/usr/bin/time` around `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0`, as user plus system time of the whole command, so it includes signoff's own work and the Python of the command benches besides ngspice. Where the rows give a bench several conditions at tt, the command ran all of them and the table gives the mean (11 runs of trim, 10 of trim_2k). xstage was run with `--schematic`, because its device probes find nothing in the extracted cell, and the model bench's time is that of the after run of Measurement package. The runs of a CI run are counted from the rows of each configuration: every corner that a row names (all three unless it says otherwise), every combination of its `at` conditions, and 30 samples for a row with samples, with a run counted once where several rows read the same corner, condition and sample, and with three more runs for each fault, which reruns its row at every corner. The corner's own condition is a run of its own, apart from an `at` condition with the same temperature and supply, as `signoff sim` runs it. The CI column is the product of the two, and only the first column is measured.
+
+| Configuration | Bench | CPU time of one run at tt, measured | Runs in a CI run, counted | CPU time in a CI run, computed |
+|---|---|---|---|---|
+| nenwakefilter | follower | 3.2 s | 93, and 3 for a fault | 310 s |
+| nenwakefilter | follower_2k | 3.3 s | 93 | 303 s |
+| nenwakefilter | stability | 10.4 s | 3 | 31 s |
+| nenwakefilter | slew | 7.9 s | 3, and 3 for a fault | 48 s |
+| nenwakefilter | xstage | 5.0 s | 0 | 0 s |
+| nenwakefilter | noise | 5.8 s | 1 | 6 s |
+| nenwakefilter | noise_2k | 38.2 s | 1 | 38 s |
+| nenwakefilter | power | 4.9 s | 1 | 5 s |
+| nenwakefilter | power_two_tone | 15.5 s | 1 | 15 s |
+| nenwakefilter | trim | 17.5 s (mean of 11) | 61 | 1069 s |
+| nenwakefilter | model_record | 168.0 s | 0 | 0 s |
+| nenwakefilter | tone | 53.9 s | 1 | 54 s |
+| nenwakefilter | model | 29.9 s | 3 | 90 s |
+| nenwakefilter | trim_2k | 53.3 s (mean of 10) | 60 | 3196 s |
+| nenwakefilter | tone_2k | 114.7 s | 1 | 115 s |
+| nenwakefilter | thd | 32.7 s | 1 | 33 s |
+| nenwakefilter | startup | 7.9 s | 3 | 24 s |
+| nenwakefilter | startup_two_tone | 16.9 s | 3 | 51 s |
+| nenwakefilter | capbank_off | 1.3 s | 0 | 0 s |
+| ccii | follower | 3.2 s | 3 | 10 s |
+| | every bench | | | 5397 s (90 min) |
+
+The 90 min of CPU time spread over 8 cores come to about 11 min, before the tests, the drawing and the layout checks. The trim_2k figure is on the high side, because its 30 samples run at the search point, which costs less than the mean of its tt conditions. With the earlier search (49.5 s a trim run and 144 s a trim_2k run, from the runs of Measurement package), trim and trim_2k alone came to about 11 700 s of CPU time in a CI run, against 4265 s now. xstage, model_record and capbank_off are read by no row and are not run in CI.
 
 ## Measurement package
 
@@ -187,7 +224,7 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | trim_2k | searches the 4 kHz code and then the 2 kHz code of the two-tone top, and measures both channels with both codes held |
 | tone_2k | runs 2 and 4 kHz tones together through the trimmed two-tone top and measures each channel's passband gain and the 4 kHz ripple on VCM |
 | modelrecord | runs the model at every code and temperature and writes its record |
-| procedure | builds each process corner's header from the PDK and runs trim at the five corners side by side |
+| procedure | builds each process corner's header from the PDK and runs trim_2k at the five corners side by side |
 | tone | runs the 4 kHz tone with IN's DC at VCM ± 25 mV and measures the passband gain and the ripple on VCM |
 | slew, settle, thd | post-process the slew, start-up and THD transients (settle reads `startup.dat` or the record it is given) |
 | power | runs a top for 4 ms and splits its supply current into the reference, each conveyor and the rest |
@@ -196,6 +233,16 @@ The `nenwakefilter` package drives ngspice and holds the measurements that the b
 | model | extracts the model's parameters from block simulations and compares the model with the transistors |
 
 A failed or garbled simulation ends the command with a non-zero exit and an error, never a number.
+
+A search sets the DC of IN to V(VCM) once, with three operating points, and checks it once before its 16 AC sweeps, because the trim code only switches capacitor banks and leaves the DC of IN alone. The 2 kHz search of the two-tone top keeps the alignment of the 4 kHz search, which runs at the same point just before it, and at the search point trim_2k takes the 2 kHz channel's figures from that search and sweeps only the 4 kHz channel again. A measurement at another temperature or supply aligns IN again there. The sweeps of the searches and of the measurements span only the band that their figures read, 0.998 to 16.2 kHz for OUT and 0.499 to 8.09 kHz for OUT2, on the same 200 points a decade as the full sweeps, so every figure is the one the full sweep gives. The datasheet and the model bench keep the full sweeps (500 Hz to 40 kHz) for their curves.
+
+The faster search was checked against the search of commit ebf1209, which aligned IN at every code and swept 500 Hz to 40 kHz, by running `signoff sim -j 2 signoff/nenwakefilter.toml trim --corner tt,slow_cold,fast_hot --samples 0` on both commits (ebf1209 and ebe40e8), the same for trim_2k at tt and fast_hot, and the model bench at tt with `-j 1`, all from the schematics of bias and capbank and the extracted conveyor. Over the 16 codes of every search, f0 moved by at most 0.0005 %, Q by 0.00003, the gain at f0 by 0.00003 dB and the rejection by 0.00015 dB. Every picked code stayed the same, and the printed figures of the trimmed channels moved by at most 0.0005 % in f0, 0.00003 in Q, 0.00006 dB in gain and 0.0001 dB in rejection and attenuation. The model bench's f0_error_pct went from 0.545982 % to 0.545964 %. The CPU time is the user and system time of the whole `signoff sim` command, taken with `/usr/bin/time`.
+
+| Bench and runs | CPU time before | CPU time after | Wall time before | Wall time after |
+|---|---|---|---|---|
+| trim, 33 conditions at three corners | 1632 s | 499 s | 832 s | 256 s |
+| trim_2k, 20 conditions at tt and fast_hot | 2881 s | 883 s | 1443 s | 449 s |
+| model, tt | 56.7 s | 29.9 s | 56.0 s | 29.3 s |
 
 ## Model
 

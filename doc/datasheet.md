@@ -91,7 +91,7 @@ The rows of the load on OUT, the ripple on VCM, both Z output resistances and th
 
 The code is set once at test. You run the procedure with `make trim`. At 27 °C and 0.5 V with 0.5 pF on OUT, it measures the untrimmed f0 (code 0), sweeps all 16 codes and picks the one whose f0 lies nearest 3985 Hz. The target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C and lowers it by only 6.5 % at 0 °C. The procedure runs the five process corners side by side, with the slow (wcs) passives at ss and the fast (bcs) ones at ff, and builds each corner's model header from the PDK under `$PDK_ROOT`.
 
-The table below was printed by `make trim` on commit 280d864 on 2026-12-25 (channel). It took 61 s on an 8-core machine.
+The table below was printed by `make trim` on commit 280d864 on 2026-12-25 (channel), when it searched the one-channel top. It took 61 s on an 8-core machine. `make trim` now searches both channels of the two-tone top, and the README (Using the project) gives its table.
 
 | Corner | Transistors | Passives | Untrimmed f0 | Code | Trimmed f0 | Q | Gain at f0 |
 |---|---|---|---|---|---|---|---|
