@@ -70,7 +70,7 @@ class ModelError(NenwakeFilterError):
 
 
 def search_one(simulator: Ngspice) -> tuple[tuple[int, ...], dict[int, BandPass]]:
-    code, results = search(simulator)
+    code, results = search(simulator, full=True)
     return (code,), results
 
 
@@ -835,15 +835,14 @@ def transistor_channel(
             sweeps = sweep_at_condition(simulator, condition, codes, (channel,))
             response = response_figures(f"{channel.file('condition')}_ac.dat", *sweeps[channel], channel)
 
+        # Run the noise on the alignment of the last sweep, which was made at this condition
         script = Script()
         script.set_temperature(condition.temp)
         script.set_supply(condition.vdd, *codes)
-        script.align_input(0.0, "noise_transistors_dc.dat")
         add_noise(script, "noise_transistors.dat", channel.output, bench.channel_noise)
         listed = " and ".join(str(each) for each in codes)
         progress(f"output noise of the transistors with code{'s' if len(codes) > 1 else ''} {listed}")
         simulator.run(script)
-        simulator.check_input("noise_transistors_dc.dat", 0.0)
         noise = noise_total(simulator, "noise_transistors.dat")
     return codes, response, noise
 
