@@ -107,6 +107,62 @@ def read_responses(path) -> Responses:
     return response_table(table.scale, gains)
 
 
+# Both channels of the two-tone top
+
+TWO_CHANNEL_COLUMNS = ("frequency_hz", "gain_4k_db", "gain_2k_db")
+CHANNEL_TONES_HZ = {"4k": 4000.0, "2k": 2000.0}
+
+
+@dataclass
+class TwoChannel:
+    frequency: np.ndarray
+    gains: dict[str, np.ndarray]
+
+
+def two_channel_table(frequency, gains: dict[str, np.ndarray]) -> TwoChannel:
+    """Gain in dB of the 4 kHz and the 2 kHz channel on one frequency axis."""
+    frequency = _increasing(frequency, "frequency")
+    if np.any(frequency <= 0):
+        raise CurveError("frequencies must be positive")
+    if set(gains) != set(CHANNEL_TONES_HZ):
+        raise CurveError(f"channels {', '.join(sorted(gains)) or 'none'}, expected 4k and 2k")
+    checked = {}
+    for label in CHANNEL_TONES_HZ:
+        gain = _finite(gains[label], f"gain of the {label} channel")
+        if len(gain) != len(frequency):
+            raise CurveError(f"{label} channel: {len(gain)} gains for {len(frequency)} frequencies")
+        checked[label] = gain
+    return TwoChannel(frequency, checked)
+
+
+def two_channel_f0(table: TwoChannel) -> dict[str, float]:
+    """f0 of each channel, which must lie nearer its own tone than the other channel's."""
+    found = {}
+    for label, gain in table.gains.items():
+        try:
+            found[label] = band_pass(table.frequency, 10 ** (gain / 20)).f0_hz
+        except NenwakeFilterError as error:
+            raise CurveError(f"{label} channel: {error}") from None
+
+    # Compare on a log axis, so a swapped pair of columns is caught
+    for label, f0 in found.items():
+        distance = {tone: abs(math.log(f0 / hz)) for tone, hz in CHANNEL_TONES_HZ.items()}
+        if min(distance, key=distance.get) != label:
+            raise CurveError(f"the {label} channel peaks at {f0:.0f} Hz, nearer the other channel's tone")
+    return found
+
+
+def write_two_channel(path, table: TwoChannel) -> Path:
+    return write_columns(path, list(TWO_CHANNEL_COLUMNS), [table.frequency, table.gains["4k"], table.gains["2k"]])
+
+
+def read_two_channel(path) -> TwoChannel:
+    columns = read_columns(path, TWO_CHANNEL_COLUMNS, minimum_rows=5)
+    return two_channel_table(
+        columns["frequency_hz"], {"4k": columns["gain_4k_db"], "2k": columns["gain_2k_db"]}
+    )
+
+
 # f0 against temperature
 
 @dataclass

@@ -15,6 +15,7 @@ from pathlib import Path
 from . import NenwakeFilterError
 from .crossings import Crossing, bench_figures, check_models, collect, configuration_head, environment, load, toml_table
 from .curves import (
+    CHANNEL_TONES_HZ,
     NOISE_BAND_HZ,
     band_noise,
     compare_responses,
@@ -25,9 +26,12 @@ from .curves import (
     read_responses,
     read_temperature_curve,
     read_thd_record,
+    read_two_channel,
     read_thd_table,
     thd_table_lines,
+    two_channel_f0,
 )
+from . import mimarea
 from .measure import band_pass
 from .slew import measure as slew_figures
 from .spice import progress
@@ -42,6 +46,7 @@ THD_RECORD = Path("doc/thd_sweep.md")
 LAYOUT_PICTURE = Path("doc/ccii_layout.png")
 PLOTS = {
     "response": Path("doc/datasheet_response.png"),
+    "two_tone": Path("doc/datasheet_two_tone.png"),
     "temperature": Path("doc/datasheet_f0_temperature.png"),
     "slew": Path("doc/datasheet_slew.png"),
     "noise": Path("doc/datasheet_noise.png"),
@@ -53,6 +58,8 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 WORKERS = 2
 CELLS = ["ccii", "bias", "capbank"]
 SHEET_BENCH = {"name": "sheet", "command": "python3 -m nenwakefilter.sheet", "cell": CELLS}
+SHEET_2K_BENCH = {"name": "sheet_2k", "command": "python3 -m nenwakefilter.sheet_2k", "cell": CELLS}
+TOPS = ("nenwakefilter", "nenwakefilter2")
 THD_BENCH = {"name": "thdsweep", "command": "python3 -m nenwakefilter.thdsweep", "cell": CELLS, "minutes": 60}
 CONVEYORS = (("a", "CCII A, 24 nA"), ("b", "CCII B, 10 nA"))
 
@@ -249,23 +256,25 @@ def curves(options) -> int:
     project = load(CONFIG)
     limits = load(LIMITS)
     corners = signed_corners(limits)
-    config = configuration(run, [SHEET_BENCH], project, limits)
+    config = configuration(run, [SHEET_BENCH, SHEET_2K_BENCH], project, limits)
     rows = sheet_rows(config)
     slew_rows = [row for row in limits["spec"] if row["figure"].startswith("slew.") and "samples" not in row]
 
-    # Run the sheet bench at the three corners and the slew bench at tt, two at a time
+    # Run the two-tone top first, because it takes longest, then the one-channel corners and the slew bench
     started = time.monotonic()
-    jobs = [(config, "sheet", corners[name], run.folder / f"sheet_{name}", rows) for name in CORNERS]
-    jobs.append((CONFIG, "slew", corners["tt"], run.folder / "slew", slew_rows))
+    jobs = {"two_tone": (config, "sheet_2k", corners["tt"], run.folder / "sheet_2k_tt", rows)}
+    jobs.update({name: (config, "sheet", corners[name], run.folder / f"sheet_{name}", rows) for name in CORNERS})
+    jobs["slew"] = (CONFIG, "slew", corners["tt"], run.folder / "slew", slew_rows)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+        results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs.values())))
     run.seconds["simulations"] = time.monotonic() - started
-    sheets = {name: folder for name, (folder, _) in zip(CORNERS, results)}
-    values = {name: figures for name, (_, figures) in zip(CORNERS, results)}
-    slew_folder = results[3][0]
+    sheets = {name: results[name][0] for name in CORNERS}
+    values = {name: results[name][1] for name in CORNERS}
+    slew_folder = results["slew"][0]
     extracted = extracted_cells(run.folder / "sheet_tt", project)
-    if extracted_cells(run.folder / "slew", project) != extracted:
-        raise DatasheetError("the slew run and the channel runs simulated different cells")
+    for other in ("slew", "sheet_2k_tt"):
+        if extracted_cells(run.folder / other, project) != extracted:
+            raise DatasheetError(f"the {other} run and the channel runs simulated different cells")
     source = "Channel with " + cells_text(extracted)
     conveyor = "Conveyor extracted from its layout" if "ccii" in extracted else "Conveyor from its schematic"
 
@@ -277,6 +286,24 @@ def curves(options) -> int:
     rows_out.append((
         "Response at codes 0, picked and 15", PLOTS["response"], "tt, 27 °C, 0.5 V", source, sheets["tt"],
         ", ".join(f"code {code}: f0 {value.f0_hz:.0f} Hz, {value.gain_db:+.2f} dB, Q {value.q:.2f}" for code, value in f0.items()),
+    ))
+
+    two_tone_folder, two_tone = results["two_tone"]
+    table = read_two_channel(two_tone_folder / "two_channel.dat")
+    peaks = two_channel_f0(table)
+    two_tone_source = f"Two-tone top nenwakefilter2 with {cells_text(extracted)}"
+    labels = {}
+    for channel in CHANNEL_TONES_HZ:
+        code = int(two_tone[f"code_{channel}"])
+        labels[channel] = (
+            f"code {code}, f0 {peaks[channel]:.0f} Hz, Q {two_tone[f'q_{channel}']:.2f}, {two_tone[f'gain_{channel}_db']:+.2f} dB"
+        )
+    plots.draw_two_channel(table, labels, CHANNEL_TONES_HZ, ROOT / PLOTS["two_tone"], caption(run, two_tone_source))
+    rows_out.append((
+        "Both channels of the two-tone top, picked codes", PLOTS["two_tone"], "tt, 27 °C, 0.5 V", two_tone_source,
+        two_tone_folder,
+        f"OUT (4 kHz channel) {labels['4k']}; OUT2 (2 kHz channel) {labels['2k']}; "
+        f"4 kHz tone down {two_tone['atten_4k_in_2k_db']:.1f} dB at OUT2, 2 kHz tone down {two_tone['atten_2k_in_4k_db']:.1f} dB at OUT",
     ))
 
     temperature = {}
@@ -348,14 +375,24 @@ def curves(options) -> int:
         ))
     run.seconds["total"] = time.monotonic() - started
 
-    (ROOT / RUNS_RECORD).write_text(runs_record(run, rows_out, bool(options.model)))
+    areas = mim_areas()
+    (ROOT / RUNS_RECORD).write_text(runs_record(run, rows_out, bool(options.model), areas))
     for _, path, *_ in rows_out:
         progress(f"datasheet: wrote {path} ({(ROOT / path).stat().st_size // 1024} kB)")
     progress(f"datasheet: wrote {RUNS_RECORD}, run {run.name} took {run.seconds['total']:.0f} s")
     return 0
 
 
-def runs_record(run: Run, rows, model_drawn: bool) -> str:
+def mim_areas() -> dict[str, list]:
+    netlists = sorted((ROOT / "ip").glob("*.spice"))
+    try:
+        cells = mimarea.read_cells(netlists)
+        return {top: mimarea.count(cells, top) for top in TOPS}
+    except mimarea.AreaError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def runs_record(run: Run, rows, model_drawn: bool, areas: dict[str, list]) -> str:
     lines = [
         "Generated by `make datasheet` (nenwakefilter/datasheet.py). Do not edit this file by hand.",
         "",
@@ -368,7 +405,10 @@ def runs_record(run: Run, rows, model_drawn: bool) -> str:
         f"`{CONFIG}` and `{LIMITS}` and holds the signed corners and the project's cells. The bench picks "
         "the code at 27 °C and 0.5 V at each corner's process and passives, sweeps the temperature from 0 "
         "to 70 °C at the corner's supply with that code, and runs .noise at the corner's own temperature and "
-        f"supply. The slew edges come from the project's slew bench through `{CONFIG}` itself. Each plot "
+        "supply. The two-tone curves come from the command bench `sheet_2k` (nenwakefilter/sheet_2k.py) in the "
+        "same configuration at tt. It picks the 4 kHz code with the 2 kHz channel at code 0 and then the 2 kHz "
+        "code with the 4 kHz code held, as the trim_2k bench does, and sweeps both outputs in one AC analysis "
+        f"with both codes held. The slew edges come from the project's slew bench through `{CONFIG}` itself. Each plot "
         "prints its run under it. You draw them again with `make datasheet`, and name the run with "
         "`make datasheet RUN=NAME`.",
         "",
@@ -392,6 +432,13 @@ def runs_record(run: Run, rows, model_drawn: bool) -> str:
         "bench's own configuration, or from two tables of the response at the same code, each with the "
         "columns `frequency_hz` and `gain_db`: "
         "`make datasheet MODEL=\"MODEL_TABLE TRANSISTOR_TABLE\" MODEL_CODE=N`.",
+        "",
+        "## MIM area",
+        "",
+        "The cap_cmim area of each top is counted from the netlists `ip/*.spice` of the same commit, "
+        "every instance path once. It is the drawn plate area (W × L) of each device, without spacing or wiring.",
+        "",
+        *mimarea.table_lines(areas),
     ]
     return "\n".join(lines) + "\n"
 

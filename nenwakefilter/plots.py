@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .curves import EdgeCurve, ModelComparison, Responses, TemperatureCurve, ThdPoint  # noqa: E402
+from .curves import EdgeCurve, ModelComparison, Responses, TemperatureCurve, ThdPoint, TwoChannel  # noqa: E402
 
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -43,6 +43,20 @@ def draw_response(responses: Responses, f0_hz: dict[int, float], picked: int, pa
     axes.set_xlim(responses.frequency[0], responses.frequency[-1])
     axes.set_xlabel("Frequency (Hz)", fontsize=9)
     axes.set_ylabel("Gain, OUT over IN (dB)", fontsize=9)
+    axes.legend(fontsize=8, loc="lower center")
+    return _save(figure, path, caption)
+
+
+def draw_two_channel(table: TwoChannel, labels: dict[str, str], tones_hz: dict[str, float], path, caption: str) -> Path:
+    figure, axes = _figure("Both channels of the two-tone top at tt, 27 °C, 0.5 V")
+    outputs = {"4k": "OUT", "2k": "OUT2"}
+    for colour, (channel, gain) in zip(COLOURS, table.gains.items()):
+        axes.semilogx(table.frequency, gain, color=colour, linewidth=1.2, label=f"{outputs[channel]}, {labels[channel]}")
+    for colour, (channel, tone) in zip(COLOURS, tones_hz.items()):
+        axes.axvline(tone, color=colour, linestyle=":", linewidth=0.8)
+    axes.set_xlim(table.frequency[0], table.frequency[-1])
+    axes.set_xlabel("Frequency (Hz)", fontsize=9)
+    axes.set_ylabel("Gain over IN (dB)", fontsize=9)
     axes.legend(fontsize=8, loc="lower center")
     return _save(figure, path, caption)
 

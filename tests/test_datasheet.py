@@ -21,15 +21,19 @@ from nenwakefilter.curves import (
     read_temperature_curve,
     read_thd_record,
     read_thd_table,
+    read_two_channel,
     response_table,
     thd_table_lines,
+    two_channel_f0,
+    two_channel_table,
     write_columns,
     write_responses,
     write_temperature_curve,
+    write_two_channel,
 )
 from nenwakefilter.datasheet import DatasheetError, thd_record_run
 from nenwakefilter.thdsweep import tone_point
-from test_commands import STANDIN, environment, lone_resistor_ratio
+from test_commands import STANDIN, TWO_TONE_STANDIN, environment, lone_resistor_ratio, octave_loss
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -115,6 +119,49 @@ def test_responses_reject_unknown_column(tmp_path):
     write_columns(path, ["frequency_hz", "gain_db"], [FREQUENCY, gain_db(4000)])
     with pytest.raises(CurveError, match="gain_codeNN_db"):
         read_responses(path)
+
+
+# Both channels of the two-tone top
+
+TWO_CHANNEL_FREQUENCY = np.logspace(2, 5, 301)
+
+
+def test_two_channel_known_peaks(tmp_path):
+    print("band-pass gains at 3990 and 1995 Hz, given 2 kHz first")
+    gains = {"2k": gain_db(1995, TWO_CHANNEL_FREQUENCY), "4k": gain_db(3990, TWO_CHANNEL_FREQUENCY)}
+    table = read_two_channel(write_two_channel(tmp_path / "two_channel.dat", two_channel_table(TWO_CHANNEL_FREQUENCY, gains)))
+    assert list(table.gains) == ["4k", "2k"]
+    peaks = two_channel_f0(table)
+    assert peaks["4k"] == pytest.approx(3990, rel=2e-3)
+    assert peaks["2k"] == pytest.approx(1995, rel=2e-3)
+
+
+def test_two_channel_swapped_columns_fail():
+    print("the 4 kHz column holds the 2 kHz response and the other way round")
+    gains = {"4k": gain_db(1995, TWO_CHANNEL_FREQUENCY), "2k": gain_db(3990, TWO_CHANNEL_FREQUENCY)}
+    with pytest.raises(CurveError, match="nearer the other"):
+        two_channel_f0(two_channel_table(TWO_CHANNEL_FREQUENCY, gains))
+
+
+@pytest.mark.parametrize("case", ["text", "header_order", "one_channel", "short_column", "missing"])
+def test_two_channel_garbled_fail(tmp_path, case):
+    path = tmp_path / "two_channel.dat"
+    good = [TWO_CHANNEL_FREQUENCY, gain_db(3990, TWO_CHANNEL_FREQUENCY), gain_db(1995, TWO_CHANNEL_FREQUENCY)]
+    if case == "text":
+        write_columns(path, ["frequency_hz", "gain_4k_db", "gain_2k_db"], good)
+        lines = path.read_text().splitlines()
+        lines[7] = lines[7].rsplit(" ", 1)[0] + " nan?"
+        path.write_text("\n".join(lines) + "\n")
+    elif case == "header_order":
+        write_columns(path, ["frequency_hz", "gain_2k_db", "gain_4k_db"], good)
+    elif case == "one_channel":
+        write_columns(path, ["frequency_hz", "gain_4k_db"], good[:2])
+    elif case == "short_column":
+        with pytest.raises(CurveError, match="gains for"):
+            two_channel_table(TWO_CHANNEL_FREQUENCY, {"4k": good[1], "2k": good[2][:-1]})
+        return
+    with pytest.raises(CurveError):
+        read_two_channel(path)
 
 
 # Output noise
@@ -343,6 +390,10 @@ def test_plots_draw_from_synthetic_tables(tmp_path):
         plots.draw_noise(frequency, np.full_like(frequency, 1e-6), (1e3, 1e4), 94.9, tmp_path / "noise.png", "synthetic"),
         plots.draw_thd(points, 1.0, tmp_path / "thd.png", "synthetic"),
         plots.draw_model((FREQUENCY, gain_db(4080)), (FREQUENCY, gain_db(4000)), comparison, 5, tmp_path / "model.png", "synthetic"),
+        plots.draw_two_channel(
+            two_channel_table(FREQUENCY, {"4k": gain_db(4000), "2k": gain_db(2000)}),
+            {"4k": "code 6", "2k": "code 6"}, {"4k": 4000.0, "2k": 2000.0}, tmp_path / "two_tone.png", "synthetic",
+        ),
     ]
     for path in drawn:
         data = path.read_bytes()
@@ -387,6 +438,36 @@ def test_sheet_fails_on_broken_channel(tmp_path):
     )
     assert result.returncode != 0 and result.stdout == ""
     assert "ngspice reported" in result.stderr
+
+
+def test_sheet_2k_on_standin(tmp_path):
+    print("two-channel datasheet bench on the two-tone stand-in")
+    environ = environment(tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "nenwakefilter.sheet_2k", "--include", TWO_TONE_STANDIN],
+        cwd=ROOT, env=environ, capture_output=True, text=True, timeout=300,
+    )
+    print(result.stderr.strip()[-2000:])
+    assert result.returncode == 0
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+    # The stand-in's 2 kHz channel has twice the capacitors, so both searches land on code 7
+    assert figures["code_4k"] == figures["code_2k"] == 7
+    assert figures["f0_4k_hz"] == pytest.approx(3999.0, rel=2e-3)
+    assert figures["f0_2k_hz"] == pytest.approx(figures["f0_4k_hz"] / 2, rel=2e-3)
+    assert figures["atten_4k_in_2k_db"] == pytest.approx(octave_loss(4000 / figures["f0_2k_hz"]), abs=0.1)
+    assert figures["atten_2k_in_4k_db"] == pytest.approx(octave_loss(figures["f0_4k_hz"] / 2000), abs=0.1)
+    peaks = two_channel_f0(read_two_channel(tmp_path / "run" / "two_channel.dat"))
+    assert peaks["4k"] == pytest.approx(figures["f0_4k_hz"], rel=1e-3)
+    assert peaks["2k"] == pytest.approx(figures["f0_2k_hz"], rel=1e-3)
+
+
+def test_sheet_2k_fails_on_the_one_channel_top(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "nenwakefilter.sheet_2k", "--include", STANDIN],
+        cwd=ROOT, env=environment(tmp_path), capture_output=True, text=True, timeout=300,
+    )
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_thd_sweep_on_standin(tmp_path):

@@ -217,9 +217,9 @@ def test_channel_of_the_project():
     elements, loads = read_channel([ROOT / "ip" / "channel.spice"])
     banks = {node: sum(element.model == "capbank" for element in found) for node, found in loads.items()}
     wires = {node: sum(element.model == "cparasitic" for element in found) for node, found in loads.items()}
-    assert banks == {"OUT": 16, "LP": 4, "IN": 0, "XA": 0, "XB": 0}
+    assert banks == {"OUT": 20, "LP": 5, "IN": 0, "XA": 0, "XB": 0}
     assert wires == {"OUT": 1, "LP": 1, "IN": 1, "XA": 1, "XB": 1}
-    assert elements["XR1"].parameters == "w=0.5u l=745u"
+    assert elements["XR1"].parameters == "w=0.5u l=611.7u"
 
 
 def test_rewired_channel_fails():
