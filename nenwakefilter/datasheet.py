@@ -423,7 +423,7 @@ def runs_record(run: Run, rows, model_drawn: bool, areas: dict[str, list]) -> st
     )
     if not model_drawn:
         lines.append(
-            f"| Model against the transistors | `{PLOTS['model']}`, not drawn | | | | the Verilog-A model bench is not built |"
+            f"| Model against the transistors | `{PLOTS['model']}`, not drawn by this run | | | | give MODEL_RUN or MODEL to draw it |"
         )
     lines += [
         "",
