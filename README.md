@@ -1,6 +1,6 @@
 # nenwakefilter
 
-nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 345 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice.
+nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 342 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice. The two-tone top adds a 2 kHz channel on the same bias.
 
 ```
                   +-----------+
@@ -8,71 +8,36 @@ nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up rece
                   |  CCII A  Z|-----+---------------+-------- OUT
             +---->| Y         |     |               |
             |     +-----------+   = C1            [R2]
-            |                       | 16 slices     |
+            |                       | 20 slices     |
             |                      VSS       +-----------+
             |                                | X         |
             |                    VCM ------->| Y  CCII B |
             |                                |          Z|--+
             |                                +-----------+  |
-            +-------------------------------------------LP--+--= C2 (4 slices) -- VSS
+            +-------------------------------------------LP--+--= C2 (5 slices) -- VSS
 
   IBIAS --> bias mirror --> IB of CCII A, IB of CCII B, two half-current sinks for a 2 kHz channel, VCM
 ```
 
-The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s² + s/(R2·C1) + 1/(R1·R2·C1·C2)) for ideal conveyors. LP carries the low-pass response and swings twice the output at f0.
+The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s² + s/(R2·C1) + 1/(R1·R2·C1·C2)) for ideal conveyors. R1 is 611.7 µm of rhigh (1.98 MΩ) and R2 is 617.7 µm (1.01 R1). Each capbank slice is a 31.07 µm base capacitor and fifteen switched units of 7.85 µm. LP carries the low-pass response and swings twice the output at f0.
 
 ## Results
 
-The figures below come from the run `signoff run -j 6 signoff/nenwakefilter.toml` of commit 1c58039 on 2026-12-25 (report in `build/signoff/nenwakefilter/spec/table.md`), whose verdict was SIGNOFF PASS. `.ci/run` on clean clones of commits 7b53495 and 8838d12, with the same circuits and benches, gave the same table. The source column says what was simulated. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Channel" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels the channel rows "on the schematic" because those two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
+The conveyor was resized for its gain error under mismatch (pair 7.7u/5.6u, NMOS mirror 3.2u/51.2u, push and Z copy 25.8u/9.9u, pull mirror N = 6, replica mirror 1.5u/12u) and its Z copies are drawn in common centroid. Both channels now use 20 slices for C1 and 5 for C2, with shorter resistors. The whole sign-off has not been run on this circuit yet. The table gives the figures of the runs that were made on it, each at tt alone, and every other figure reads "from the final sign-off run". The datasheet (`doc/datasheet.md`, section Performance) holds every row of the one-channel top in the same way. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Schematic, ccii extracted" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels those rows "on the schematic" because the two cells are not drawn.
 
-| Row | Limit | tt | Worst, where | Source | Status |
+| Row | Limit | tt | slow_cold, fast_hot | Source | Run |
 |---|---|---|---|---|---|
-| f0 after trim, at 27 °C and 0.45, 0.5 and 0.55 V | 3880 to 4120 Hz | 3904.8 Hz (0.5 V) | 4103.9 Hz, fast_hot at 0.55 V | channel | met |
-| f0 over 0 to 70 °C, code held | 3400 to 4600 Hz | 3667 to 4387 Hz | 4568.5 Hz, fast_hot at 70 °C and 0.55 V | channel | met |
-| Gain at f0, trimmed | ±1 dB | −0.02 dB | +0.62 dB, fast_hot | channel | met |
-| Q, trimmed | 1.7 to 2.3 | 1.94 | 1.85, slow_cold | channel | met |
-| Q, 30 mismatch samples | 1.7 to 2.3 | 1.86 to 2.03 | 1.86, sample 14 | channel | met |
-| Slew ratio into 10 pF | 0.6 or more | 0.735 | 0.685, slow_cold | extracted | met |
-| Slower slew edge into 10 pF | 2 V/ms or more | 9.41 V/ms | 8.26 V/ms, fast_hot | extracted | met |
-| Follower gain error, loaded by R | under 2 % | 0.41 % | 0.72 %, fast_hot | extracted | met |
-| Follower gain error, 30 mismatch samples | under 2 % | 0.10 to 1.41 % | 1.41 %, sample 10 | extracted | met |
-| Output noise, 1 to 10 kHz, from .noise | 250 µVrms | 176.5 µVrms | tt only | channel | met |
-| Total power at 0.5 V, reference included | 400 nW | 344.5 nW | tt only | channel | met |
-| Tone at 4 kHz through the channel (main function) | ±1 dB | −0.24 dB and +0.06 dB | tt only | channel | met |
-| Rejection at 1 and 16 kHz | 14 dB or more | 17.1 dB | 16.1 dB, slow_cold | channel | met |
-| Follower overshoot, R and 10 pF | 25 % | 19.6 % | 20.4 %, slow_cold | extracted | met |
-| Start-up after a 100 µs supply ramp | 5 ms | 0.80 ms | 1.18 ms, slow_cold | channel | met |
-| Model f0 against the transistors | 2 % | 0.25 % | 0.93 %, fast_hot | model against the channel | met |
-| THD at f0, 100 mVpp (stretch) | 1 % | 0.91 % | tt only | channel | met |
-| f0 at 0.40 V, code held (stretch) | 3800 to 4200 Hz | 3912.8 Hz | tt only | channel | met |
-| f0 after trim with 0.1 and 0.9 pF on OUT (project) | 3880 to 4120 Hz | 3928.8 and 4065.2 Hz | 3882.4 Hz, slow_cold with 0.9 pF | channel | met |
-| Rz of CCII A over R1 (project) | 40 or more | 114 | 54, slow_cold | extracted | met |
-| Rz of CCII B over R2 (project) | 150 or more | 331 | 180, slow_cold | extracted | met |
-| X-to-Z current gain error (project) | 4 % | 0.94 % | 2.55 %, fast_hot | extracted | met |
-| 4 kHz ripple on VCM during the tone (project) | 100 µV | 1.16 µV | tt only | channel | met |
+| power | 400 nW | 341.8 nW | tt only | schematic, ccii extracted | `build/sim_power_tt` |
+| slew_ratio | 0.6 or more | 0.718 | from the final sign-off run | extracted | `make datasheet`, run `curves-20261225-sheet` |
+| slew_each_edge | 2 V/ms or more | 6.85 V/ms | from the final sign-off run | extracted | `make datasheet`, run `curves-20261225-sheet` |
+| model_f0 | 2 % | 0.55 % | from the final sign-off run | model against the channel | `build/sim_model_tt` |
+| every other row of the one-channel top | | from the final sign-off run | from the final sign-off run | | |
 
-The trim search at tt gives 5366.5 Hz at code 0 (untrimmed) and picks code 6. At slow_cold it picks code 0 (3911.9 Hz), and at fast_hot code 15 (4097.3 Hz), so both ends of the grid are in use. The tone row is run twice, with IN's DC at VCM − 25 mV and at VCM + 25 mV. Both planted circuit faults were caught in the same run. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
+The power run is `signoff sim -j 1 signoff/nenwakefilter.toml power --corner tt --samples 0 --out build/sim_power_tt` on commit ebf1209. At tt the one-channel top draws 683.7 nA: 10 nA of reference, 472.7 nA in CCII A, 198.0 nA in CCII B and 3.0 nA in the rest. The model run is the same command with the bench `model` and `--out build/sim_model_tt`. Every run named in this README and in the datasheet used the circuits, benches and layout script of commit ebf1209. Later commits change only the datasheet code and the documents. The datasheet run at tt picks code 6 (3903.8 Hz at 27 °C and 0.5 V, 5372 Hz at code 0). At slow_cold it picks code 0 and at fast_hot code 15, so both ends of the grid are still in use. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
 
 ### Second channel
 
-The 2 kHz channel's conveyors and the two-tone top (cells `channel2k` and `nenwakefilter2`) have rows of their own. The figures below come from `signoff sim signoff/nenwakefilter.toml BENCH --corner tt,slow_cold,fast_hot -j 2`, with the follower rows on the tree of commit 3f26794 (runs `build/sim_follower_2k` and `build/sim_follower_2k_mm`) and the others on the tree of commit 5943779 (runs `build/sim_p2_BENCH`). Both trim codes are 6, which tt picks in each channel. The power, noise and start-up rows hold at tt alone where the table says so, and their other corners were run for information.
-
-| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| Follower gain error, 12 and 5 nA | 2 % | 0.62 % | 0.45 % | 0.84 % | extracted | met |
-| Follower gain error, 30 mismatch samples at each corner | 2 % | 1.57 % | 1.90 % | 1.96 % | extracted | met |
-| Rz of CCII A over the 2 kHz R1 | 40 or more | 141 | 75 | 165 | extracted | met |
-| Rz of CCII B over the 2 kHz R2 | 150 or more | 355 | 212 | 248 | extracted | met |
-| X-to-Z current gain error, 12 and 5 nA | 4 % | 0.80 % | 1.49 % | 4.30 % | extracted | missed at fast_hot, pending |
-| Total power of the two-tone top | 550 nW, tt | 516.9 nW | not measured | 770.8 nW | channel | met |
-| Start-up of the two-tone top | 5 ms | 1.56 ms | 2.39 ms | 1.16 ms | channel | met |
-| Output noise of the 2 kHz channel, 0.5 to 5 kHz | 250 µVrms, tt | 174.6 µVrms | 157.7 µVrms | 215.4 µVrms | channel | met |
-
-The current-gain error of the 2 kHz conveyors comes from the forward current of the source-to-well junctions at X, which Z does not copy. Its share is that junction's conductance times R, so it doubles with R and does not fall with the bias current. The record Current gain of the 2 kHz conveyors gives the cause and the attempts. The two-tone power run at slow_cold stops on a singular-matrix warning at the middle node of the 2 kHz R1 in the first operating-point iteration, which the package refuses.
-
-The power benches print each block's current. At tt the one-channel top draws 689.4 nA: 10 nA of reference, 476.9 nA in CCII A, 200.1 nA in CCII B and 2.5 nA in the rest. The two-tone top draws 1033.7 nA, with 241.7 nA and 100.2 nA in the 2 kHz conveyors and 4.5 nA in the rest. At fast_hot the rest grows to 87 nA in the one-channel top and 167 nA in the two-tone top. Of the 2 kHz channel's output noise, 21 % of the power comes from 1/f sources at tt, 30 % at slow_cold and 14 % at fast_hot.
-
-The `capbank_off` bench prints the conductance of one capbank slice at code 0 at 2 and 4 kHz, with every bank off, against 1/R2 of each channel at the same corner. At ff and 70 °C it is 0.0206 nS at fast_hot (bcs passives, 0.55 V) and 0.0204 nS with wcs passives at 0.45 V, a crossing run with a configuration generated under `build/` (run `build/p2/run_capbank_off`), so the sixteen slices on OUT add 0.11 % and 0.19 % of 1/R2 to the 2 kHz channel's damping and half that to the 4 kHz channel's. These are the settled values from the operating point. Right after a bank is switched off its conductance is higher, until its bottom plate has charged through the switch leakage.
+The figures of the 2 kHz channel and of the two-tone top are listed in the section Two-tone top below.
 
 ## Ports
 
@@ -86,7 +51,9 @@ The `capbank_off` bench prints the conductance of one capbank slice at code 0 at
 | VCM | output | mid-supply reference for gates only, under 4 pA of DC load, load capacitance split equally between VDD and VSS |
 | T0 to T3 | input | static trim code, CMOS levels, T3 is the MSB, code 0 is the highest f0 |
 
-VCM comes from a stack of two diode-connected PMOS devices that carries 0.38 nA at tt and only 12 pA at slow_cold. It cannot return the input source's current, so the source that drives IN must have its own DC level, returned to VSS. The trim grid covers the load range of OUT at every corner (row f0_trimmed_load), and a load outside 0.1 to 0.9 pF can leave the slow or the fast corner outside ±3 % at the end codes.
+The two-tone top adds OUT2 and T4 to T7 (section Two-tone top).
+
+VCM comes from a stack of two diode-connected PMOS devices that carries 0.38 nA at tt and only 12 pA at slow_cold. It cannot return the input source's current, so the source that drives IN must have its own DC level, returned to VSS. The trim grid is placed to cover the load range of OUT at every corner (row f0_trimmed_load), and a load outside 0.1 to 0.9 pF can leave the slow or the fast corner outside ±3 % at the end codes.
 
 A change of trim code needs 15 to 20 ms to settle, because a bank that is switched off keeps its bottom plate floating and charges it only through the switch leakage. A code that is set before power-up settles with the start-up.
 
@@ -102,18 +69,18 @@ A change of trim code needs 15 to 20 ms to settle, because a bank that is switch
 | channel2k | ip/channel2k.spice | VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3 |
 | nenwakefilter2 | ip/nenwakefilter2.spice | VDD VSS IBIAS IN OUT OUT2 VCM T0 T1 T2 T3 T4 T5 T6 T7 |
 
-The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X and an NMOS mirror load, so the Y − X error forms at one node (E). M3 pushes X from that node. M8 pulls with seven times the current that J leaves after a replica of the push (M5, K = 1.25) is taken from it, so the pull can rise to 7 J on a falling edge while the push rises freely on a rising one, and the quiescent current is set by matching to the IB branch. The bias devices sit in a well held at VDD/2 by a PMOS divider, so the pair's current does not follow the process through their bulk. M4 and M9 copy both halves to Z. The pull devices are cascoded because the LV NMOS has an Early voltage of only a few volts. The capbank slice needs VDD for the PMOS keepers that hold an off switch's middle node high, which keeps the off banks from damping the filter.
+The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X and an NMOS mirror load, so the Y − X error forms at one node (E). M3 pushes X from that node. M8 pulls with six times the current that J leaves after a replica of the push (M5, K = 1.25) is taken from it, so the pull can rise to 6 J on a falling edge while the push rises freely on a rising one, and the quiescent current is set by matching to the IB branch. The bias devices sit in a well held at VDD/2 by a PMOS divider, so the pair's current does not follow the process through their bulk. M4 and M9 copy both halves to Z. The pull devices are cascoded because the LV NMOS has an Early voltage of only a few volts. The capbank slice needs VDD for the PMOS keepers that hold an off switch's middle node high, which keeps the off banks from damping the filter.
 
 ## Two-tone top
 
-The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 16 and 4 capbank slices and the same conveyors. Both conveyors run at half the current (12 nA from IBA1, 5 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is six fingers of the reference's unit device, and IBB1 is two fingers plus a stacked pair of single fingers, which carries half a finger. An operating point of the two-tone top at each signed corner, with every cell from its schematic, put IBA1 at 0.504 to 0.506 of IBA0 and IBB1 at 0.499 to 0.503 of IBB0. In the one-channel top both sinks are open and draw nothing.
+The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices and the same conveyors. Both conveyors run at half the current (12 nA from IBA1, 5 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is six fingers of the reference's unit device, and IBB1 is two fingers plus a stacked pair of single fingers, which carries half a finger. An operating point of the two-tone top at each signed corner, with every cell from its schematic, put IBA1 at 0.504 to 0.506 of IBA0 and IBB1 at 0.499 to 0.503 of IBB0. In the one-channel top both sinks are open and draw nothing.
 
 | Port | Direction | Description |
 |---|---|---|
 | OUT2 | output | 2 kHz band-pass output, high impedance, 0.1 to 0.9 pF load and no DC load |
 | T4 to T7 | input | static trim code of the 2 kHz channel, T7 is the MSB, code 0 is the highest f0 |
 
-Every other port is as in the one-channel top. Note that the two channels' R1 load IN in parallel (2.4 and 4.8 MΩ), which is negligible beside the 20 kΩ source.
+Every other port is as in the one-channel top. Note that the two channels' R1 load IN in parallel (1.98 and 3.96 MΩ), which is negligible beside the 20 kΩ source.
 
 The bench `trim_2k` picks the 4 kHz code nearest 3985 Hz with the 2 kHz channel at code 0, then the 2 kHz code nearest 1992.5 Hz with the 4 kHz code held, both at 27 °C and 0.5 V. It then measures both channels with both codes held at the condition's temperature and supply. OUT carries 0.5 pF, and OUT2 takes the row's load (0.5 pF unless a row gives one). The 2 kHz figures keep the names of the trim bench (`f0_hz`, `q`, `gain_db`, `reject_db` at 0.5 and 8 kHz, `code`, `f0_untrimmed_hz`, `f0_code15_hz`). The 4 kHz figures carry `4k` in their names (`f0_4k_hz`, `q_4k`, `gain_4k_db`, `code_4k` and so on). `atten_4k_in_2k_db` is the 2 kHz channel's gain at its f0 over its gain at 4 kHz, and `atten_2k_in_4k_db` the reverse. The bench `tone_2k` trims both channels the same way and passes 100 mVpp tones at 2 and 4 kHz together into IN, with IN's DC at VCM − 25 mV and at VCM + 25 mV. It prints the gain of OUT2 at 2 kHz as `passband_db`, that of OUT at 4 kHz beside it, and the 4 kHz amplitude on VCM as `vcm_ripple_uv`. Run either one at one corner with:
 
@@ -121,27 +88,58 @@ The bench `trim_2k` picks the 4 kHz code nearest 3985 Hz with the 2 kHz channel 
 signoff sim -j 2 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --out build/sim_trim_2k_tt
 ```
 
-The figures below come from `signoff sim` of commit 08b8102 on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The trim_2k runs are `build/sim_trim_2k_tt`, `build/sim_trim_2k_slow_cold` and `build/sim_trim_2k_fast_hot`, and the tone_2k run is `build/sim_tone_2k_tt`. Trimmed figures are at the corner's own temperature and supply.
+![Both channels of the two-tone top](doc/datasheet_two_tone.png)
 
-| Figure | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| 2 kHz f0 at code 0 and code 15, 27 °C, 0.5 V | 2683.9 and 1386.5 Hz | 1953.8 and 1009.2 Hz | 3970.7 and 2050.6 Hz | |
-| 2 kHz code | 6 | 0 | 15 | |
-| 2 kHz f0 after trim, 27 °C, 0.45 to 0.55 V | 1950.8 to 1957.4 Hz | 1953.8 to 1957.6 Hz | 2046.7 to 2055.1 Hz | 1940 to 2060 Hz |
-| 2 kHz f0 at 0 and 70 °C, 0.45 and 0.55 V | 1830.8 to 2224.3 Hz | 1832.6 to 2233.6 Hz | 1922.5 to 2293.4 Hz | 1700 to 2300 Hz |
-| 2 kHz f0 after trim with 0.1 and 0.9 pF on OUT2 | 1965.1 and 2033.4 Hz | 1968.8 and 1939.1 Hz | 2060.5 and 2040.8 Hz | 1940 to 2060 Hz |
-| 2 kHz Q | 1.930 | 1.849 | 2.081 | 1.7 to 2.3 |
-| 2 kHz gain at f0 | −0.09 dB | −0.44 dB | +0.47 dB | ±1 dB |
-| 2 kHz rejection at 0.5 and 8 kHz | 17.0 dB | 16.1 dB | 16.6 dB | 14 dB or more |
-| 4 kHz code, f0 after trim, 27 °C, 0.45 to 0.55 V | 6, 3904.8 to 3909.6 Hz | 0, 3911.9 to 3916.9 Hz | 15, 4093.8 to 4103.9 Hz | 3880 to 4120 Hz |
-| 4 kHz Q and gain at f0 | 1.942, −0.02 dB | 1.854, −0.43 dB | 2.100, +0.62 dB | |
-| 4 kHz tone in the 2 kHz channel, down by | 10.0 dB | 10.5 dB | 8.4 dB | 8 dB or more |
-| 2 kHz tone in the 4 kHz channel, down by | 9.5 dB | 8.3 dB | 12.0 dB | 8 dB or more |
-| 2 kHz tone at OUT2, IN at VCM − 25 and + 25 mV | −0.29 and +0.01 dB | | | ±1 dB |
-| 4 kHz tone at OUT in the same runs | −0.27 and +0.02 dB | | | |
-| 4 kHz ripple on VCM, both tones passing | 1.33 µV | | | 100 µV |
+The plot shows both channels at tt, 27 °C and 0.5 V with their picked codes, drawn by `make datasheet` from the `sheet_2k` bench in the run `curves-20261225-sheet` (schematic, ccii extracted).
 
-The 4 kHz channel gives the same f0, Q and gain in the two-tone top as in the one-channel top, to within 0.2 Hz, 0.002 and 0.01 dB. The 2 kHz grid spans about 0.2 % more than half the 4 kHz grid between slow_cold and fast_hot, so f0_trimmed_load_2k misses by 0.05 % at both ends. The Q mismatch row of the 2 kHz channel has not been run. One trim_2k run took about 145 s of CPU time and one tone_2k run 204 s. A corner's ten trim_2k conditions took 23 to 25 min with one process.
+The table below holds every 2 kHz row of the specification and every project row of the two-tone top. Figures that no run on the resized circuit has given yet read "from the final sign-off run".
+
+| Row | Limit | tt | slow_cold, fast_hot | Source | Run |
+|---|---|---|---|---|---|
+| f0_trimmed_2k | 1940 to 2060 Hz | 1949.6 to 1957.1 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| f0_over_temperature_2k | 1700 to 2300 Hz | 1830.2 to 2225.9 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| gain_at_f0_2k | ±1 dB | −0.44 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| q_2k | 1.7 to 2.3 | 1.885 | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| q_mismatch_2k | 1.7 to 2.3 | from the final sign-off run | | schematic, ccii extracted | |
+| function_typical_2k | ±1 dB | −0.62 and −0.25 dB | tt only | schematic, ccii extracted | tone_2k, tt |
+| function_corners_2k | 14 dB or more | 16.8 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| follower_gain_error_2k | under 2 % | 0.55 % | 0.47 %, 0.60 % | extracted | follower_2k |
+| follower_gain_error_mismatch_2k | under 2 % | 0.22 to 1.05 % | 0.15 to 1.24 %, 0.09 to 2.17 % (missed in samples 2 and 19) | extracted | follower_2k |
+| rz_a_2k | 40 R or more | 175 R | 113 R, 187 R | extracted | follower_2k |
+| rz_b_2k | 150 R or more | 427 R | 298 R, 299 R | extracted | follower_2k |
+| current_gain_2k | 4 % | 0.68 % | 0.97 %, 4.36 % (missed) | extracted | follower_2k |
+| power_two_tone | 550 nW | 512.5 nW | tt only | schematic, ccii extracted | power_two_tone, tt |
+| startup_two_tone | 5 ms | 1.56 ms | 2.43 ms, 1.19 ms | schematic, ccii extracted | startup_two_tone |
+| noise_2k | 250 µVrms | 156.1 µVrms | tt only | schematic, ccii extracted | noise_2k, tt |
+| f0_trimmed_two_tone | 3880 to 4120 Hz | 3901.4 to 3909.5 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| f0_trimmed_load_2k | 1940 to 2060 Hz | 1962.7 and 2035.9 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| cross_attenuation_4k_in_2k | 8 dB or more | 9.84 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| cross_attenuation_2k_in_4k | 8 dB or more | 9.27 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| vcm_ripple_two_tone | 100 µV | 2.63 µV | tt only | schematic, ccii extracted | tone_2k, tt |
+
+Each run is `signoff sim signoff/nenwakefilter.toml BENCH` with the options below.
+
+| Run | Bench and options | Commit |
+|---|---|---|
+| trim_2k, tt | `trim_2k --corner tt --samples 0 -j 2 --out build/sim_trim_2k_tt`, 13 min | ebf1209 |
+| tone_2k, tt | `tone_2k --corner tt --samples 0 -j 1 --out build/sim_tone_2k_tt` | ebf1209 |
+| follower_2k | `follower_2k --corner tt,slow_cold,fast_hot -j 1 --out build/sim_follower_2k`, 30 mismatch samples at each corner | ebf1209 |
+| power_two_tone, tt | `power_two_tone --corner tt --samples 0 -j 1 --out build/sim_power_two_tone_tt` | ebf1209 |
+| noise_2k, tt | `noise_2k --corner tt --samples 0 -j 1 --out build/sim_noise_2k_tt` | ebf1209 |
+| startup_two_tone | `startup_two_tone --corner tt,slow_cold,fast_hot --samples 0 -j 1 --out build/sim_startup_two_tone` | ebf1209 |
+
+At tt both channels pick code 6. The 2 kHz channel's f0 is 2686.5 Hz at code 0 and 1385.3 Hz at code 15, and with 0.9 pF on OUT2 its search picks code 5. Over the ten trim_2k conditions at tt, the 4 kHz tone at OUT2 is down by 8.37 to 10.60 dB and the 2 kHz tone at OUT by 8.30 to 10.96 dB. The rows judge only the corner's own temperature and supply.
+
+| Figure | One-channel top | Two-tone top | Source |
+|---|---|---|---|
+| Total power at 0.5 V, 27 °C, tt | 341.8 nW, limit 400 nW | 512.5 nW, budget 550 nW | schematic, ccii extracted |
+| MIM area of the slices | 47,242 µm² (25 slices) | 94,484 µm² (50 slices) | counted from the netlists |
+| MIM area of the VCM decoupling | 6,659 µm² | 6,659 µm² | counted from the netlists |
+| MIM area in all | 53,901 µm² | 101,143 µm² | counted from the netlists |
+
+At tt the two-tone top draws 1025.0 nA: 10 nA of reference, 472.9 nA and 198.1 nA in CCII A and CCII B of the 4 kHz channel, 239.4 nA and 99.1 nA in those of the 2 kHz channel, and 5.5 nA in the rest. Of the 2 kHz channel's output noise, 13.8 % of the power comes from 1/f sources at tt. The MIM area is the plate area (W × L) of every cap_cmim device, counted from `ip/*.spice` by `python -m nenwakefilter.mimarea nenwakefilter nenwakefilter2`, which `make datasheet` also writes into `doc/datasheet_runs.md`.
+
+Two rows miss on the resized conveyor and stay in `signoff/pending`. current_gain_2k gives 4.36 % at fast_hot (4.30 % before the resizing), and follower_gain_error_mismatch_2k exceeds 2 % in two of the 30 samples at fast_hot (2.17 % in sample 2, 2.02 % in sample 19). The Q mismatch row of the 2 kHz channel has not been run, because each of its 30 samples is a whole trim_2k search. Of the 2 kHz channel's output noise, 13.8 % of the power comes from 1/f sources at tt.
 
 ## Using the project
 
@@ -272,27 +270,27 @@ make layout-png
 
 ![Layout of ccii](doc/ccii_layout.png)
 
-The cell is 174.2 µm wide and 47.0 µm high (8180 µm²). The script holds a device table, with the size and nets of every device and of the pair's dummies, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
+The cell is 196.0 µm wide and 52.9 µm high (10,376 µm²). The script holds a device table, with the size and nets of every device and of the pair's dummies, and a row table that places them. Each row faces its routing channel. Gates and drains are strapped on Metal2 along the row's front, sources run to a rail at its back, and Metal3 stubs drop from the straps to Metal2 tracks in the channel. Metal4 links carry C, S, X, R and Z between the two channels. VDD rises on a Metal1 bar at the right and VSS on one at the left, and ptap1 rails tie the substrate under every NMOS row.
 
 | Row | Faces | Groups, left to right (d is a dummy) |
 |---|---|---|
 | bias and pair | down, into channel A | well Y (DY1 M1 DY2), well X (DX1 M2 DX2), well VB (MVL MB1 MJ MC), well VDD (MVU), well X (d M3 M4 M4 M3 d M5) |
-| mirror | up, into channel A | substrate (d M6 M7 M7 M6 d) |
-| pull | down, into channel B | substrate (d M8 M9 M8 M9 M8 M9 M8 d M10 M11 M12) |
-| pull and cascode | up, into channel B | substrate (d M9 M8 M9 M8 M9 M8 M9 d d M8C M9C M9C M8C d MCD) |
+| mirror | up, into channel A | substrate (d M6 M7 d) |
+| pull | down, into channel B | substrate (d M8 M9 M8 M9 M8 M9 d M10 M11 M12) |
+| pull and cascode | up, into channel B | substrate (d M9 M8 M9 M8 M9 M8 d d M8C M9C M9C M8C d MCD) |
 
 Each n-well holds only devices whose bulk is its net, and an ntap1 strip along its front ties it to that net. M1 and M2 stand in two equal wells side by side with the same orientation, each between two dummies. A dummy in a signal well ties its source, drain and gate to the well's net, and an NMOS dummy ties them to VSS.
 
-The mirror M6/M7 and the Z copies (M3/M4, M8/M9 and their cascodes M8C/M9C) are interleaved in common centroid, because β is the ratio of each pair and a gradient across two devices drawn side by side moves it with no mismatch draw to show it. The row table names each pair with a pattern such as `("ABBA", "M6", "M7")`. The script cuts every device of a pattern into as many equal pieces as its letter appears over all the patterns that name it, each piece a PCell of its own with the same orientation, and puts a dummy at each end. A dummy is as wide as the finger beside it and as long, up to 4 µm. The pieces take their width and finger count from the device table, so a new W, L or finger count there is drawn without other edits. The script stops if a device's fingers or width do not share out evenly on the 10 nm grid. The schematic is unchanged, because LVS merges the parallel pieces of a device.
+The Z copies (M3/M4, M8/M9 and their cascodes M8C/M9C) are interleaved in common centroid, because β is the ratio of each pair and a gradient across two devices drawn side by side moves it with no mismatch draw to show it. The row table names each pair with a pattern such as `("ABBA", "M6", "M7")`. The script cuts every device of a pattern into as many equal pieces as its letter appears over all the patterns that name it, each piece a PCell of its own with the same orientation, and puts a dummy at each end. A dummy is as wide as the finger beside it and as long, up to 4 µm. The pieces take their width and finger count from the device table, so a new W, L or finger count there is drawn without other edits. The script stops if a device's fingers or width do not share out evenly on the 10 nm grid. The schematic is unchanged, because LVS merges the parallel pieces of a device.
 
 | Pair | Order | Piece W/L (µm) | Dummy W/L (µm) | Centre of the second against the first |
 |---|---|---|---|---|
-| M3/M4 | ABBA | 10.2/7.8 | 10.2/4 | 0 |
-| M6/M7 | ABBA | 1/32 | 1/4 | 0 |
-| M8/M9 | ABABABA over BABABAB | 0.5/4 | 0.5/4 | 0 in x, 2.0 µm lower in y |
+| M3/M4 | ABBA | 12.9/9.9 | 12.9/4 | 0 |
+| M6/M7 | AB | 3.2/51.2 | 3.2/4 | 52.58 µm in x |
+| M8/M9 | ABABAB over BABABA | 0.5/4 | 0.5/4 | 0 |
 | M8C/M9C | ABBA | 5/8 | 5/4 | 0 |
 
-Seven and seven pieces cannot share a centre in one row, so M8 and M9 are laid in the two pull rows with the order reversed in the lower one, each piece of a row straight above one of the other device. This keeps the schematic's seven fingers of 0.5 µm. With four pieces of M8 in the upper row and four of M9 in the lower, their centres still lie 2.0 µm apart in y, one seventh of the 14 µm between the rows, against 31.7 µm in x when the two seven-finger PCells stood side by side. Because the lower pull row faces the same channel with the other device above each piece, it takes its drain pins at the left of each piece to keep its P8 and P9 stubs clear of the upper row's. `make gds` prints the row table and the centre offset of every pair as it draws.
+The mirror M6/M7 is drawn as two whole devices side by side, because narrow pieces of it raised the current-gain error at fast_hot. M8 and M9 are laid in the two pull rows, three pieces of each in a row, with the order reversed in the lower one, so each piece of a row stands straight above one of the other device and both centres coincide. Because the lower pull row faces the same channel with the other device above each piece, it takes its drain pins at the left of each piece to keep its P8 and P9 stubs clear of the upper row's. `make gds` prints the row table and the centre offset of every pair as it draws.
 
 The script refuses a row table that leaves a device out, places one twice or puts one in a well of another bulk, and it stops if two nets of its wiring come closer than their metal's spacing.
 
@@ -300,18 +298,18 @@ The script refuses a row table that leaves a device out, places one twice or put
 
 Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring. In the extraction of commit ff2d676, E carries about 70 fF in all, 41 fF of it to X and 11 fF to D, whose track runs beside E's along the 140 µm mirror row.
 
-`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 1 signoff/ccii.toml` on commit ff2d676 (2026-12-25) gave SIGNOFF PASS in 21 s, with the figures below from the extracted cell. `make rules` on the same commit found no violation, with every N+ point within 6.0 µm of a substrate tie.
+`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 1 signoff/ccii.toml` with the layout script of commit ebf1209 (2026-12-25) gave SIGNOFF PASS, with the figures below from the extracted cell. It reports a cell area of 10,361 µm². `make rules` on commit 83c6eda, which draws the same cell, found no violation, with every N+ point within 6.0 µm of a substrate tie.
 
 | Check | Result |
 |---|---|
 | DRC (density and antenna rules not run) | clean |
 | LVS | match |
-| Follower gain error, limit 2 % | 0.35 % at tt, 0.56 % at slow_cold, 0.69 % at fast_hot |
+| Follower gain error, limit 2 % | 0.30 % at tt, 0.64 % at slow_cold, 1.37 % at fast_hot |
 | Layout fault | caught by LVS |
 
-The channel's rows that the drawn conveyor moves were run on the extracted cell of commit ff2d676 with `signoff sim -j 1 signoff/nenwakefilter.toml follower --corner tt,slow_cold,fast_hot --samples 0` and the same for the slew and stability benches. The Results table above still comes from the previous layout, because the whole channel configuration was not rerun.
+The table below comes from the layout of commit ff2d676, before the conveyor was resized, and its rows were not run again on the resized cell. It was made with `signoff sim -j 1 signoff/nenwakefilter.toml follower --corner tt,slow_cold,fast_hot --samples 0` and the same for the slew and stability benches.
 
-| Row, limit | tt | slow_cold | fast_hot | Previous layout, worst (Results table) |
+| Row, limit | tt | slow_cold | fast_hot | Layout before ff2d676, worst |
 |---|---|---|---|---|
 | current_gain, 4 % | 0.91 % | 1.79 % | 2.61 % | 2.55 %, fast_hot |
 | follower_gain_error, 2 % | 0.35 % | 0.56 % | 0.69 % | 0.72 %, fast_hot |
