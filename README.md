@@ -33,7 +33,7 @@ The conveyor was resized for its gain error under mismatch (pair 7.7u/5.6u, NMOS
 | model_f0 | 2 % | 0.55 % | from the final sign-off run | model against the channel | `build/sim_model_tt` |
 | every other row of the one-channel top | | from the final sign-off run | from the final sign-off run | | |
 
-The power run is `signoff sim -j 1 signoff/nenwakefilter.toml power --corner tt --samples 0 --out build/sim_power_tt` on commit ebf1209. At tt the one-channel top draws 683.7 nA: 10 nA of reference, 472.7 nA in CCII A, 198.0 nA in CCII B and 3.0 nA in the rest. The model run is the same command with the bench `model` and `--out build/sim_model_tt`. Every run named in this README and in the datasheet used the circuits, benches and layout script of commit ebf1209. Later commits change only the datasheet code and the documents. The datasheet run at tt picks code 6 (3903.8 Hz at 27 °C and 0.5 V, 5372 Hz at code 0). At slow_cold it picks code 0 and at fast_hot code 15, so both ends of the grid are still in use. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
+The power run is `signoff sim -j 1 signoff/nenwakefilter.toml power --corner tt --samples 0 --out build/sim_power_tt` on commit ebf1209. At tt the one-channel top draws 683.7 nA: 10 nA of reference, 472.7 nA in CCII A, 198.0 nA in CCII B and 3.0 nA in the rest. The model run is the same command with the bench `model` and `--out build/sim_model_tt`. Every run named in this section and in the section Two-tone top used the circuits, benches and layout script of commit ebf1209. Later commits change only the datasheet code and the documents. The datasheet run at tt picks code 6 (3903.8 Hz at 27 °C and 0.5 V, 5372 Hz at code 0). At slow_cold it picks code 0 and at fast_hot code 15, so both ends of the grid are still in use. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
 
 ### Second channel
 
