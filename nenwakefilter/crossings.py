@@ -27,9 +27,9 @@ CONFIG = Path("signoff/nenwakefilter.toml")
 LIMITS = Path("signoff/nenwakefilter.limits.toml")
 FOLDER = Path("build/crossings")
 REPORT = Path("doc/crossings.md")
-BENCHES = ("trim", "follower", "slew", "stability")
+BENCHES = ("trim", "trim_2k", "follower", "follower_2k", "slew", "stability")
 WORKERS = 3
-SUMMARY_EXTRAS = ("trim.code", "trim.f0_untrimmed_hz")
+SUMMARY_EXTRAS = ("trim.code", "trim.f0_untrimmed_hz", "trim_2k.code", "trim_2k.f0_untrimmed_hz")
 SPEC_KEYS = ("name", "figure", "min", "max", "unit", "about", "stretch", "cell")
 PASSIVE_LIBRARIES = (("res", "cornerRES.lib"), ("cap", "cornerCAP.lib"), ("hbt", "cornerHBT.lib"))
 SUMMARY_PAIR = re.compile(r"([A-Za-z_][\w.]*)=(\S+)")
@@ -567,8 +567,8 @@ def report(outcomes: list[Outcome], commit: str, date: str, seconds: float) -> s
         "",
         "# Crossing runs",
         "",
-        "The crossing runs take the channel's trim bench and the conveyor's follower, slew and stability "
-        "benches to corners that the specification does not sign. Each crossing changes the transistor "
+        "The crossing runs take the trim benches of the one-channel and the two-tone top and the conveyor's "
+        "follower (at the currents of both channels), slew and stability benches to corners that the specification does not sign. Each crossing changes the transistor "
         "corner, the supply, the temperature or the passives against the signed corners, and the trim bench "
         "searches the code at 27 °C and 0.5 V and then measures at the crossing's own temperature and supply. "
         "Every run goes through `signoff sim` with the configuration's netlists: the conveyor extracted from its layout, the bias cell and the capacitor slice from their schematics. "
@@ -635,7 +635,7 @@ def report(outcomes: list[Outcome], commit: str, date: str, seconds: float) -> s
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m nenwakefilter.crossings",
-        description="Run the trim, follower, slew and stability benches at the crossing corners.",
+        description="Run the trim, trim_2k, follower, follower_2k, slew and stability benches at the crossing corners.",
     )
     parser.add_argument("--crossing", action="append", metavar="NAME", help="run only this crossing (repeatable)")
     parser.add_argument("--output", default=str(REPORT), metavar="FILE", help=f"report file (default: {REPORT})")
