@@ -61,3 +61,24 @@ With the follower lag τ placed on the model's X target, a step reached the X st
 
 ## Model Q low at tt from CCII B's lag
 CCII B's lag was first measured from Y to Z, as CCII A's is, although B's Y sits at VCM and its signal enters as the X current through R2. The model gave Q = 1.920 against 1.938 for the transistors at tt. The lag of CCII B is now measured from the X current to Z, and the model gives 1.939 at the same code.
+
+## Larger NMOS mirror without more Miller area
+The mismatch run ranked the NMOS load mirror first among the sources of gain error. Doubling its area alone raised the follower's overshoot into R and 10 pF from 15.4 % to 32.3 % at tt on the schematic, because the mirror's pole at D sits inside the follower loop. The mirror is now 2.56 times its old area and the gate area of M3 and M4 grew by 1.6 at the same W/L, which brings the overshoot back to 18.4 % at most.
+
+## Pair enlarged at the wrong W/L
+Doubling the pair's width at L = 4 um gave a nominal gain error of 1.3 % at fast_hot, and doubling its length at W = 5.5 um gave up to 3.4 % under mismatch. Both move the pair's inversion level, which sets how strongly the offset turns into gain error. The pair and the bias devices were scaled at constant W/L instead (7.7u/5.6u).
+
+## Slew ratio with the slower loop
+With the larger Miller area the push edge slowed and the slew ratio fell to 0.629 at slow_cold with N = 7. The pull mirror now has six fingers (N = 6), which gives 0.69, and six and six fingers also share a centroid in two rows.
+
+## Mirror drawn in narrow pieces
+Cutting M6 and M7 into 1.6 um pieces for an ABBA row raised CCII B's nominal gain error at fast_hot from 0.48 % to 1.0 %, and a schematic with the same split showed it, so the cause is the narrow device and not the wiring. Series halves of the full width gave 1.56 %. M6 and M7 are drawn whole, side by side.
+
+## Q and gain low after the resizing
+The larger conveyor raised the X capacitance of CCII A from 1.10 to 1.88 pF at tt. The X stage charges it and Z copies that current onto OUT, which adds a damping of about Cx/C2, so Q fell to 1.74 and the gain to -0.88 dB at slow_cold. Q and gain were centred again with C1/C2 and R2/R1.
+
+## Grid span short of the load row
+The larger pair and Z devices add fixed capacitance at LP and OUT that does not scale with the code, which compresses the span of the trim grid. With 16 and 4 slices the load row missed by 0.16 %. Both channels now use 20 and 5 slices with shorter resistors, which dilutes the fixed part, and each Z copy shares its drain between its two pieces in the layout.
+
+## CCII B against the shorter R2
+With R2 at 1.99 Mohm CCII B at 10 nA gave a nominal gain error of 1.37 % at fast_hot and up to 2.85 % under mismatch. CCII B now takes 14 nA and CCII A 22 nA, which keeps the power about where it was, and the 2 kHz channel takes half of each.

@@ -65,8 +65,12 @@ Two testbench variants show the effect of the channel's choice of resistor and c
 | 12 and 5 nA with the 4 kHz resistors (capacitors doubled instead) | 2.19 % | 2.73 %, over the 2 % row |
 | 24 and 10 nA with the 2 kHz resistors | 5.08 % (4.49 % at slow_cold) | 1.07 % |
 
+## Resized conveyor
+
+The conveyor was later resized for its gain error under mismatch (pair 7.7u/5.6u, push and Z copy 25.8u/9.9u, NMOS mirror 3.2u/51.2u, pull mirror N = 6), both channels' resistors were shortened (R1 599 um, R2 629.3 um of rhigh per segment), and the 2 kHz conveyors moved to 11 and 7 nA. The push devices' source width at X grew from 54.5 to 67.5 um, and R shrank by about a fifth, so the junction term stayed about where it was. `signoff sim signoff/nenwakefilter.toml follower_2k --corner tt,slow_cold,fast_hot` (run `build/z_follower_2k`, extracted conveyor) gives a current-gain error of 0.63 % at tt and 4.28 % at fast_hot, against 2.48 % for the 4 kHz conveyors. The row stays unmet and pending with 4.28 %. What it would move, f0 of the 2 kHz channel at 70 °C, stays inside its row: 2281.5 Hz at fast_hot and 0.55 V against 2300 Hz (run `build/y2_trim2k`).
+
 ## Findings
 
 No change to the conveyor within the specification brings the 2 kHz conveyors' current-gain error at fast_hot to the 4 kHz channel's 2.55 %. The error is the forward current of the source-to-well junctions at X times R. Without a compensation capacitor, the width of M3 and M4 is fixed by their gate area (the Miller capacitance) and their W/L (the range of E), and M5 and M2 hold only 25 % of the width. The fallback to the 4 kHz channel's currents makes the error larger, not smaller, because the junction term does not depend on the current. Halving R instead of doubling it fixes β but moves the follower gain error over its row at half the current.
 
-The row current_gain_2k stays pending with 4.30 %. The 2 kHz channel's f0 at 70 °C will rise about 1.6 % more than the 4 kHz channel's, which the 2 kHz trim grid must be placed to absorb (for example with a lower trim target), or which f0_over_temperature_2k will show.
+The row current_gain_2k stays pending, with 4.28 % on the resized conveyor. The 2 kHz channel's f0 at 70 °C will rise about 1.6 % more than the 4 kHz channel's, which the 2 kHz trim grid must be placed to absorb (for example with a lower trim target), or which f0_over_temperature_2k will show.
