@@ -1,8 +1,11 @@
 # Layout of the ccii conveyor
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 from pathlib import Path
 
@@ -12,6 +15,12 @@ sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" /
 import klayout.db as db  # noqa: E402
 
 db.Technology.create_technology("sg13g2").load(str(KIT / "tech" / "sg13g2.lyt"))
+
+# Give the PCell library a temporary folder of its own. It writes and then deletes fixed
+# file names under the temporary folder, so two drawings started at once remove each
+# other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ccii-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 # The PCell library imports pya, and importing it registers SG13_dev.
 import pya  # noqa: E402,F401

@@ -242,7 +242,9 @@ def read_channel(includes: list[Path], bench: ModelBench = MODEL_4K) -> tuple[di
 
 # Block testbenches
 
-def deck_head(condition: Condition, title: str, references: tuple[str, ...] = ("",)) -> list[str]:
+def deck_head(
+    condition: Condition, title: str, references: tuple[str, ...] = ("",), options: tuple[str, ...] = ()
+) -> list[str]:
     header = rewrite_header(condition.header.read_text())
     lines = [
         f"* {title}",
@@ -250,6 +252,7 @@ def deck_head(condition: Condition, title: str, references: tuple[str, ...] = ("
         f".temp {number(condition.temp)}",
         header.rstrip("\n"),
         f".include {condition.netlist}",
+        *[f".option {option}" for option in options],
         "",
         "* Supply, mid-supply and bias reference",
         f"VVDD vdd 0 dc {number(condition.vdd)}",
@@ -305,7 +308,7 @@ def block_deck(
     code: int,
     bench: ModelBench = MODEL_4K,
 ) -> Path:
-    lines = deck_head(condition, "nenwakefilter model block testbench")
+    lines = deck_head(condition, "nenwakefilter model block testbench", options=bench.top.options)
     lines += [
         bias_line("", dict(zip(bench.bias_pins, ("iba", "ibb")))),
         "",
@@ -764,7 +767,7 @@ def transistor_slew_deck(
     def instance(tag, conveyor, y, x, z):
         return "\n".join([f"XS_{tag} vdd 0 {bias[tag]} {y} {x} {z} ccii", *chain_lines(f"XRZ_{tag}", z, "vcm", return_path, loads, mapping)])
 
-    lines = deck_head(condition, "nenwakefilter model slew testbench, transistors", references)
+    lines = deck_head(condition, "nenwakefilter model slew testbench, transistors", references, bench.top.options)
     lines += [*cells, ""]
     lines += slew_lines(condition, instance)
     lines += [".end", ""]
