@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). A third reading of the conveyor's corners and of the revised plan gave DR-9 to DR-17, the work on them gave DR-18 to DR-20, and the model and the datasheet curves gave DR-21 and DR-22. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures of DR-1 to DR-8 come from the schematic of the first conveyor, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca), and describe that conveyor. Figures of DR-9 and on come from the extracted conveyor, with the bias and capacitor cells from their schematics, in the run ``signoff run signoff/nenwakefilter.toml -j 7`` of commit e6a4121, unless another run is named. The crossing figures come from ``make crossings`` and stand in ``doc/crossings.md`` with the commit they ran on. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
+The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). A third reading of the conveyor's corners and of the revised plan gave DR-9 to DR-17, the work on them gave DR-18 to DR-20, and the model and the datasheet curves gave DR-21 and DR-22. DR-23 to DR-31 stand in their own table at the end. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures of DR-1 to DR-8 come from the schematic of the first conveyor, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca), and describe that conveyor. Figures of DR-9 and on come from the extracted conveyor, with the bias and capacitor cells from their schematics, in the run ``signoff run signoff/nenwakefilter.toml -j 7`` of commit e6a4121, unless another run is named. The crossing figures come from ``make crossings`` and stand in ``doc/crossings.md`` with the commit they ran on. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,63 @@ The plan was reviewed against the specification before design work, and a second
      - high
      - The model bench picks the code on the transistors, then takes R1, R2, the bank capacitances and wire loads, and each conveyor's current gain, X and Z resistance, port capacitances, lag, push and pull limits and noise from block simulations at that code and corner. At fast_hot the model leaves out the reactive part of CCII B's X impedance, and its Q is 2.3 % high.
      - Row model_f0 in the run of commit 1c58039: 0.25 % at tt, 0.01 % at slow_cold, 0.93 % at fast_hot (passed). Planted fault ``tests/faults/z_copy_ratio.patch`` moves the model's Q from 1.944 to 1.773 at tt and is caught by the current_gain row (passed).
+
+Review of the drawn conveyor, the model and the plan of the second channel
+---------------------------------------------------------------------------
+
+DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2 kHz channel. DR-31 comes from the work on them. Unless another run is named, their figures come from the run ``signoff run -j 7 signoff/nenwakefilter.toml`` of commit d6b5a44 (verdict FAIL only on the 2 kHz model row, whose bench stopped on a solver warning, and on a fault build that two drawings started at once broke, both mended in commit 2007a41). The conveyor is extracted, and the bias and capacitor cells are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-23
+     - fast_hot, follower deck with 30 mismatch samples: 1.88 % in the configured draw and 2.19 and 2.44 % in two others, mean plus three sigma 2.07 %, while CI ran the mismatch at tt only.
+     - high
+     - The sources were ranked first, on the schematic at fast_hot, each with the mismatch of all other devices off (``mm_ok=0``). Standard deviation of the signed gain error, CCII A and CCII B: NMOS mirror M6/M7 0.32 and 0.48 %, pair M1/M2 0.26 and 0.36 %, X stage 0.11 and 0.43 % (of which the replica mirror M10/M11 0.09 and 0.40 %), bias devices 0.03 and 0.10 %. The gain error follows the offset at 0.09 to 0.18 % per mV, and the systematic offset is about 0.057 times V(E) - V(D). The mirror went to 3.2u/51.2u (2.56 times the area), the pair and bias devices to twice the area at the same W/L (7.7u/5.6u), the replica mirror to 1.5u/12u, and the gate area of M3/M4 to 1.6 times (25.8u/9.9u) to keep the loop stable with the slower mirror. CCII B was moved to 14 nA and CCII A to 22 nA so that CCII B drives the shorter R2 (DR-31).
+     - Project rows follower_gain_error_mismatch_corners and follower_gain_error_3sigma, 30 samples at tt, slow_cold and fast_hot: worst 1.15 % (fast_hot sample 9), mean plus three sigma 1.38 % (passed). Two more draws outside CI (``signoff sim ... follower --seed 101`` and ``--seed 202``, commit 1f8594d): worst 1.43 and 1.14 %, mean plus three sigma 1.77 and 1.48 %, both at fast_hot.
+   * - DR-24
+     - Layout of ccii. M3/M4, M8/M9 and M8C/M9C were two PCells side by side, so a gradient moved beta with no mismatch draw to show it.
+     - medium
+     - M3/M4 and M8C/M9C are drawn ABBA between dummies, the two B pieces as one PCell that shares the Z drain. M8/M9 are six and six pieces in two rows, ABABAB over BABABA, whose centres coincide. M6/M7 are drawn whole, side by side between dummies (centres 52.6 um apart), because narrow ABBA pieces raised CCII B's nominal gain error at fast_hot from 0.48 to 1.0 % (see ``doc/failures.md``). A gradient across M6/M7 therefore still appears as an offset.
+     - ``make gds`` prints every pair's centre offset (0 for M3/M4, M8/M9, M8C/M9C). ``signoff run -j 3 signoff/ccii.toml`` of commit 2007a41: SIGNOFF PASS. current_gain: 2.43 % at fast_hot (passed).
+   * - DR-25
+     - The two-tone top draws about 505 nW, over the specification's 400 nW if that row were read as the two-tone top's.
+     - high
+     - Not adopted as a limit on the two-tone top. The power row belongs to the one-channel top, and the two-tone top is held to 550 nW by the project row power_two_tone.
+     - Rows power 361.7 nW and power_two_tone 542.0 nW at tt (passed). Split at tt: 10 nA reference, 434.1 and 276.6 nA in CCII A and B of the 4 kHz channel, 219.3 and 138.5 nA in those of the 2 kHz channel.
+   * - DR-26
+     - The fallback of the 2 kHz conveyors to the 4 kHz currents halves omega0 tau and doubles R/Rz, so Q and gain move.
+     - medium
+     - Not taken. The half currents hold every 2 kHz row except current_gain_2k, which the fallback makes worse (5.08 % against 4.30 % in the trial of the 2 kHz follower bench at full current).
+     - trim_2k rows at every corner: Q 1.83 to 2.08, gain -0.54 to +0.41 dB (passed).
+   * - DR-27
+     - The off banks' switch leakage damps the 2 kHz channel twice as hard, largest at ff and 70 C with most banks off.
+     - medium
+     - No change. One slice at code 0 conducts 0.0206 nS at fast_hot, so the twenty slices on OUT add 0.057 % of 1/R2 to the 4 kHz channel's damping and 0.114 % to the 2 kHz channel's.
+     - ``signoff sim ... capbank_off --corner fast_hot`` of commit 1f8594d. trim_2k at the crossing ff_wcs_70c in ``make crossings`` (``doc/crossings.md``).
+   * - DR-28
+     - Seven and seven pull fingers cannot share a centroid in one row.
+     - low
+     - The pull mirror now has six fingers (N = 6, needed for the slew ratio, DR-31), drawn in two rows of three and three with the order reversed, whose centres coincide in x and y.
+     - As DR-24.
+   * - DR-29
+     - CI time. Step 4 adds the follower at four bias points and three corners, the trim and tone of the two-tone top with 30 Q samples, and the two-tone power and start-up.
+     - low
+     - The trim searches align IN once per search instead of at every code, and sweep only the band the figures read, which cut trim from 1632 to 499 s and trim_2k from 2881 to 883 s of CPU at the same figures. Every row stays in CI. The README lists the CPU time of one run of each bench.
+     - The whole ``signoff run`` of the models configuration took 13 min 21 s on 7 jobs (85 min of CPU). The time of ``.ci/run`` is in the README.
+   * - DR-30
+     - 2 kHz channel at fast_hot and 70 C: the current-gain error of its conveyors is 4.3 % against 2.55 % in the 4 kHz channel.
+     - high
+     - The cause is the forward current of the source-to-well junctions at X (M2, M3, M4, M5, sources at VDD, wells at X), about 11 nS, which reaches R without passing M3 or M8, so Z does not copy it. Its share is that conductance times R, so doubling R doubles it. No conveyor change within the specification removed it (``doc/attempts/current_gain_2k.md``). current_gain_2k stays unmet and pending, marked out of reach. f0 of the 2 kHz channel at 70 C is met, with no margin.
+     - current_gain_2k: 4.20 % at fast_hot (missed, pending). f0_over_temperature_2k: 2299.8 Hz at fast_hot and 0.55 V against 2300 Hz (passed by 0.2 Hz).
+   * - DR-31
+     - The resizing of DR-23 raised CCII A's X capacitance from 1.10 to 1.88 pF, and the Z current that charges it damps OUT by about Cx/C2: Q 1.74 and -0.88 dB at slow_cold. The larger pair and Z devices add fixed capacitance at LP and OUT, which compressed the grid's span so that the load row missed by 0.16 %. The slower loop cut the slew ratio to 0.629 at slow_cold, and with the shorter R2 CCII B at 10 nA gave 1.37 % of gain error at fast_hot.
+     - high
+     - Both channels use 20 and 5 slices, R1 599 um and R2 629.3 um of rhigh per segment (R2/R1 = 1.05), wire loads scaled with the slice count, the base 31.07 um. The pull mirror has six fingers. CCII A takes 22 nA and CCII B 14 nA.
+     - trim rows: Q 1.83 to 2.09, gain -0.51 to +0.56 dB, f0_trimmed_load 3884.4 and 4114.3 Hz, f0_over_temperature up to 4576.9 Hz (passed). slew_ratio 0.693 at slow_cold, stability 18.3 % at most (passed).

@@ -19,21 +19,41 @@ nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up rece
   IBIAS --> bias mirror --> IB of CCII A, IB of CCII B, two half-current sinks for a 2 kHz channel, VCM
 ```
 
-The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s² + s/(R2·C1) + 1/(R1·R2·C1·C2)) for ideal conveyors. R1 is 611.7 µm of rhigh (1.98 MΩ) and R2 is 617.7 µm (1.01 R1). Each capbank slice is a 31.07 µm base capacitor and fifteen switched units of 7.85 µm. LP carries the low-pass response and swings twice the output at f0.
+The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s² + s/(R2·C1) + 1/(R1·R2·C1·C2)) for ideal conveyors. R1 is 599 µm of rhigh (1.94 MΩ) and R2 is 629.3 µm (1.05 R1). Each capbank slice is a 31.07 µm base capacitor and fifteen switched units of 7.85 µm. LP carries the low-pass response and swings twice the output at f0.
 
 ## Results
 
-The conveyor was resized for its gain error under mismatch (pair 7.7u/5.6u, NMOS mirror 3.2u/51.2u, push and Z copy 25.8u/9.9u, pull mirror N = 6, replica mirror 1.5u/12u) and its Z copies are drawn in common centroid. Both channels now use 20 slices for C1 and 5 for C2, with shorter resistors. The whole sign-off has not been run on this circuit yet. The table gives the figures of the runs that were made on it, each at tt alone, and every other figure reads "from the final sign-off run". The datasheet (`doc/datasheet.md`, section Performance) holds every row of the one-channel top in the same way. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Schematic, ccii extracted" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels those rows "on the schematic" because the two cells are not drawn.
+The figures below come from the run `signoff run -j 7 signoff/nenwakefilter.toml` of commit d6b5a44 on 2026-12-25 (report in `build/signoff/nenwakefilter/spec/table.md`), except model_f0_2k, which comes from `signoff sim -j 3 signoff/nenwakefilter.toml model_2k --corner tt,slow_cold,fast_hot` of commit 2007a41, after its block and slew decks were made to start with gmin stepping. Every row is met except current_gain_2k, which stands in `signoff/pending` as out of reach (see `doc/attempts/current_gain_2k.md`), and the stretch row thd. That run ended in SIGNOFF FAIL because the 2 kHz model bench stopped on a solver warning and a fault build was broken by two drawings started at once; both are mended in commit 2007a41, and the verdict of `.ci/run` is given under Using the project. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Schematic, ccii extracted" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels those rows "on the schematic" because the two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
 
-| Row | Limit | tt | slow_cold, fast_hot | Source | Run |
+| Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| power | 400 nW | 341.8 nW | tt only | schematic, ccii extracted | `build/sim_power_tt` |
-| slew_ratio | 0.6 or more | 0.718 | from the final sign-off run | extracted | `make datasheet`, run `curves-20261225-sheet` |
-| slew_each_edge | 2 V/ms or more | 6.85 V/ms | from the final sign-off run | extracted | `make datasheet`, run `curves-20261225-sheet` |
-| model_f0 | 2 % | 0.55 % | from the final sign-off run | model against the channel | `build/sim_model_tt` |
-| every other row of the one-channel top | | from the final sign-off run | from the final sign-off run | | |
+| f0_trimmed | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
+| f0_over_temperature | 3400 to 4600 Hz | 3664.1 to 4388.4 | 4576.9, fast_hot temp=70 vdd=0.55 | schematic, ccii extracted | met |
+| gain_at_f0 | -1 to 1 dB | -0.09581 | 0.56, fast_hot | schematic, ccii extracted | met |
+| q | 1.7 to 2.3 | 1.926 | 1.832, slow_cold | schematic, ccii extracted | met |
+| q_mismatch | 1.7 to 2.3 | 1.844 to 2.019 | 1.844, tt sample 3 | schematic, ccii extracted | met |
+| slew_ratio | at least 0.6 | 0.7215 | 0.6933, slow_cold | extracted | met |
+| slew_each_edge | at least 2 V/ms | 9.354 | 8.319, fast_hot | extracted | met |
+| follower_gain_error | at most 2 % | 0.3009 | 0.5632, slow_cold | extracted | met |
+| follower_gain_error_mismatch | at most 2 % | 0.1077 to 0.7952 | 0.7952, tt sample 13 | extracted | met |
+| output_noise | at most 250 uV | 150.6 | 150.6, tt | schematic, ccii extracted | met |
+| power | at most 400 nW | 361.7 | 361.7, tt | schematic, ccii extracted | met |
+| thd | at most 1 % | 1.3 | 1.3, tt | schematic, ccii extracted | missed (stretch) |
+| f0_low_supply | 3800 to 4200 Hz | 3901.3 | 3901.3, tt vdd=0.4 | schematic, ccii extracted | met (stretch) |
+| function_typical | -1 to 1 dB | -0.3528 to 0.06746 | -0.3528, tt | schematic, ccii extracted | met |
+| function_corners | at least 14 dB | 17.02 | 15.98, slow_cold | schematic, ccii extracted | met |
+| stability | at most 25 % | 16.12 | 18.28, slow_cold | extracted | met |
+| startup | at most 5 ms | 0.8084 | 1.234, slow_cold | schematic, ccii extracted | met |
+| model_f0 | at most 2 % | 0.3354 | 1.069, fast_hot | model against the channel | met |
+| f0_trimmed_load | 3880 to 4120 Hz | 3923.4 to 4069.8 | 3884.4, slow_cold cload=9e-13 temp=27 vdd=0.5 | schematic, ccii extracted | met |
+| follower_gain_error_mismatch_corners | at most 2 % | 0.1077 to 0.7952 | 1.155, fast_hot sample 9 | extracted | met |
+| follower_gain_error_3sigma | at most 2 % | 1.07 | 1.378, fast_hot, 3sigma of 30 samples | extracted | met |
+| rz_a | at least 40 R | 184.2 | 103.3, slow_cold | extracted | met |
+| rz_b | at least 150 R | 292.8 | 180.3, slow_cold | extracted | met |
+| current_gain | at most 4 % | 0.6158 | 2.435, fast_hot | extracted | met |
+| vcm_ripple | at most 100 uV | 1.671 | 1.671, tt | schematic, ccii extracted | met |
 
-The power run is `signoff sim -j 1 signoff/nenwakefilter.toml power --corner tt --samples 0 --out build/sim_power_tt` on commit ebf1209. At tt the one-channel top draws 683.7 nA: 10 nA of reference, 472.7 nA in CCII A, 198.0 nA in CCII B and 3.0 nA in the rest. The model run is the same command with the bench `model` and `--out build/sim_model_tt`. Every run named in this section and in the section Two-tone top used the circuits, benches and layout script of commit ebf1209. Later commits change only the datasheet code and the documents. The datasheet run at tt picks code 6 (3903.8 Hz at 27 °C and 0.5 V, 5372 Hz at code 0). At slow_cold it picks code 0 and at fast_hot code 15, so both ends of the grid are still in use. `doc/datasheet.md` gives the figures for a designer who integrates the channel, with its curves.
+Note the thin margins. f0 after trim with 0.9 pF at slow_cold is 0.11 % inside its limit and with 0.1 pF at fast_hot 0.14 %, because the 4-bit grid has no span to spare. THD of a 100 mVpp tone is 1.30 % at tt, over the 1 % stretch limit (0.91 % before the conveyor was resized). Both planted circuit faults were checked on patched copies of commit 1f8594d: two pull fingers give a slew ratio of 0.575 at tt, and the narrow Z copy a current-gain error of 19.4 % at fast_hot.
 
 ### Second channel
 
@@ -73,7 +93,7 @@ The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X 
 
 ## Two-tone top
 
-The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices and the same conveyors. Both conveyors run at half the current (12 nA from IBA1, 5 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is six fingers of the reference's unit device, and IBB1 is two fingers plus a stacked pair of single fingers, which carries half a finger. An operating point of the two-tone top at each signed corner, with every cell from its schematic, put IBA1 at 0.504 to 0.506 of IBA0 and IBB1 at 0.499 to 0.503 of IBB0. In the one-channel top both sinks are open and draw nothing.
+The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices and the same conveyors. Both conveyors run at half the current (11 nA from IBA1, 7 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is six fingers of the reference's unit device, and IBB1 is two fingers plus a stacked pair of single fingers, which carries half a finger. An operating point of the two-tone top at each signed corner, with every cell from its schematic, put IBA1 at 0.504 to 0.506 of IBA0 and IBB1 at 0.499 to 0.503 of IBB0. In the one-channel top both sinks are open and draw nothing.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -92,54 +112,46 @@ signoff sim -j 2 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --ou
 
 The plot shows both channels at tt, 27 °C and 0.5 V with their picked codes, drawn by `make datasheet` from the `sheet_2k` bench in the run `curves-20261225-sheet` (schematic, ccii extracted).
 
-The table below holds every 2 kHz row of the specification and every project row of the two-tone top. Figures that no run on the resized circuit has given yet read "from the final sign-off run".
+The table below holds every 2 kHz row of the specification and every project row of the two-tone top, from the same runs as the Results table.
 
-| Row | Limit | tt | slow_cold, fast_hot | Source | Run |
+| Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| f0_trimmed_2k | 1940 to 2060 Hz | 1949.6 to 1957.1 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| f0_over_temperature_2k | 1700 to 2300 Hz | 1830.2 to 2225.9 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| gain_at_f0_2k | ±1 dB | −0.44 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| q_2k | 1.7 to 2.3 | 1.885 | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| q_mismatch_2k | 1.7 to 2.3 | from the final sign-off run | | schematic, ccii extracted | |
-| function_typical_2k | ±1 dB | −0.62 and −0.25 dB | tt only | schematic, ccii extracted | tone_2k, tt |
-| function_corners_2k | 14 dB or more | 16.8 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| follower_gain_error_2k | under 2 % | 0.55 % | 0.47 %, 0.60 % | extracted | follower_2k |
-| follower_gain_error_mismatch_2k | under 2 % | 0.22 to 1.05 % | 0.15 to 1.24 %, 0.09 to 2.17 % (missed in samples 2 and 19) | extracted | follower_2k |
-| rz_a_2k | 40 R or more | 175 R | 113 R, 187 R | extracted | follower_2k |
-| rz_b_2k | 150 R or more | 427 R | 298 R, 299 R | extracted | follower_2k |
-| current_gain_2k | 4 % | 0.68 % | 0.97 %, 4.36 % (missed) | extracted | follower_2k |
-| power_two_tone | 550 nW | 512.5 nW | tt only | schematic, ccii extracted | power_two_tone, tt |
-| startup_two_tone | 5 ms | 1.56 ms | 2.43 ms, 1.19 ms | schematic, ccii extracted | startup_two_tone |
-| noise_2k | 250 µVrms | 156.1 µVrms | tt only | schematic, ccii extracted | noise_2k, tt |
-| f0_trimmed_two_tone | 3880 to 4120 Hz | 3901.4 to 3909.5 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| f0_trimmed_load_2k | 1940 to 2060 Hz | 1962.7 and 2035.9 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| cross_attenuation_4k_in_2k | 8 dB or more | 9.84 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| cross_attenuation_2k_in_4k | 8 dB or more | 9.27 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| vcm_ripple_two_tone | 100 µV | 2.63 µV | tt only | schematic, ccii extracted | tone_2k, tt |
+| f0_trimmed_2k | 1940 to 2060 Hz | 1950.5 to 1958.0 | 2055.6, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
+| f0_over_temperature_2k | 1700 to 2300 Hz | 1831.3 to 2226.1 | 2299.8, fast_hot temp=70 vdd=0.55 | schematic, ccii extracted | met |
+| gain_at_f0_2k | -1 to 1 dB | -0.1573 | -0.5352, slow_cold | schematic, ccii extracted | met |
+| q_2k | 1.7 to 2.3 | 1.917 | 1.828, slow_cold | schematic, ccii extracted | met |
+| q_mismatch_2k | 1.7 to 2.3 | 1.837 to 2.056 | 1.837, tt sample 9 | schematic, ccii extracted | met |
+| function_typical_2k | -1 to 1 dB | -0.4019 to 0.04272 | -0.4019, tt | schematic, ccii extracted | met |
+| function_corners_2k | at least 14 dB | 16.99 | 15.96, slow_cold | schematic, ccii extracted | met |
+| follower_gain_error_2k | at most 2 % | 0.5474 | 0.5474, tt | extracted | met |
+| follower_gain_error_mismatch_2k | at most 2 % | 0.2229 to 1.104 | 1.387, fast_hot sample 24 | extracted | met |
+| rz_a_2k | at least 40 R | 195.9 | 128.2, slow_cold | extracted | met |
+| rz_b_2k | at least 150 R | 294.7 | 203.9, slow_cold | extracted | met |
+| current_gain_2k | at most 4 % | 0.6194 | 4.196, fast_hot | extracted | missed |
+| power_two_tone | at most 550 nW | 542 | 542, tt | schematic, ccii extracted | met |
+| startup_two_tone | at most 5 ms | 1.565 | 2.451, slow_cold | schematic, ccii extracted | met |
+| noise_2k | at most 250 uV | 147.9 | 147.9, tt | schematic, ccii extracted | met |
+| f0_trimmed_two_tone | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
+| f0_trimmed_load_2k | 1940 to 2060 Hz | 1963.5 to 2036.7 | 2059.2, fast_hot cload=1e-13 temp=27 vdd=0.5 | schematic, ccii extracted | met |
+| cross_attenuation_4k_in_2k | at least 8 dB | 9.966 | 8.377, fast_hot | schematic, ccii extracted | met |
+| cross_attenuation_2k_in_4k | at least 8 dB | 9.39 | 8.165, slow_cold | schematic, ccii extracted | met |
+| model_f0_2k | at most 2 % | 0.3087 | 1.148, fast_hot | model against the channel | met |
+| vcm_ripple_two_tone | at most 100 uV | 1.88 | 1.88, tt | schematic, ccii extracted | met |
 
-Each run is `signoff sim signoff/nenwakefilter.toml BENCH` with the options below.
+The 2 kHz channel's f0 at fast_hot, 70 °C and 0.55 V is 2299.8 Hz against its 2300 Hz limit. Its conveyors' current gain rises about 0.35 % more over temperature than the 4 kHz conveyors' (DR-30 in `doc/design_review.rst`), and the trim grid has no slack at code 15 to absorb it, so this row is met with no margin. Each channel attenuates the other's tone by at least 8.2 dB.
 
-| Run | Bench and options | Commit |
-|---|---|---|
-| trim_2k, tt | `trim_2k --corner tt --samples 0 -j 2 --out build/sim_trim_2k_tt`, 13 min | ebf1209 |
-| tone_2k, tt | `tone_2k --corner tt --samples 0 -j 1 --out build/sim_tone_2k_tt` | ebf1209 |
-| follower_2k | `follower_2k --corner tt,slow_cold,fast_hot -j 1 --out build/sim_follower_2k`, 30 mismatch samples at each corner | ebf1209 |
-| power_two_tone, tt | `power_two_tone --corner tt --samples 0 -j 1 --out build/sim_power_two_tone_tt` | ebf1209 |
-| noise_2k, tt | `noise_2k --corner tt --samples 0 -j 1 --out build/sim_noise_2k_tt` | ebf1209 |
-| startup_two_tone | `startup_two_tone --corner tt,slow_cold,fast_hot --samples 0 -j 1 --out build/sim_startup_two_tone` | ebf1209 |
-
-At tt both channels pick code 6. The 2 kHz channel's f0 is 2686.5 Hz at code 0 and 1385.3 Hz at code 15, and with 0.9 pF on OUT2 its search picks code 5. Over the ten trim_2k conditions at tt, the 4 kHz tone at OUT2 is down by 8.37 to 10.60 dB and the 2 kHz tone at OUT by 8.30 to 10.96 dB. The rows judge only the corner's own temperature and supply.
+At tt both channels pick code 6, at slow_cold code 0 and at fast_hot code 15.
 
 | Figure | One-channel top | Two-tone top | Source |
 |---|---|---|---|
-| Total power at 0.5 V, 27 °C, tt | 341.8 nW, limit 400 nW | 512.5 nW, budget 550 nW | schematic, ccii extracted |
+| Total power at 0.5 V, 27 °C, tt | 361.7 nW, limit 400 nW | 542.0 nW, budget 550 nW | schematic, ccii extracted |
 | MIM area of the slices | 47,242 µm² (25 slices) | 94,484 µm² (50 slices) | counted from the netlists |
 | MIM area of the VCM decoupling | 6,659 µm² | 6,659 µm² | counted from the netlists |
 | MIM area in all | 53,901 µm² | 101,143 µm² | counted from the netlists |
 
-At tt the two-tone top draws 1025.0 nA: 10 nA of reference, 472.9 nA and 198.1 nA in CCII A and CCII B of the 4 kHz channel, 239.4 nA and 99.1 nA in those of the 2 kHz channel, and 5.5 nA in the rest. Of the 2 kHz channel's output noise, 13.8 % of the power comes from 1/f sources at tt. The MIM area is the plate area (W × L) of every cap_cmim device, counted from `ip/*.spice` by `python -m nenwakefilter.mimarea nenwakefilter nenwakefilter2`, which `make datasheet` also writes into `doc/datasheet_runs.md`.
+At tt the two-tone top draws 1084.0 nA: 10 nA of reference, 434.1 nA and 276.6 nA in CCII A and CCII B of the 4 kHz channel, 219.3 nA and 138.5 nA in those of the 2 kHz channel, and 5.5 nA in the rest. Of the 2 kHz channel's output noise, 17.2 % of the power comes from 1/f sources at tt. The MIM area is the plate area (W × L) of every cap_cmim device, counted from `ip/*.spice` by `python -m nenwakefilter.mimarea nenwakefilter nenwakefilter2`, which `make datasheet` also writes into `doc/datasheet_runs.md`.
 
-Two rows miss on the resized conveyor and stay in `signoff/pending`. current_gain_2k gives 4.36 % at fast_hot (4.30 % before the resizing), and follower_gain_error_mismatch_2k exceeds 2 % in two of the 30 samples at fast_hot (2.17 % in sample 2, 2.02 % in sample 19). The Q mismatch row of the 2 kHz channel has not been run, because each of its 30 samples is a whole trim_2k search. Of the 2 kHz channel's output noise, 13.8 % of the power comes from 1/f sources at tt.
+current_gain_2k is the one row that stays unmet, with 4.20 % at fast_hot, and it stands in `signoff/pending` marked out of reach (DR-30).
 
 ## Using the project
 
@@ -306,22 +318,22 @@ Note that the figures at slow_cold and fast_hot are taken at 0 °C and 0.45 V an
 
 ### Model of the 2 kHz channel
 
-The `model_2k` bench compares the same Verilog-A module with the 2 kHz channel of the two-tone top. It picks both codes on the transistors as the trim_2k bench does, measures OUT2 with both codes held at the corner's own temperature and supply, and takes every parameter from block simulations of the 2 kHz channel's own parts. These are the conveyors at 12 and 5 nA from IBA1 and IBB1 of the bias cell, R1 and R2 as their two rhigh segments with the wire load between them, the twenty and five capbank slices at the 2 kHz code, and the wire loads of `ip/channel2k.spice`. The block sweeps end at 2 kHz instead of 4 kHz, and the noise is fitted and integrated from 0.5 to 5 kHz, the band of the noise_2k row. Each slew order takes a bias cell of its own, because both orders draw from IBA1 and IBB1. The bench prints the figures of the `model` bench, with `code_4k` after `code`, and the row model_f0_2k holds its `f0_error_pct` to 2 % at every corner. Run it with:
+The `model_2k` bench compares the same Verilog-A module with the 2 kHz channel of the two-tone top. It picks both codes on the transistors as the trim_2k bench does, measures OUT2 with both codes held at the corner's own temperature and supply, and takes every parameter from block simulations of the 2 kHz channel's own parts. These are the conveyors at 11 and 7 nA from IBA1 and IBB1 of the bias cell, R1 and R2 as their two rhigh segments with the wire load between them, the twenty and five capbank slices at the 2 kHz code, and the wire loads of `ip/channel2k.spice`. The block sweeps end at 2 kHz instead of 4 kHz, and the noise is fitted and integrated from 0.5 to 5 kHz, the band of the noise_2k row. Each slew order takes a bias cell of its own, because both orders draw from IBA1 and IBB1. The bench prints the figures of the `model` bench, with `code_4k` after `code`, and the row model_f0_2k holds its `f0_error_pct` to 2 % at every corner. Run it with:
 
 ```
 signoff sim -j 2 signoff/nenwakefilter.toml model_2k --corner tt,slow_cold,fast_hot --samples 0 --out build/sim_model_2k
 ```
 
-The figures below come from that run on the tree of commit 1993b1d on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The three corners took 5 min 9 s with two processes, about 3 min of CPU time each. Both codes are 6 at tt, 0 at slow_cold and 15 at fast_hot.
+The figures below come from `signoff sim -j 3 signoff/nenwakefilter.toml model_2k --corner tt,slow_cold,fast_hot --samples 0 --out build/fin_model2k` on the tree of commit 2007a41 on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. Both codes are 6 at tt, 0 at slow_cold and 15 at fast_hot.
 
 | Figure | tt, model | tt, transistors | slow_cold, model | slow_cold, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|---|---|
-| f0 | 1943.3 Hz | 1953.0 Hz | 1824.8 Hz | 1830.8 Hz | 2250.6 Hz | 2281.5 Hz |
-| f0 error (model_f0_2k, limit 2 %) | 0.50 % | | 0.33 % | | 1.35 % | |
-| Q | 1.889 | 1.885 | 1.780 | 1.791 | 2.226 | 2.138 |
-| Gain at f0 | −0.43 dB | −0.44 dB | −0.90 dB | −0.86 dB | +1.19 dB | +0.62 dB |
-| Slew ratio into 10 pF | 0.756 | 0.742 | 0.764 | 0.753 | 0.791 | 0.764 |
-| Output noise, 0.5 to 5 kHz | 158.2 µVrms | 156.1 µVrms | 158.0 µVrms | 155.1 µVrms | 178.7 µVrms | 175.2 µVrms |
+| f0 | 1947.8 Hz | 1953.8 Hz | 1828.5 Hz | 1832.2 Hz | 2273.4 Hz | 2299.8 Hz |
+| f0 error (model_f0_2k, limit 2 %) | 0.31 % | | 0.20 % | | 1.15 % | |
+| Q | 1.923 | 1.917 | 1.816 | 1.828 | 2.176 | 2.083 |
+| Gain at f0 | −0.13 dB | −0.16 dB | −0.58 dB | −0.54 dB | +1.06 dB | +0.41 dB |
+| Slew ratio into 10 pF | 0.760 | 0.744 | 0.770 | 0.757 | 0.800 | 0.769 |
+| Output noise, 0.5 to 5 kHz | 149.3 µVrms | 147.9 µVrms | 154.0 µVrms | 151.7 µVrms | 161.0 µVrms | 158.2 µVrms |
 
 As in the 4 kHz channel, the largest gap is at fast_hot, where the model's Q is 4.1 % high and its gain 0.58 dB high. The X impedance of the 2 kHz CCII B there is 114 kΩ at 100 Hz and 133 + j147 kΩ at 2 kHz, against 2.72 MΩ of R2, and the model keeps only the resistance at 100 Hz and the phase that it gives the Z current. At tt the same impedance is 25 kΩ at 100 Hz and 33 + j74 kΩ at 2 kHz.
 
@@ -367,30 +379,16 @@ The script refuses a row table that leaves a device out, places one twice or put
 
 Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µm², on top of the gate capacitance that the model already holds. M3, M4 and M5 thus add about 25 fF between E and X to the extracted wiring. In the extraction of commit ff2d676, E carries about 70 fF in all, 41 fF of it to X and 11 fF to D, whose track runs beside E's along the 140 µm mirror row.
 
-`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 1 signoff/ccii.toml` with the layout script of commit ebf1209 (2026-12-25) gave SIGNOFF PASS, with the figures below from the extracted cell. It reports a cell area of 10,361 µm². `make rules` on commit 83c6eda, which draws the same cell, found no violation, with every N+ point within 6.0 µm of a substrate tie.
+`signoff/ccii.toml` signs the cell off on its own: DRC in the kit's KLayout deck, LVS, extraction, the follower row on the extracted cell at every corner, and one planted layout fault. The fault, `tests/faults/merged_pair_well.patch`, abuts the two pair wells so that M1 and M2 share one n-well, and LVS finds Y and X shorted. A run of `signoff run -j 2 signoff/ccii.toml` on commit 2007a41 (2026-12-25) gave SIGNOFF PASS, with a cell area of 10,361 µm² and the figures below from the extracted cell, and `make rules` found no violation.
 
 | Check | Result |
 |---|---|
 | DRC (density and antenna rules not run) | clean |
 | LVS | match |
-| Follower gain error, limit 2 % | 0.30 % at tt, 0.64 % at slow_cold, 1.37 % at fast_hot |
+| Follower gain error, limit 2 % | 0.30 % at tt, 0.56 % at slow_cold, 0.49 % at fast_hot |
 | Layout fault | caught by LVS |
 
-The table below comes from the layout of commit ff2d676, before the conveyor was resized, and its rows were not run again on the resized cell. It was made with `signoff sim -j 1 signoff/nenwakefilter.toml follower --corner tt,slow_cold,fast_hot --samples 0` and the same for the slew and stability benches.
-
-| Row, limit | tt | slow_cold | fast_hot | Layout before ff2d676, worst |
-|---|---|---|---|---|
-| current_gain, 4 % | 0.91 % | 1.79 % | 2.61 % | 2.55 %, fast_hot |
-| follower_gain_error, 2 % | 0.35 % | 0.56 % | 0.69 % | 0.72 %, fast_hot |
-| rz_a, 40 R or more | 120 R | 66 R | 173 R | 54 R, slow_cold |
-| rz_b, 150 R or more | 300 R | 193 R | 311 R | 180 R, slow_cold |
-| slew_ratio, 0.6 or more | 0.758 | 0.701 | 0.779 | 0.685, slow_cold |
-| slew_each_edge, 2 V/ms or more | 9.41 V/ms | 10.25 V/ms | 8.24 V/ms | 8.26 V/ms, fast_hot |
-| stability, 25 % | 21.3 % | 21.9 % | 20.7 % | 20.4 %, slow_cold |
-
-Note that the overshoot rose by about 1.5 points at every corner and now misses the 20 % design target of the architecture (section Conveyor) at all three, while the row's 25 % holds. Moving D's track away from E's, which cut their coupling from 11 to 5 fF, raised it further (22.6 % at slow_cold), so the coupling between the two tracks is not the cause.
-
-The two circuit faults of the channel configuration were regenerated for this script. Each was applied to a copy of commit ff2d676, drawn with `make gds` and run with `signoff sim -j 2 signoff/nenwakefilter.toml BENCH --corner tt,slow_cold,fast_hot`. `tests/faults/pull_mirror_two_fingers.patch` (M8 and M9 at two fingers, AB over BA) gave a slew ratio of 0.451 at tt, 0.389 at slow_cold and 0.437 at fast_hot, and `tests/faults/z_copy_ratio.patch` (M4 at half width) gave a current-gain error of 9.08 %, 8.83 % and 22.7 %, so both rows fail as they must. `signoff run -j 2 signoff/nenwakefilter.toml --only faults` gave the same worst figures for its two patched runs, but it was stopped after 20 minutes in its unpatched run of the whole spec, which it takes one simulation at a time, so the faults check itself gave no verdict.
+The conveyor's rows in the channel configuration (current gain, Rz, slew, stability and the gain error under mismatch) are in the Results table. The two circuit faults were checked on patched copies of commit 1f8594d, each drawn with `make gds` at the same time as the other: two pull fingers give a slew ratio of 0.575 at tt and the narrow Z copy a current-gain error of 19.4 % at fast_hot.
 
 ## Layout rules
 

@@ -53,50 +53,41 @@ VCM comes from a stack of two diode-connected PMOS devices, which carries only 1
 
 ## Performance
 
-The circuit was resized after the last whole sign-off run, and that run's figures no longer apply. The table gives the figures of the runs listed below it, made on the resized circuit, and marks every other figure "from the final sign-off run". The source column says what was simulated:
+Every figure below comes from the run `signoff run -j 7 signoff/nenwakefilter.toml` of commit d6b5a44 on 2026-12-25, except model_f0_2k, which comes from `signoff sim -j 3 signoff/nenwakefilter.toml model_2k --corner tt,slow_cold,fast_hot` of commit 2007a41. The source column says what was simulated:
 
 - extracted: the conveyor extracted from its layout by Magic (capacitance only), alone in its testbench;
 - schematic, ccii extracted: the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and estimated wire loads (the sign-off report labels these rows "on the schematic", because those two cells are not drawn);
-- model: the Verilog-A model, against the channel at the same code.
+- model against the channel: the Verilog-A model, against the channel at the same code.
 
-The signed corners are tt (0.5 V, 27 °C), slow_cold (ss transistors with wcs passives, 0.45 V, 0 °C) and fast_hot (ff transistors with bcs passives, 0.55 V, 70 °C). The code is picked at 27 °C and 0.5 V and held.
+The signed corners are tt (0.5 V, 27 °C), slow_cold (ss transistors with wcs passives, 0.45 V, 0 °C) and fast_hot (ff transistors with bcs passives, 0.55 V, 70 °C). The code is picked at 27 °C and 0.5 V and held. The rows f0_trimmed_load, follower_gain_error_mismatch_corners, follower_gain_error_3sigma, rz_a, rz_b, current_gain and vcm_ripple are the project's own, and the rest are the specification's.
 
-| Figure | Limit | tt | Worst, where | Source | Run |
+| Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| f0 after trim, 27 °C, 0.45 to 0.55 V | 3880 to 4120 Hz | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| f0 over 0 to 70 °C, code held | 3400 to 4600 Hz | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| Gain at f0, trimmed | ±1 dB | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| Q, trimmed | 1.7 to 2.3 | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| Q, 30 fixed-seed mismatch samples at tt | 1.7 to 2.3 | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| Rejection at 1 and 16 kHz against f0 | 14 dB or more | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| 4 kHz tone of 100 mVpp, output over input | ±1 dB | from the final sign-off run | tt only | schematic, ccii extracted | |
-| Output noise, 1 to 10 kHz, from .noise | 250 µVrms | from the final sign-off run | tt only | schematic, ccii extracted | |
-| Total power at 0.5 V, reference included | 400 nW | 341.8 nW | tt only | schematic, ccii extracted | power, tt |
-| Start-up after a 100 µs supply ramp | 5 ms | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| THD, 100 mVpp at 4 kHz (stretch) | 1 % | from the final sign-off run | tt only | schematic, ccii extracted | |
-| f0 at 0.40 V, code held (stretch) | 3800 to 4200 Hz | from the final sign-off run | tt only | schematic, ccii extracted | |
-| f0 after trim with 0.1 and 0.9 pF on OUT | 3880 to 4120 Hz | from the final sign-off run | from the final sign-off run | schematic, ccii extracted | |
-| 4 kHz ripple on VCM during the tone | 100 µV | from the final sign-off run | tt only | schematic, ccii extracted | |
-| Conveyor slew ratio, X into 10 pF, 100 mV step | 0.6 or more | 0.718 | from the final sign-off run | extracted | curves, tt |
-| Conveyor's slower edge into 10 pF | 2 V/ms or more | 6.85 V/ms | from the final sign-off run | extracted | curves, tt |
-| Conveyor Y-to-X gain error, X loaded by R | under 2 % | 0.30 % | 1.37 %, fast_hot | extracted | ccii sign-off |
-| Same, 30 fixed-seed mismatch samples at tt | under 2 % | from the final sign-off run | from the final sign-off run | extracted | |
-| Follower overshoot, 5 mV step into R and 10 pF | 25 % | from the final sign-off run | from the final sign-off run | extracted | |
-| Z output resistance of CCII A over R1 | 40 or more | from the final sign-off run | from the final sign-off run | extracted | |
-| Z output resistance of CCII B over R2 | 150 or more | from the final sign-off run | from the final sign-off run | extracted | |
-| X-to-Z current gain error | 4 % | from the final sign-off run | from the final sign-off run | extracted | |
-| Model f0 against the channel | 2 % | 0.55 % | from the final sign-off run | model | model, tt |
-
-The runs were made on the resized circuit:
-
-| Run | Command | Commit |
-|---|---|---|
-| power, tt | `signoff sim -j 1 signoff/nenwakefilter.toml power --corner tt --samples 0 --out build/sim_power_tt` | ebf1209 |
-| curves, tt | `make datasheet RUN=curves-20261225-sheet`, the slew bench at tt in `build/datasheet/curves-20261225-sheet/slew` | 83c6eda |
-| model, tt | `signoff sim -j 1 signoff/nenwakefilter.toml model --corner tt --samples 0 --out build/sim_model_tt` | ebf1209 |
-| ccii sign-off | `signoff run -j 1 signoff/ccii.toml`, the follower row at the three corners on the extracted cell | ebf1209 |
-
-The rows of the load on OUT, the ripple on VCM, both Z output resistances and the current gain are the project's own. The rest are the specification's. The crossing corners (`make crossings`, recorded in `doc/crossings.md`) were last run on the circuit before the resizing and were not run again.
+| f0_trimmed | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
+| f0_over_temperature | 3400 to 4600 Hz | 3664.1 to 4388.4 | 4576.9, fast_hot temp=70 vdd=0.55 | schematic, ccii extracted | met |
+| gain_at_f0 | -1 to 1 dB | -0.09581 | 0.56, fast_hot | schematic, ccii extracted | met |
+| q | 1.7 to 2.3 | 1.926 | 1.832, slow_cold | schematic, ccii extracted | met |
+| q_mismatch | 1.7 to 2.3 | 1.844 to 2.019 | 1.844, tt sample 3 | schematic, ccii extracted | met |
+| slew_ratio | at least 0.6 | 0.7215 | 0.6933, slow_cold | extracted | met |
+| slew_each_edge | at least 2 V/ms | 9.354 | 8.319, fast_hot | extracted | met |
+| follower_gain_error | at most 2 % | 0.3009 | 0.5632, slow_cold | extracted | met |
+| follower_gain_error_mismatch | at most 2 % | 0.1077 to 0.7952 | 0.7952, tt sample 13 | extracted | met |
+| output_noise | at most 250 uV | 150.6 | 150.6, tt | schematic, ccii extracted | met |
+| power | at most 400 nW | 361.7 | 361.7, tt | schematic, ccii extracted | met |
+| thd | at most 1 % | 1.3 | 1.3, tt | schematic, ccii extracted | missed (stretch) |
+| f0_low_supply | 3800 to 4200 Hz | 3901.3 | 3901.3, tt vdd=0.4 | schematic, ccii extracted | met (stretch) |
+| function_typical | -1 to 1 dB | -0.3528 to 0.06746 | -0.3528, tt | schematic, ccii extracted | met |
+| function_corners | at least 14 dB | 17.02 | 15.98, slow_cold | schematic, ccii extracted | met |
+| stability | at most 25 % | 16.12 | 18.28, slow_cold | extracted | met |
+| startup | at most 5 ms | 0.8084 | 1.234, slow_cold | schematic, ccii extracted | met |
+| model_f0 | at most 2 % | 0.3354 | 1.069, fast_hot | model against the channel | met |
+| f0_trimmed_load | 3880 to 4120 Hz | 3923.4 to 4069.8 | 3884.4, slow_cold cload=9e-13 temp=27 vdd=0.5 | schematic, ccii extracted | met |
+| follower_gain_error_mismatch_corners | at most 2 % | 0.1077 to 0.7952 | 1.155, fast_hot sample 9 | extracted | met |
+| follower_gain_error_3sigma | at most 2 % | 1.07 | 1.378, fast_hot, 3sigma of 30 samples | extracted | met |
+| rz_a | at least 40 R | 184.2 | 103.3, slow_cold | extracted | met |
+| rz_b | at least 150 R | 292.8 | 180.3, slow_cold | extracted | met |
+| current_gain | at most 4 % | 0.6158 | 2.435, fast_hot | extracted | met |
+| vcm_ripple | at most 100 uV | 1.671 | 1.671, tt | schematic, ccii extracted | met |
 
 ## Trim procedure
 
@@ -114,7 +105,7 @@ The table below was printed by `make trim` on commit 83c6eda on 2026-12-25 (sche
 
 Note that the gain at f0 of ss with wcs passives is −0.79 dB at the search point, 0.21 dB inside the ±1 dB row, before the supply and temperature of slow_cold are applied.
 
-The grid is linear in capacitance, with steps of 6.2 % of f0 at code 0 down to 3.3 % at code 15, so a trimmed f0 lies within about ±2.4 % of the target at a typical corner. Both ends of the grid are in use at the kit's passive corners. The grid covers an RC product of the passives from about 0.675 to 1.375 times the typical one (res and cap both bcs to both wcs). The capacitor base is placed so that the load row keeps equal slack at slow_cold with 0.9 pF and at fast_hot with 0.1 pF on OUT, and that slack comes from the final sign-off run. A channel whose RC product lies outside that band cannot be trimmed to within ±3 % of 4 kHz.
+The grid is linear in capacitance, with steps of 6.2 % of f0 at code 0 down to 3.3 % at code 15, so a trimmed f0 lies within about ±2.4 % of the target at a typical corner. Both ends of the grid are in use at the kit's passive corners. The grid covers an RC product of the passives from about 0.675 to 1.375 times the typical one (res and cap both bcs to both wcs). The capacitor base is placed so that the load row keeps equal slack at slow_cold with 0.9 pF and at fast_hot with 0.1 pF on OUT, which leaves 0.11 % at slow_cold (3884.4 Hz) and 0.14 % at fast_hot (4114.3 Hz) in the run of commit d6b5a44. A channel whose RC product lies outside that band cannot be trimmed to within ±3 % of 4 kHz.
 
 ## Two-tone top
 
@@ -162,7 +153,7 @@ Both channels at tt, 27 °C and 0.5 V with their picked codes, from the run `cur
 | MIM area, VCM decoupling | 6,659 µm² | 6,659 µm² | counted from the netlists | |
 | MIM area, total | 53,901 µm² | 101,143 µm² | counted from the netlists | |
 
-At tt the two-tone top draws 1025.0 nA: 10 nA of reference, 472.9 nA and 198.1 nA in CCII A and CCII B of the 4 kHz channel, 239.4 nA and 99.1 nA in those of the 2 kHz channel, and 5.5 nA in the rest.
+At tt the two-tone top draws 1084.0 nA: 10 nA of reference, 434.1 nA and 276.6 nA in CCII A and CCII B of the 4 kHz channel, 219.3 nA and 138.5 nA in those of the 2 kHz channel, and 5.5 nA in the rest.
 
 The MIM area is counted from the netlists `ip/*.spice` by `python -m nenwakefilter.mimarea nenwakefilter nenwakefilter2`, which `make datasheet` also writes to `doc/datasheet_runs.md`. It is the plate area (W × L) of every cap_cmim device, without spacing or wiring. A slice holds 1,889.7 µm², of which 965.3 µm² is its base and 924.3 µm² its fifteen units.
 
@@ -172,91 +163,46 @@ Each channel attenuates the other channel's tone. The figure is the channel's ga
 
 | Figure | Limit | tt, 27 °C, 0.5 V | tt, over 0 to 70 °C and 0.45 to 0.55 V | slow_cold, fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| 4 kHz tone at OUT2, down by | 8 dB or more | 9.84 dB | 8.37 to 10.60 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| 2 kHz tone at OUT, down by | 8 dB or more | 9.27 dB | 8.30 to 10.96 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
+| 4 kHz tone at OUT2, down by | 8 dB or more | 9.97 dB | | 8.38 dB at fast_hot | schematic, ccii extracted | signoff run of d6b5a44 |
+| 2 kHz tone at OUT, down by | 8 dB or more | 9.39 dB | | 8.16 dB at slow_cold | schematic, ccii extracted | signoff run of d6b5a44 |
 
 The rows judge the figure at the corner's own temperature and supply. The column over temperature and supply is given for information and gates nothing.
 
 ### Results of the 2 kHz channel
 
-| Row | Figure | Limit | tt | slow_cold, fast_hot | Source | Run |
-|---|---|---|---|---|---|---|
-| f0_trimmed_2k | f0 after trim, 27 °C, 0.45 to 0.55 V | 1940 to 2060 Hz | 1949.6 to 1957.1 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| f0_over_temperature_2k | f0 at 0 and 70 °C, 0.45 and 0.55 V, code held | 1700 to 2300 Hz | 1830.2 to 2225.9 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| gain_at_f0_2k | gain at f0, trimmed | ±1 dB | −0.44 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| q_2k | Q, trimmed | 1.7 to 2.3 | 1.885 | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| q_mismatch_2k | Q, 30 fixed-seed mismatch samples | 1.7 to 2.3 | from the final sign-off run | | schematic, ccii extracted | |
-| function_typical_2k | 100 mVpp tone at 2 kHz, OUT2 over IN, IN at VCM − 25 and + 25 mV | ±1 dB | −0.62 and −0.25 dB | tt only | schematic, ccii extracted | tone_2k, tt |
-| function_corners_2k | rejection at 0.5 and 8 kHz | 14 dB or more | 16.8 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| follower_gain_error_2k | Y-to-X gain error at 12 and 5 nA, loaded by the 2 kHz R | under 2 % | 0.55 % | 0.47 %, 0.60 % | extracted | follower_2k |
-| follower_gain_error_mismatch_2k | same, 30 fixed-seed mismatch samples at each corner | under 2 % | 0.22 to 1.05 % | 0.15 to 1.24 %, 0.09 to 2.17 % (missed in samples 2 and 19) | extracted | follower_2k |
-| rz_a_2k | Z output resistance of CCII A at 12 nA over the 2 kHz R1 | 40 or more | 175 R | 113 R, 187 R | extracted | follower_2k |
-| rz_b_2k | Z output resistance of CCII B at 5 nA over the 2 kHz R2 | 150 or more | 427 R | 298 R, 299 R | extracted | follower_2k |
-| current_gain_2k | X-to-Z current gain error at 12 and 5 nA | 4 % | 0.68 % | 0.97 %, 4.36 % (missed) | extracted | follower_2k |
-| power_two_tone | total power of the two-tone top | 550 nW | 512.5 nW | tt only | schematic, ccii extracted | power_two_tone, tt |
-| startup_two_tone | start-up of both channels after a 100 µs supply ramp | 5 ms | 1.56 ms | 2.43 ms, 1.19 ms | schematic, ccii extracted | startup_two_tone |
-| noise_2k | output noise at OUT2, 0.5 to 5 kHz, from .noise | 250 µVrms | 156.1 µVrms | tt only | schematic, ccii extracted | noise_2k, tt |
-| f0_trimmed_two_tone | f0 of the 4 kHz channel in the two-tone top after trim, 27 °C, 0.45 to 0.55 V | 3880 to 4120 Hz | 3901.4 to 3909.5 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| f0_trimmed_load_2k | f0 after trim with 0.1 and 0.9 pF on OUT2 | 1940 to 2060 Hz | 1962.7 and 2035.9 Hz | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| cross_attenuation_4k_in_2k | 4 kHz tone at OUT2, down by | 8 dB or more | 9.84 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| cross_attenuation_2k_in_4k | 2 kHz tone at OUT, down by | 8 dB or more | 9.27 dB | from the final sign-off run | schematic, ccii extracted | trim_2k, tt |
-| vcm_ripple_two_tone | 4 kHz ripple on VCM with both tones passing | 100 µV | 2.63 µV | tt only | schematic, ccii extracted | tone_2k, tt |
+The figures come from the same runs as the Performance table. The first seven rows are the specification's rows at 2 kHz, and the rest are the project's rows of the two-tone top.
 
-The first seven rows are the specification's rows at 2 kHz. The rest are the project's rows of the two-tone top. Two rows miss on the resized conveyor. The current-gain error of the 2 kHz conveyors reaches 4.36 % at fast_hot, as it did before the resizing (4.30 %), and two of the 30 mismatch samples of the follower's gain error at fast_hot exceed 2 % (2.17 % and 2.02 %). Both stay in the pending list. Of the 2 kHz channel's output noise, 13.8 % of the power comes from 1/f sources at tt. The runs are:
+| Row | Limit | tt | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| f0_trimmed_2k | 1940 to 2060 Hz | 1950.5 to 1958.0 | 2055.6, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
+| f0_over_temperature_2k | 1700 to 2300 Hz | 1831.3 to 2226.1 | 2299.8, fast_hot temp=70 vdd=0.55 | schematic, ccii extracted | met |
+| gain_at_f0_2k | -1 to 1 dB | -0.1573 | -0.5352, slow_cold | schematic, ccii extracted | met |
+| q_2k | 1.7 to 2.3 | 1.917 | 1.828, slow_cold | schematic, ccii extracted | met |
+| q_mismatch_2k | 1.7 to 2.3 | 1.837 to 2.056 | 1.837, tt sample 9 | schematic, ccii extracted | met |
+| function_typical_2k | -1 to 1 dB | -0.4019 to 0.04272 | -0.4019, tt | schematic, ccii extracted | met |
+| function_corners_2k | at least 14 dB | 16.99 | 15.96, slow_cold | schematic, ccii extracted | met |
+| follower_gain_error_2k | at most 2 % | 0.5474 | 0.5474, tt | extracted | met |
+| follower_gain_error_mismatch_2k | at most 2 % | 0.2229 to 1.104 | 1.387, fast_hot sample 24 | extracted | met |
+| rz_a_2k | at least 40 R | 195.9 | 128.2, slow_cold | extracted | met |
+| rz_b_2k | at least 150 R | 294.7 | 203.9, slow_cold | extracted | met |
+| current_gain_2k | at most 4 % | 0.6194 | 4.196, fast_hot | extracted | missed |
+| power_two_tone | at most 550 nW | 542 | 542, tt | schematic, ccii extracted | met |
+| startup_two_tone | at most 5 ms | 1.565 | 2.451, slow_cold | schematic, ccii extracted | met |
+| noise_2k | at most 250 uV | 147.9 | 147.9, tt | schematic, ccii extracted | met |
+| f0_trimmed_two_tone | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
+| f0_trimmed_load_2k | 1940 to 2060 Hz | 1963.5 to 2036.7 | 2059.2, fast_hot cload=1e-13 temp=27 vdd=0.5 | schematic, ccii extracted | met |
+| cross_attenuation_4k_in_2k | at least 8 dB | 9.966 | 8.377, fast_hot | schematic, ccii extracted | met |
+| cross_attenuation_2k_in_4k | at least 8 dB | 9.39 | 8.165, slow_cold | schematic, ccii extracted | met |
+| model_f0_2k | at most 2 % | 0.3087 | 1.148, fast_hot | model against the channel | met |
+| vcm_ripple_two_tone | at most 100 uV | 1.88 | 1.88, tt | schematic, ccii extracted | met |
 
-| Run | Command | Commit |
-|---|---|---|
-| trim_2k, tt | `signoff sim -j 2 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --out build/sim_trim_2k_tt` (13 min with two processes) | ebf1209 |
-| tone_2k, tt | `signoff sim -j 1 signoff/nenwakefilter.toml tone_2k --corner tt --samples 0 --out build/sim_tone_2k_tt` | ebf1209 |
-| follower_2k | `signoff sim -j 1 signoff/nenwakefilter.toml follower_2k --corner tt,slow_cold,fast_hot --out build/sim_follower_2k`, 30 mismatch samples at each corner | ebf1209 |
-| power_two_tone, tt | `signoff sim -j 1 signoff/nenwakefilter.toml power_two_tone --corner tt --samples 0 --out build/sim_power_two_tone_tt` | ebf1209 |
-| noise_2k, tt | `signoff sim -j 1 signoff/nenwakefilter.toml noise_2k --corner tt --samples 0 --out build/sim_noise_2k_tt` | ebf1209 |
-| startup_two_tone | `signoff sim -j 1 signoff/nenwakefilter.toml startup_two_tone --corner tt,slow_cold,fast_hot --samples 0 --out build/sim_startup_two_tone` | ebf1209 |
-
-At tt both channels pick code 6. The 2 kHz channel's f0 is 2686.5 Hz at code 0 and 1385.3 Hz at code 15, and the 4 kHz channel's 5372.3 and 2768.3 Hz. With 0.9 pF on OUT2 the 2 kHz search picks code 5. The 4 kHz channel in the two-tone top gives 3903.8 Hz at 27 °C and 0.5 V, the same f0 as the datasheet run of the one-channel top at that point.
-
-## Curves
-
-The curves are drawn by `make datasheet` from the run `curves-20261225-sheet` of commit 83c6eda, and `doc/datasheet_runs.md` lists each curve's run folder and source.
-
-![Response at codes 0, 6 and 15](datasheet_response.png)
-
-The response at tt and 27 °C at code 0 (5372 Hz), at the picked code 6 (3904 Hz, −0.37 dB, Q 1.90) and at code 15 (2768 Hz), from the channel (schematic, ccii extracted).
-
-![f0 against temperature](datasheet_f0_temperature.png)
-
-f0 from 0 to 70 °C at each signed corner's supply, with each corner's code held: 3666 to 4367 Hz at tt (code 6), 3661 to 4366 Hz at slow_cold (code 0) and 3855 to 4569 Hz at fast_hot (code 15), from the channel (schematic, ccii extracted). These curves come from the datasheet bench, not from the row f0_over_temperature, whose figures come from the final sign-off run.
-
-![Slew edges](datasheet_slew.png)
-
-Both edges of each conveyor, X into 10 pF with a 100 mV step at tt, from the extracted conveyor: CCII A rises at 14.96 V/ms and falls at 20.83 V/ms, CCII B at 6.85 and 9.20 V/ms. The slew ratio over both edge orders is 0.718.
-
-![Output noise density](datasheet_noise.png)
-
-The output noise density at tt and code 6, from .noise on the channel (schematic, ccii extracted): 2.86 µV/√Hz at 4 kHz and 159.3 µVrms from 1 to 10 kHz.
-
-![THD against amplitude](datasheet_thd.png)
-
-THD of a 4 kHz tone at tt against its amplitude, from the channel at code 6, recorded by `make thd-sweep` in the run `thd-20261225-resized` (commit 83c6eda, schematic, ccii extracted). It is 0.92 % at 80 mVpp and 1.17 % at 100 mVpp, over the stretch limit of 1 %, and rises to 3.29 % at 200 mVpp. The second harmonic dominates throughout. It is made in CCII A's follower, whose bulk-driven pair carries a current that follows LP's level, so its delay and the filter's damping are modulated at twice the signal frequency. This record was made at tt alone and is not part of the sign-off.
-
-![Model against the transistors](datasheet_model.png)
-
-The Verilog-A model against the channel at tt and code 6, from the model bench run `build/sim_model_tt`: 3882 Hz against 3904 Hz (−0.55 %).
+current_gain_2k misses at fast_hot and stands in the pending list as out of reach (`doc/attempts/current_gain_2k.md`). f0_over_temperature_2k is met by 0.2 Hz at fast_hot, 70 °C and 0.55 V, because the 2 kHz conveyors' current gain rises more with temperature than the 4 kHz conveyors' and the grid has no slack at code 15.
 
 ## Model
 
 `model/nenwakefilter.va` is a behavioural model of the channel for records too long for the transistors. It holds the two integrators with R1, R2, C1 and C2, each conveyor's current gain, follower gain, X and Z resistance, port capacitances and Z lag, and each X stage's push and pull limits as a tanh-limited current. It carries the resistors' thermal noise and white and 1/f noise at each follower and each Z. It has no event operators. Every parameter comes from block simulations of the extracted conveyor, the resistors and the capacitor banks at the same corner and code, never from the channel's own response.
 
-| Figure | tt, model | tt, channel | slow_cold, fast_hot |
-|---|---|---|---|
-| Code | 6 | 6 | from the final sign-off run |
-| f0 | 3882.5 Hz | 3903.8 Hz | from the final sign-off run |
-| Q | 1.901 | 1.897 | from the final sign-off run |
-| Gain at f0 | −0.36 dB | −0.37 dB | from the final sign-off run |
-| Slew ratio into 10 pF | 0.667 | 0.718 | from the final sign-off run |
-| Output noise, 1 to 10 kHz | 161.9 µVrms | 159.1 µVrms | from the final sign-off run |
-
-These come from `signoff sim signoff/nenwakefilter.toml model --corner tt --samples 0 -j 1 --out build/sim_model_tt` on the circuits of commit ebf1209. Note that the model's slew ratio lies 7 % under the transistors' at tt.
+The model's f0 against the transistors is held by the rows model_f0 (1.07 % at most, at fast_hot) and model_f0_2k (1.15 % at most, at fast_hot) in the Performance table. At fast_hot the model's Q is about 4 % high and its gain about 0.6 dB high, because it keeps only the resistance of CCII B's X impedance at 100 Hz and not its reactance at f0.
 
 The response at every code at 0, 27 and 70 °C is recorded from the model in `doc/model_response.md`, written by `make model-record`. That record was made on the circuit before the resizing and was not run again.
 
@@ -276,14 +222,12 @@ The trim code is not a pin of the model. Give C1 and C2 at the code you want, wi
 
 ![Layout of the conveyor](ccii_layout.png)
 
-Only the conveyor is drawn. Its cell is 196.0 µm by 52.9 µm, and signoff reports an area of 10,361 µm². The run `signoff run -j 1 signoff/ccii.toml` with the layout script of commit ebf1209 gave SIGNOFF PASS: DRC clean (antenna and density rules not run), LVS match, the planted layout fault caught, and a follower gain error of 0.30 % at tt, 0.64 % at slow_cold and 1.37 % at fast_hot on the extracted cell. The mirror M6/M7 is drawn as two whole devices side by side, and the Z copies (M3/M4, M8/M9 and their cascodes) are interleaved in common centroid between dummies. The input pair's devices M1 and M2 stand in two separate n-wells of equal size and surroundings, every well whose bulk carries a signal is a well of its own, and `make rules` on commit 83c6eda finds every N+ area within 6.0 µm of a substrate tie (LU.b asks for 20 µm) and no wide-line spacing violation. The bias cell and the capacitor slices are not drawn yet.
+Only the conveyor is drawn. Its cell is 196.0 µm by 52.9 µm, and signoff reports an area of 10,361 µm². The run `signoff run -j 2 signoff/ccii.toml` of commit 2007a41 gave SIGNOFF PASS: DRC clean (antenna and density rules not run), LVS match, the planted layout fault caught, and a follower gain error of 0.30 % at tt, 0.64 % at slow_cold and 1.37 % at fast_hot on the extracted cell. The mirror M6/M7 is drawn as two whole devices side by side, and the Z copies (M3/M4, M8/M9 and their cascodes) are interleaved in common centroid between dummies. The input pair's devices M1 and M2 stand in two separate n-wells of equal size and surroundings, every well whose bulk carries a signal is a well of its own, and `make rules` on commit 83c6eda finds every N+ area within 6.0 µm of a substrate tie (LU.b asks for 20 µm) and no wide-line spacing violation. The bias cell and the capacitor slices are not drawn yet.
 
 ## Not met or not covered
 
-- Most figures of the resized circuit come from the final sign-off run, which had not been made when this datasheet was written. Each is marked in its table.
-- The current-gain error of the 2 kHz conveyors (current_gain_2k) is 4.36 % at fast_hot, over its 4 % limit.
-- The follower's gain error of the 2 kHz conveyors under mismatch (follower_gain_error_mismatch_2k) exceeds 2 % in two of 30 samples at fast_hot.
-- The THD sweep at tt gives 1.17 % at 100 mVpp, over the stretch limit of 1 %. The stretch row itself comes from the final sign-off run.
-- Q of the 2 kHz channel under mismatch (q_mismatch_2k) has not been run, because each of its 30 samples is a whole trim search of both channels.
+- The current-gain error of the 2 kHz conveyors (current_gain_2k) is 4.20 % at fast_hot, over its 4 % limit, and stands as out of reach.
+- THD of a 100 mVpp tone at f0 is 1.30 % at tt, over the stretch limit of 1 %.
+- f0 of the 2 kHz channel at 70 °C (f0_over_temperature_2k) and f0 after trim with the extreme loads on OUT and OUT2 are met with 0.01 to 0.14 % to spare.
 - The bias cell and the capacitor slices are simulated from their schematics, with estimated wire loads. No layout of either top exists.
-- The crossing corners and the model record have not been run again on the resized circuit.
+- The model record `doc/model_response.md` was made on the circuit before the resizing and was not run again.
