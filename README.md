@@ -1,6 +1,6 @@
 # nenwakefilter
 
-nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 342 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice. The two-tone top adds a 2 kHz channel on the same bias.
+nenwakefilter is a nanowatt band-pass channel for the baseband of a wake-up receiver on IHP SG13G2. It is centred at 4 kHz with a Q of 2 and unity gain at the centre, runs from 0.45 to 0.55 V at 0 to 70 °C on sg13_lv devices, and draws about 362 nW at 0.5 V. Two bulk-driven second-generation current conveyors (CCII+) with a class-AB push-pull X stage, two rhigh resistors and two trimmed cap_cmim capacitors make the filter. A 4-bit trim code on pins T0 to T3 moves f0 in steps of about 5 %, with Q held because both capacitors are built from the same trimmed slice. The two-tone top adds a 2 kHz channel on the same bias.
 
 ```
                   +-----------+
@@ -93,7 +93,7 @@ The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X 
 
 ## Two-tone top
 
-The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices and the same conveyors. Both conveyors run at half the current (11 nA from IBA1, 7 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is six fingers of the reference's unit device, and IBB1 is two fingers plus a stacked pair of single fingers, which carries half a finger. An operating point of the two-tone top at each signed corner, with every cell from its schematic, put IBA1 at 0.504 to 0.506 of IBA0 and IBB1 at 0.499 to 0.503 of IBB0. In the one-channel top both sinks are open and draw nothing.
+The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices and the same conveyors. Both conveyors run at half the current (11 nA from IBA1, 7 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is five fingers of the reference's unit device and IBB1 three, each plus a stacked pair of single fingers, which carries half a finger. In the one-channel top both sinks are open and draw nothing.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -290,7 +290,7 @@ make model
 This runs `openvaf model/nenwakefilter.va -o build/model/nenwakefilter.osdi`. Load the compiled model in ngspice with `pre_osdi` in a `.control` block, because it must be read before the netlist, and instance it as a device whose name begins with N:
 
 ```
-.model channel nenwakefilter r1=2.4127e6 r2=2.5617e6 c1=30.92p c2=7.753p beta_a=1.0078 tau_a=1.795u
+.model channel nenwakefilter r1=1.9427e6 r2=2.0410e6 c1=40.53p c2=10.16p beta_a=1.0058 tau_a=2.27u
 VVDD vdd 0 dc 0.5
 VSRC src 0 dc 0.25 ac 1
 RSRC src in 20k
@@ -302,19 +302,19 @@ pre_osdi build/model/nenwakefilter.osdi
 
 Parameters that are not given keep their defaults, which are rough values and no corner of the design.
 
-The `model` bench (`make bench BENCH=model CORNER=tt`) picks the trim code on the transistors at 27 °C and 0.5 V as the trim bench does, measures the transistors at the corner's own temperature and supply, runs the block simulations there with that code, compiles the model into its run folder, and runs the model in the same testbench. It prints `f0_error_pct`, which the row model_f0 holds to 2 %, and the model's and the transistors' figures side by side, followed by every extracted parameter. The transistors are the extracted conveyor with the bias cell and the capbank slices from the schematic. The figures below come from `signoff sim signoff/nenwakefilter.toml model --corner CORNER --samples 0 -j 1 --out build/sim_model_CORNER`, run at slow_cold and fast_hot on the commit that added the model (4ee1ee0) and at tt on commit c05ab54, where the trim code is aimed at 3985 Hz; slow_cold and fast_hot use codes 0 and 15 either way. Each run took 58 to 94 s on one core.
+The `model` bench (`make bench BENCH=model CORNER=tt`) picks the trim code on the transistors at 27 °C and 0.5 V as the trim bench does, measures the transistors at the corner's own temperature and supply, runs the block simulations there with that code, compiles the model into its run folder, and runs the model in the same testbench. It prints `f0_error_pct`, which the row model_f0 holds to 2 %, and the model's and the transistors' figures side by side, followed by every extracted parameter. The transistors are the extracted conveyor with the bias cell and the capbank slices from the schematic. The figures below come from the model bench in the run `signoff run -j 7 signoff/nenwakefilter.toml` of commit d6b5a44, with the conveyor extracted and the bias and capbank cells from their schematics.
 
 | Figure | tt, model | tt, transistors | slow_cold, model | slow_cold, transistors | fast_hot, model | fast_hot, transistors |
 |---|---|---|---|---|---|---|
 | Trim code | 6 | 6 | 0 | 0 | 15 | 15 |
-| f0 | 3895.2 Hz | 3904.8 Hz | 3670.9 Hz | 3670.7 Hz | 4526.0 Hz | 4568.5 Hz |
-| f0 error (model_f0, limit 2 %) | 0.25 % | | 0.01 % | | 0.93 % | |
-| Q | 1.944 | 1.942 | 1.848 | 1.854 | 2.149 | 2.101 |
-| Gain at f0 | +0.02 dB | −0.02 dB | −0.36 dB | −0.43 dB | +0.97 dB | +0.62 dB |
-| Slew ratio into 10 pF | 0.739 | 0.734 | 0.697 | 0.694 | 0.751 | 0.741 |
-| Output noise, 1 to 10 kHz | 178.4 µVrms | 176.5 µVrms | 183.2 µVrms | 180.3 µVrms | 187.3 µVrms | 186.4 µVrms |
+| f0 | 3891.0 Hz | 3904.1 Hz | 3657.4 Hz | 3664.2 Hz | 4527.9 Hz | 4576.9 Hz |
+| f0 error (model_f0, limit 2 %) | 0.34 % | | 0.19 % | | 1.07 % | |
+| Q | 1.931 | 1.926 | 1.824 | 1.832 | 2.153 | 2.094 |
+| Gain at f0 | −0.08 dB | −0.10 dB | −0.53 dB | −0.51 dB | +0.91 dB | +0.56 dB |
+| Slew ratio into 10 pF | 0.723 | 0.722 | 0.698 | 0.701 | 0.735 | 0.729 |
+| Output noise, 1 to 10 kHz | 152.6 µVrms | 150.6 µVrms | 156.5 µVrms | 153.7 µVrms | 159.6 µVrms | 159.2 µVrms |
 
-Note that the figures at slow_cold and fast_hot are taken at 0 °C and 0.45 V and at 70 °C and 0.55 V, with the code picked at 27 °C and 0.5 V. The largest gap is at fast_hot, where the model's Q is 2.3 % high and its gain 0.34 dB high. The X impedance of CCII B at 4 kHz is then 38 + j50 kΩ, of which the model keeps only the resistance at 100 Hz (33 kΩ) and the phase that it gives the Z current, so the current that R2 draws from OUT is not modelled exactly.
+Note that the figures at slow_cold and fast_hot are taken at 0 °C and 0.45 V and at 70 °C and 0.55 V, with the code picked at 27 °C and 0.5 V. The largest gap is at fast_hot, where the model's Q is 2.8 % high and its gain 0.35 dB high. The X impedance of CCII B at 4 kHz is then 38 + j50 kΩ, of which the model keeps only the resistance at 100 Hz (33 kΩ) and the phase that it gives the Z current, so the current that R2 draws from OUT is not modelled exactly.
 
 ### Model of the 2 kHz channel
 
@@ -337,7 +337,7 @@ The figures below come from `signoff sim -j 3 signoff/nenwakefilter.toml model_2
 
 As in the 4 kHz channel, the largest gap is at fast_hot, where the model's Q is 4.1 % high and its gain 0.58 dB high. The X impedance of the 2 kHz CCII B there is 114 kΩ at 100 Hz and 133 + j147 kΩ at 2 kHz, against 2.72 MΩ of R2, and the model keeps only the resistance at 100 Hz and the phase that it gives the Z current. At tt the same impedance is 25 kΩ at 100 Hz and 33 + j74 kΩ at 2 kHz.
 
-The current gain of both conveyors is held by the project row current_gain (follower bench, limit 4 %), which gives 0.94 % at tt, 2.27 % at slow_cold and 2.55 % at fast_hot over ±50 mV on Y. The planted fault `tests/faults/z_copy_ratio.patch` gives M4 one finger's width as its total width, in the schematic and in the layout, so LVS still matches. On a patched copy the row gave 8.97 % at tt, 8.68 % at slow_cold and 22.7 % at fast_hot, and the model bench at tt (commit c05ab54) read a current gain β of 0.919 instead of 1.008 and gave a model Q of 1.773 instead of 1.944 and a model gain of −0.77 dB instead of +0.02 dB, with code 4 instead of 6.
+The current gain of both conveyors is held by the project row current_gain (follower bench, limit 4 %), which gives 0.62 % at tt and 2.43 % at fast_hot over ±50 mV on Y. The planted fault `tests/faults/z_copy_ratio.patch` gives M4 one finger's width as its total width, in the schematic and in the layout, so LVS still matches. On a patched copy of commit 1f8594d the row gave 19.4 % at fast_hot, and the model bench at tt read a current gain β of 0.906 instead of 1.006 and gave a model Q of 1.708 instead of 1.931 and a model gain of −1.13 dB instead of −0.08 dB, with code 3 instead of 6.
 
 ## Layout of the conveyor
 

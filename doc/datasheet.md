@@ -115,11 +115,11 @@ The two-tone top holds one bias cell and two channels on it. The 4 kHz channel i
                        +-------------------------------------+
   IN -------------+--->| channel, 4 kHz, 20 and 5 slices     |---------- OUT
                   |    +-------------------------------------+
-                  |         ^ T0 to T3     ^ IBA0 24 nA, IBB0 10 nA, VCM
+                  |         ^ T0 to T3     ^ IBA0 22 nA, IBB0 14 nA, VCM
                   |                        |
   IBIAS ----------|------------------> bias cell -------------------------- VCM
                   |                        |
-                  |         v T4 to T7     v IBA1 12 nA, IBB1 5 nA, VCM
+                  |         v T4 to T7     v IBA1 11 nA, IBB1 7 nA, VCM
                   |    +-------------------------------------+
                   +--->| channel2k, 2 kHz, R1 and R2 doubled |---------- OUT2
                        +-------------------------------------+
