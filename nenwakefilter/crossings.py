@@ -164,13 +164,27 @@ def script_figures(command: str) -> list[str]:
     return list(dict.fromkeys(names))
 
 
+def deck_text(deck: Path) -> str:
+    """A deck's text with the files it includes from its own folder put in their place."""
+    lines = []
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = deck.parent / words[1]
+            if included.is_file() and included.suffix == ".inc":
+                lines += deck_text(included).splitlines()
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def bench_figures(bench: dict) -> list[str]:
     names = []
     if "deck" in bench:
         deck = ROOT / bench["deck"]
         if not deck.is_file():
             raise CrossingError(f"deck {bench['deck']} of bench {bench['name']} is missing")
-        names += deck_figures(deck.read_text())
+        names += deck_figures(deck_text(deck))
     for key in ("post", "command"):
         if key in bench:
             names += script_figures(bench[key])

@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 
 from nenwakefilter.crossings import (
+    deck_text,
+    deck_figures,
     CONFIG,
     CROSSINGS,
     LIMITS,
@@ -190,3 +192,18 @@ def test_report_lists_every_figure_and_the_misses():
     assert "- ff_0v45_70c: stability.overshoot_pct is 27.25 % against at most 25 % (row stability)." in misses
     assert not any("sr_ratio" in line for line in misses)
     assert "## Failed runs" in misses
+
+
+def test_deck_figures_follow_included_bodies(tmp_path):
+    print("a deck that prints two figures from an included body and one of its own")
+    (tmp_path / "body.inc").write_text("meas dc gain_low find v(x) at=0\nprint rz_b_over_r\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.include body.inc\n.include ../ip/cell.spice\nprint offset_mv\n")
+    assert deck_figures(deck_text(deck)) == ["gain_low", "rz_b_over_r", "offset_mv"]
+
+
+def test_deck_figures_of_a_missing_body_are_not_invented(tmp_path):
+    print("a deck whose included body is missing prints only its own figures")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.include missing.inc\nprint offset_mv\n")
+    assert deck_figures(deck_text(deck)) == ["offset_mv"]
