@@ -211,6 +211,7 @@ The CPU time of one run of each bench was measured on commit a0d1b6c on 2026-12-
 | nenwakefilter | model_record | 168.0 s | 0 | 0 s |
 | nenwakefilter | tone | 53.9 s | 1 | 54 s |
 | nenwakefilter | model | 29.9 s | 3 | 90 s |
+| nenwakefilter | model_2k | not measured (added after this table) | 3 | not computed |
 | nenwakefilter | trim_2k | 53.3 s (mean of 10) | 60 | 3196 s |
 | nenwakefilter | tone_2k | 114.7 s | 1 | 115 s |
 | nenwakefilter | thd | 32.7 s | 1 | 33 s |
