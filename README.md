@@ -165,20 +165,20 @@ make trim
 
 It draws and extracts the conveyor, then searches both trim codes of the two-tone top at 27 °C and 0.5 V with 0.5 pF on OUT and on OUT2 at each of the five process corners, as the trim_2k bench does (see Two-tone top). The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code of both channels, with its name in front. When all have finished, one table is printed with a row for each channel at each corner. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 3985 Hz in the 4 kHz channel and nearest 1992.5 Hz in the 2 kHz channel. The 4 kHz target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C but lowers it by only 6.5 % at 0 °C, so a code at the top of a 4.7 % step would leave the 70 °C end at its 4600 Hz limit. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
 
-The table below was printed by `make trim` on commit a0d1b6c on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 92 s and the whole command with drawing and extraction 95 s on this 8-core machine, which other simulations shared at the time (load average 7.6). The corners finished in 54 s (ff) to 92 s (ss), because every AC sweep of the ss corner took about 2.5 s against 1.5 s at ff.
+The table below was printed by `make trim` on commit 8edea2d on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 82 s and the whole command 84 s on this 8-core machine.
 
 | Corner | Transistors | Passives | Channel | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
 |--------|-------------|----------|---------|-------------------|------|-----------------|-------|-----------------|
-| tt     | tt          | typical  | 4 kHz   | 5372.3            | 6    | 3903.8          | 1.897 | -0.37           |
-| tt     | tt          | typical  | 2 kHz   | 2686.5            | 6    | 1953.0          | 1.885 | -0.44           |
-| ss     | ss          | wcs      | 4 kHz   | 3907.4            | 0    | 3907.4          | 1.805 | -0.79           |
-| ss     | ss          | wcs      | 2 kHz   | 1953.1            | 0    | 1953.1          | 1.796 | -0.84           |
-| ff     | ff          | bcs      | 4 kHz   | 7960.3            | 15   | 4100.3          | 2.035 | +0.26           |
-| ff     | ff          | bcs      | 2 kHz   | 3978.4            | 15   | 2051.3          | 2.026 | +0.20           |
-| sf     | sf          | typical  | 4 kHz   | 5373.3            | 6    | 3904.4          | 1.902 | -0.34           |
-| sf     | sf          | typical  | 2 kHz   | 2686.4            | 6    | 1952.9          | 1.891 | -0.41           |
-| fs     | fs          | typical  | 4 kHz   | 5372.8            | 6    | 3904.0          | 1.894 | -0.38           |
-| fs     | fs          | typical  | 2 kHz   | 2687.5            | 6    | 1953.4          | 1.883 | -0.45           |
+| tt     | tt          | typical  | 4 kHz   | 5368.8            | 6    | 3904.2          | 1.926 | -0.10           |
+| tt     | tt          | typical  | 2 kHz   | 2685.9            | 6    | 1953.8          | 1.917 | -0.16           |
+| ss     | ss          | wcs      | 4 kHz   | 3908.2            | 0    | 3908.2          | 1.838 | -0.49           |
+| ss     | ss          | wcs      | 2 kHz   | 1954.3            | 0    | 1954.3          | 1.832 | -0.53           |
+| ff     | ff          | bcs      | 4 kHz   | 7942.9            | 15   | 4098.4          | 2.044 | +0.42           |
+| ff     | ff          | bcs      | 2 kHz   | 3972.0            | 15   | 2051.2          | 2.034 | +0.35           |
+| sf     | sf          | typical  | 4 kHz   | 5369.4            | 6    | 3904.5          | 1.931 | -0.07           |
+| sf     | sf          | typical  | 2 kHz   | 2685.8            | 6    | 1953.8          | 1.924 | -0.13           |
+| fs     | fs          | typical  | 4 kHz   | 5369.2            | 6    | 3904.4          | 1.922 | -0.12           |
+| fs     | fs          | typical  | 2 kHz   | 2686.5            | 6    | 1954.2          | 1.912 | -0.18           |
 
 The untrimmed f0 and the code of the 4 kHz channel come from its search with the 2 kHz channel at code 0, and the trimmed figures of both channels from sweeps with both codes held.
 

@@ -93,15 +93,20 @@ The signed corners are tt (0.5 V, 27 °C), slow_cold (ss transistors with wcs pa
 
 The code is set once at test. You run the procedure with `make trim`. At 27 °C and 0.5 V with 0.5 pF on OUT, it measures the untrimmed f0 (code 0), sweeps all 16 codes and picks the one whose f0 lies nearest 3985 Hz. The target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C and lowers it by only 6.5 % at 0 °C. The procedure runs the five process corners side by side, with the slow (wcs) passives at ss and the fast (bcs) ones at ff, and builds each corner's model header from the PDK under `$PDK_ROOT`.
 
-The table below was printed by `make trim` on commit 83c6eda on 2026-12-25 (schematic, ccii extracted). It took 135 s with two corners at a time.
+The table below was printed by `make trim` on commit 8edea2d on 2026-12-25 (schematic, ccii extracted). It took 84 s with five corners at a time.
 
-| Corner | Transistors | Passives | Untrimmed f0 | Code | Trimmed f0 | Q | Gain at f0 |
-|---|---|---|---|---|---|---|---|
-| tt | tt | typical | 5372.3 Hz | 6 | 3903.8 Hz | 1.897 | −0.37 dB |
-| ss | ss | wcs | 3907.4 Hz | 0 | 3907.4 Hz | 1.805 | −0.79 dB |
-| ff | ff | bcs | 7960.2 Hz | 15 | 4100.2 Hz | 2.036 | +0.26 dB |
-| sf | sf | typical | 5373.3 Hz | 6 | 3904.4 Hz | 1.902 | −0.34 dB |
-| fs | fs | typical | 5372.8 Hz | 6 | 3903.9 Hz | 1.894 | −0.38 dB |
+| Corner | Transistors | Passives | Channel | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
+|--------|-------------|----------|---------|-------------------|------|-----------------|-------|-----------------|
+| tt     | tt          | typical  | 4 kHz   | 5368.8            | 6    | 3904.2          | 1.926 | -0.10           |
+| tt     | tt          | typical  | 2 kHz   | 2685.9            | 6    | 1953.8          | 1.917 | -0.16           |
+| ss     | ss          | wcs      | 4 kHz   | 3908.2            | 0    | 3908.2          | 1.838 | -0.49           |
+| ss     | ss          | wcs      | 2 kHz   | 1954.3            | 0    | 1954.3          | 1.832 | -0.53           |
+| ff     | ff          | bcs      | 4 kHz   | 7942.9            | 15   | 4098.4          | 2.044 | +0.42           |
+| ff     | ff          | bcs      | 2 kHz   | 3972.0            | 15   | 2051.2          | 2.034 | +0.35           |
+| sf     | sf          | typical  | 4 kHz   | 5369.4            | 6    | 3904.5          | 1.931 | -0.07           |
+| sf     | sf          | typical  | 2 kHz   | 2685.8            | 6    | 1953.8          | 1.924 | -0.13           |
+| fs     | fs          | typical  | 4 kHz   | 5369.2            | 6    | 3904.4          | 1.922 | -0.12           |
+| fs     | fs          | typical  | 2 kHz   | 2686.5            | 6    | 1954.2          | 1.912 | -0.18           |
 
 Note that the gain at f0 of ss with wcs passives is −0.79 dB at the search point, 0.21 dB inside the ±1 dB row, before the supply and temperature of slow_cold are applied.
 
