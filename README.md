@@ -110,7 +110,7 @@ signoff sim -j 2 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --ou
 
 ![Both channels of the two-tone top](doc/datasheet_two_tone.png)
 
-The plot shows both channels at tt, 27 °C and 0.5 V with their picked codes, drawn by `make datasheet` from the `sheet_2k` bench in the run `curves-20261225-sheet` (schematic, ccii extracted).
+The plot shows both channels at tt, 27 °C and 0.5 V with their picked codes, drawn by `make datasheet` from the `sheet_2k` bench in the run `curves-20261225-sheet` of commit 83c6eda (schematic, ccii extracted), before CCII A and CCII B moved to 22 and 14 nA and the resistors to 599 and 629.3 µm.
 
 The table below holds every 2 kHz row of the specification and every project row of the two-tone top, from the same runs as the Results table.
 

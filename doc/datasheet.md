@@ -203,6 +203,34 @@ The figures come from the same runs as the Performance table. The first seven ro
 
 current_gain_2k misses at fast_hot and stands in the pending list as out of reach (`doc/attempts/current_gain_2k.md`). f0_over_temperature_2k is met by 0.2 Hz at fast_hot, 70 °C and 0.55 V, because the 2 kHz conveyors' current gain rises more with temperature than the 4 kHz conveyors' and the grid has no slack at code 15.
 
+## Curves
+
+The curves are drawn by `make datasheet` from the run `curves-20261225-sheet` of commit 83c6eda, and `doc/datasheet_runs.md` lists each curve's run folder and source. Note that this run predates the last change of the circuit (CCII A and CCII B at 22 and 14 nA instead of 24 and 10 nA, R1 599 µm and R2 629.3 µm instead of 611.7 and 617.7 µm). The curves were not drawn again, so their figures differ from the Performance table, which holds the final circuit's.
+
+![Response at codes 0, 6 and 15](datasheet_response.png)
+
+The response at tt and 27 °C at code 0 (5372 Hz), at the picked code 6 (3904 Hz, −0.37 dB, Q 1.90) and at code 15 (2768 Hz), from the channel (schematic, ccii extracted).
+
+![f0 against temperature](datasheet_f0_temperature.png)
+
+f0 from 0 to 70 °C at each signed corner's supply, with each corner's code held: 3666 to 4367 Hz at tt (code 6), 3661 to 4366 Hz at slow_cold (code 0) and 3855 to 4569 Hz at fast_hot (code 15), from the channel (schematic, ccii extracted). These curves come from the datasheet bench, not from the row f0_over_temperature, whose figures are in the Performance table.
+
+![Slew edges](datasheet_slew.png)
+
+Both edges of each conveyor, X into 10 pF with a 100 mV step at tt, from the extracted conveyor: CCII A rises at 14.96 V/ms and falls at 20.83 V/ms, CCII B at 6.85 and 9.20 V/ms. The slew ratio over both edge orders is 0.718.
+
+![Output noise density](datasheet_noise.png)
+
+The output noise density at tt and code 6, from .noise on the channel (schematic, ccii extracted): 2.86 µV/√Hz at 4 kHz and 159.3 µVrms from 1 to 10 kHz.
+
+![THD against amplitude](datasheet_thd.png)
+
+THD of a 4 kHz tone at tt against its amplitude, from the channel at code 6, recorded by `make thd-sweep` in the run `thd-20261225-resized` (commit 83c6eda, schematic, ccii extracted). It is 0.92 % at 80 mVpp and 1.17 % at 100 mVpp, over the stretch limit of 1 %, and rises to 3.29 % at 200 mVpp. The second harmonic dominates throughout. It is made in CCII A's follower, whose bulk-driven pair carries a current that follows LP's level, so its delay and the filter's damping are modulated at twice the signal frequency. This record was made at tt alone and is not part of the sign-off.
+
+![Model against the transistors](datasheet_model.png)
+
+The Verilog-A model against the channel at tt and code 6, from the model bench run `build/sim_model_tt`: 3882 Hz against 3904 Hz (−0.55 %).
+
 ## Model
 
 `model/nenwakefilter.va` is a behavioural model of the channel for records too long for the transistors. It holds the two integrators with R1, R2, C1 and C2, each conveyor's current gain, follower gain, X and Z resistance, port capacitances and Z lag, and each X stage's push and pull limits as a tanh-limited current. It carries the resistors' thermal noise and white and 1/f noise at each follower and each Z. It has no event operators. Every parameter comes from block simulations of the extracted conveyor, the resistors and the capacitor banks at the same corner and code, never from the channel's own response.
