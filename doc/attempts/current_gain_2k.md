@@ -58,16 +58,7 @@ Each attempt changed a copy of the conveyor's schematic, on the tree of commit 3
 | 5 | a10 | M5 alone at 4.2/2 µm (K kept), to shed 4 µm of source width | 4.04 % | overshoot 20.8 % | Rejected. The row still misses and the overshoot passes its 20 % target. |
 | 6 | a11 | M5's well moved from X to the bias well, so its junction current no longer enters X | 3.74 % | overshoot 40 %, gain error 2.10 % in the 2 kHz conveyors | Rejected. M5's well at X is part of the loop. |
 
-Two testbench variants show the effect of the channel's choice of resistor and current (runs `build/dr30/run_half` and `build/dr30/run_full`).
-
-| Variant | Current-gain error at fast_hot | Follower gain error at fast_hot |
-|---|---|---|
-| 12 and 5 nA with the 4 kHz resistors (capacitors doubled instead) | 2.19 % | 2.73 %, over the 2 % row |
-| 24 and 10 nA with the 2 kHz resistors | 5.08 % (4.49 % at slow_cold) | 1.07 % |
-
-## Resized conveyor
-
-The conveyor was later resized for its gain error under mismatch (pair 7.7u/5.6u, push and Z copy 25.8u/9.9u, NMOS mirror 3.2u/51.2u, pull mirror N = 6), both channels' resistors were shortened (R1 599 um, R2 629.3 um of rhigh per segment), and the 2 kHz conveyors moved to 11 and 7 nA. The push devices' source width at X grew from 54.5 to 67.5 um, and R shrank by about a fifth, so the junction term stayed about where it was. `signoff sim signoff/nenwakefilter.toml follower_2k --corner tt,slow_cold,fast_hot` (run `build/z_follower_2k`, extracted conveyor) gives a current-gain error of 0.63 % at tt and 4.28 % at fast_hot, against 2.48 % for the 4 kHz conveyors. The row stays unmet and pending with 4.28 %. What it would move, f0 of the 2 kHz channel at 70 °C, stays inside its row: 2281.5 Hz at fast_hot and 0.55 V against 2300 Hz (run `build/y2_trim2k`).
+The variants of current and resistor are recorded in `doc/attempts/current_gain_2k_currents.md`, and the resized conveyor in `doc/attempts/current_gain_2k_resized.md`.
 
 ## Findings
 
