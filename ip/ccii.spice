@@ -18,7 +18,7 @@ XMC  C  IB VDD VB sg13_lv_pmos w=2.1u l=5.6u   $ 1 x IB for the cascode bias
 XMCD C  C  VSS VSS sg13_lv_nmos w=0.3u l=20u   $ weak diode, keeps the cascodes' sources near 0.1 V at every corner
 
 * non-tailed bulk-driven pair
-XM1 E IB VDD Y sg13_lv_pmos w=7.7u l=5.6u      $ 3.67 x IB, 37 nA a side in CCII B at 10 nA for the noise budget, 43 um2 for matching
+XM1 E IB VDD Y sg13_lv_pmos w=7.7u l=5.6u      $ 3.67 x IB, 51 nA a side in CCII B at 14 nA for the noise budget, 43 um2 for matching
 XM2 D IB VDD X sg13_lv_pmos w=7.7u l=5.6u      $ matches M1, own well at X
 
 * NMOS mirror load, error forms at E

@@ -7,7 +7,7 @@
 * the channels is set by matching and not by the rhigh head resistance.
 XR1A IN R1M VSS rhigh w=0.5u l=599u          $ first half of R1, the 4 kHz R1 (1.94 Mohm)
 XR1B R1M XA VSS rhigh w=0.5u l=599u          $ second half, R1 = 3.88 Mohm for half the f0 at the same capacitors
-XA VDD VSS IBA LP XA OUT ccii                  $ 12 nA from IBA1, half the current at twice R keeps R/Rz and w0 tau
+XA VDD VSS IBA LP XA OUT ccii                  $ 11 nA from IBA1, half the current at twice R keeps R/Rz and w0 tau
 
 * damping resistor and integrating conveyor
 XR2A OUT R2M VSS rhigh w=0.5u l=629.3u         $ first half of R2, the 4 kHz R2
