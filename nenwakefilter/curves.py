@@ -63,6 +63,13 @@ def read_columns(path, names: tuple[str, ...], minimum_rows: int = 2) -> dict[st
     return {name: table.data[:, index] for index, name in enumerate(names)}
 
 
+def _frequency_axis(frequency) -> np.ndarray:
+    frequency = _increasing(frequency, "frequency")
+    if np.any(frequency <= 0):
+        raise CurveError("frequencies must be positive")
+    return frequency
+
+
 # Channel response at several codes
 
 @dataclass
@@ -72,9 +79,7 @@ class Responses:
 
 
 def response_table(frequency, gains: dict[int, np.ndarray]) -> Responses:
-    frequency = _increasing(frequency, "frequency")
-    if np.any(frequency <= 0):
-        raise CurveError("frequencies must be positive")
+    frequency = _frequency_axis(frequency)
     if not gains:
         raise CurveError("no response to draw")
     checked = {}
@@ -121,9 +126,7 @@ class TwoChannel:
 
 def two_channel_table(frequency, gains: dict[str, np.ndarray]) -> TwoChannel:
     """Gain in dB of the 4 kHz and the 2 kHz channel on one frequency axis."""
-    frequency = _increasing(frequency, "frequency")
-    if np.any(frequency <= 0):
-        raise CurveError("frequencies must be positive")
+    frequency = _frequency_axis(frequency)
     if set(gains) != set(CHANNEL_TONES_HZ):
         raise CurveError(f"channels {', '.join(sorted(gains)) or 'none'}, expected 4k and 2k")
     checked = {}
