@@ -245,6 +245,11 @@ class Top:
     def bits(self) -> int:
         return TRIM_BITS * len(self.outputs)
 
+    @property
+    def signals(self) -> tuple[str, ...]:
+        """The node voltages that the trim and tone benches read."""
+        return tuple(f"v({node})" for node in ("in", "vcm", *self.outputs))
+
 
 # Go straight to gmin stepping in the two-tone top. The plain Newton attempt failed at
 # every operating point there, and once stopped on a singular matrix at the node between
@@ -288,7 +293,9 @@ def write_deck(
     title: str,
     top: Top = ONE_CHANNEL,
     tones: tuple[float, ...] = (TONE_HZ,),
+    saved: tuple[str, ...] | None = None,
 ) -> Path:
+    """A testbench deck of the top. With saved, ngspice keeps only those vectors."""
     header = rewrite_header(condition.header.read_text())
     pins = [*top.outputs, "vcm", *[f"t{bit}" for bit in range(top.bits)]]
     lines = [
@@ -315,6 +322,7 @@ def write_deck(
         *[line for bit in range(top.bits) for line in (f"VT{bit} tdrive{bit} 0 dc 0", f"RT{bit} tdrive{bit} t{bit} 10k")],
         "",
         f"XDUT vdd 0 ibias in {' '.join(pins)} {top.subckt}",
+        *([f".save {' '.join(saved)}"] if saved else []),
         ".end",
         "",
     ]

@@ -4,6 +4,7 @@ import math
 import sys
 
 from .spice import (
+    ONE_CHANNEL,
     TONE_HZ,
     Condition,
     Ngspice,
@@ -64,7 +65,7 @@ def pass_tones(simulator: Ngspice, condition: Condition, codes, paths=(("out", T
 
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
-    deck = write_deck(condition, includes, "tone.sp", "nenwakefilter tone testbench")
+    deck = write_deck(condition, includes, "tone.sp", "nenwakefilter tone testbench", saved=ONE_CHANNEL.signals)
     with Ngspice(deck, condition.folder / "tone.log") as simulator:
         code, _ = search(simulator)
         found, ripple = pass_tones(simulator, condition, (code,))

@@ -10,7 +10,8 @@ from .trim_2k import TONE_2K_HZ, TONE_4K_HZ, search_both
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
     deck = write_deck(
-        condition, includes, "tone_2k.sp", "nenwakefilter two-tone tone testbench", top=TWO_TONE, tones=(TONE_2K_HZ, TONE_4K_HZ)
+        condition, includes, "tone_2k.sp", "nenwakefilter two-tone tone testbench", top=TWO_TONE, tones=(TONE_2K_HZ, TONE_4K_HZ),
+        saved=TWO_TONE.signals,
     )
     with Ngspice(deck, condition.folder / "tone_2k.log") as simulator:
         codes, _ = search_both(simulator)

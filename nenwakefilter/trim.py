@@ -14,6 +14,7 @@ from .spice import (
     SEARCH_VDD,
     TRIM_BITS,
     Condition,
+    ONE_CHANNEL,
     Ngspice,
     Script,
     SetupError,
@@ -191,7 +192,7 @@ def measure_at_condition(simulator: Ngspice, condition: Condition, code: int) ->
 
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
-    deck = write_deck(condition, includes, "trim.sp", "nenwakefilter trim testbench")
+    deck = write_deck(condition, includes, "trim.sp", "nenwakefilter trim testbench", saved=ONE_CHANNEL.signals)
     with Ngspice(deck, condition.folder / "trim.log") as simulator:
         code, results = search(simulator)
         if condition.is_search_point:

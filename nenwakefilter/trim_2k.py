@@ -19,7 +19,7 @@ def search_both(simulator: Ngspice):
 
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
-    deck = write_deck(condition, includes, "trim_2k.sp", "nenwakefilter two-tone trim testbench", top=TWO_TONE)
+    deck = write_deck(condition, includes, "trim_2k.sp", "nenwakefilter two-tone trim testbench", top=TWO_TONE, saved=TWO_TONE.signals)
     with Ngspice(deck, condition.folder / "trim_2k.log") as simulator:
         codes, searches = search_both(simulator)
 
