@@ -11,7 +11,7 @@ GDS := build/gds/ccii.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
-.PHONY: setup trim test bench signoff crossings datasheet thd-sweep model-record gds extract rules layout-png model pending clean
+.PHONY: setup trim trim-yield test bench signoff crossings datasheet thd-sweep model-record gds extract rules layout-png model pending clean
 
 $(VENV)/.done: pyproject.toml
 	@$(PYTHON) -c 'import ensurepip, venv' 2>/dev/null || { \
@@ -27,6 +27,10 @@ setup: $(VENV)/.done
 # main job: untrimmed f0, picked code, trimmed f0, Q and gain at each process corner
 trim: setup extract
 	python -m nenwakefilter.procedure --jobs $(JOBS)
+
+# trim yield over the passive spread and the ratio table of the code rule, outside CI
+trim-yield: setup extract
+	python -m nenwakefilter.trimyield --jobs $(JOBS)
 
 test: setup
 	python -m pytest

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). A third reading of the conveyor's corners and of the revised plan gave DR-9 to DR-17, the work on them gave DR-18 to DR-20, and the model and the datasheet curves gave DR-21 and DR-22. DR-23 to DR-31 stand in their own table at the end. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures of DR-1 to DR-8 come from the schematic of the first conveyor, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca), and describe that conveyor. Figures of DR-9 and on come from the extracted conveyor, with the bias and capacitor cells from their schematics, in the run ``signoff run signoff/nenwakefilter.toml -j 7`` of commit e6a4121, unless another run is named. The crossing figures come from ``make crossings`` and stand in ``doc/crossings.md`` with the commit they ran on. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
+The plan was reviewed against the specification before design work, and a second review of the plan found two more cases (DR-7 and DR-8). A third reading of the conveyor's corners and of the revised plan gave DR-9 to DR-17, the work on them gave DR-18 to DR-20, and the model and the datasheet curves gave DR-21 and DR-22. DR-23 to DR-30 and DR-40 stand in their own table, and DR-31 to DR-39 in the last one. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it. Figures of DR-1 to DR-8 come from the schematic of the first conveyor, in the run ``signoff run signoff/nenwakefilter.toml`` of commit b9b0fe9 (repeated by CI on commit 920b4ca), and describe that conveyor. Figures of DR-9 and on come from the extracted conveyor, with the bias and capacitor cells from their schematics, in the run ``signoff run signoff/nenwakefilter.toml -j 7`` of commit e6a4121, unless another run is named. The crossing figures come from ``make crossings`` and stand in ``doc/crossings.md`` with the commit they ran on. A run marked "passed" was run and its row met. A run marked "open" has not been run at every corner it names, or has a figure that is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The plan was reviewed against the specification before design work, and a second
 Review of the drawn conveyor, the model and the plan of the second channel
 ---------------------------------------------------------------------------
 
-DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2 kHz channel. DR-31 comes from the work on them. Unless another run is named, their figures come from the run ``signoff run -j 7 signoff/nenwakefilter.toml`` of commit d6b5a44 (verdict FAIL only on the 2 kHz model row, whose bench stopped on a solver warning, and on a fault build that two drawings started at once broke, both mended in commit 2007a41). The conveyor is extracted, and the bias and capacitor cells are schematics.
+DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2 kHz channel. DR-40 comes from the work on them (it was numbered DR-31 before the review of the two-tone top took that number). Unless another run is named, their figures come from the run ``signoff run -j 7 signoff/nenwakefilter.toml`` of commit d6b5a44 (verdict FAIL only on the 2 kHz model row, whose bench stopped on a solver warning, and on a fault build that two drawings started at once broke, both mended in commit 2007a41). The conveyor is extracted, and the bias and capacitor cells are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2
    * - DR-23
      - fast_hot, follower deck with 30 mismatch samples: 1.88 % in the configured draw and 2.19 and 2.44 % in two others, mean plus three sigma 2.07 %, while CI ran the mismatch at tt only.
      - high
-     - The sources were ranked first, on the schematic at fast_hot, each with the mismatch of all other devices off (``mm_ok=0``). Standard deviation of the signed gain error, CCII A and CCII B: NMOS mirror M6/M7 0.32 and 0.48 %, pair M1/M2 0.26 and 0.36 %, X stage 0.11 and 0.43 % (of which the replica mirror M10/M11 0.09 and 0.40 %), bias devices 0.03 and 0.10 %. The gain error follows the offset at 0.09 to 0.18 % per mV, and the systematic offset is about 0.057 times V(E) - V(D). The mirror went to 3.2u/51.2u (2.56 times the area), the pair and bias devices to twice the area at the same W/L (7.7u/5.6u), the replica mirror to 1.5u/12u, and the gate area of M3/M4 to 1.6 times (25.8u/9.9u) to keep the loop stable with the slower mirror. CCII B was moved to 14 nA and CCII A to 22 nA so that CCII B drives the shorter R2 (DR-31).
+     - The sources were ranked first, on the schematic at fast_hot, each with the mismatch of all other devices off (``mm_ok=0``). Standard deviation of the signed gain error, CCII A and CCII B: NMOS mirror M6/M7 0.32 and 0.48 %, pair M1/M2 0.26 and 0.36 %, X stage 0.11 and 0.43 % (of which the replica mirror M10/M11 0.09 and 0.40 %), bias devices 0.03 and 0.10 %. The gain error follows the offset at 0.09 to 0.18 % per mV, and the systematic offset is about 0.057 times V(E) - V(D). The mirror went to 3.2u/51.2u (2.56 times the area), the pair and bias devices to twice the area at the same W/L (7.7u/5.6u), the replica mirror to 1.5u/12u, and the gate area of M3/M4 to 1.6 times (25.8u/9.9u) to keep the loop stable with the slower mirror. CCII B was moved to 14 nA and CCII A to 22 nA so that CCII B drives the shorter R2 (DR-40).
      - Project rows follower_gain_error_mismatch_corners and follower_gain_error_3sigma, 30 samples at tt, slow_cold and fast_hot: worst 1.15 % (fast_hot sample 9), mean plus three sigma 1.38 % (passed). Two more draws outside CI (``signoff sim ... follower --seed 101`` and ``--seed 202``, commit 1f8594d): worst 1.43 and 1.14 %, mean plus three sigma 1.77 and 1.48 %, both at fast_hot.
    * - DR-24
      - Layout of ccii. M3/M4, M8/M9 and M8C/M9C were two PCells side by side, so a gradient moved beta with no mismatch draw to show it.
@@ -170,7 +170,7 @@ DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2
    * - DR-28
      - Seven and seven pull fingers cannot share a centroid in one row.
      - low
-     - The pull mirror now has six fingers (N = 6, needed for the slew ratio, DR-31), drawn in two rows of three and three with the order reversed, whose centres coincide in x and y.
+     - The pull mirror now has six fingers (N = 6, needed for the slew ratio, DR-40), drawn in two rows of three and three with the order reversed, whose centres coincide in x and y.
      - As DR-24.
    * - DR-29
      - CI time. Step 4 adds the follower at four bias points and three corners, the trim and tone of the two-tone top with 30 Q samples, and the two-tone power and start-up.
@@ -182,7 +182,7 @@ DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2
      - high
      - The cause is the forward current of the source-to-well junctions at X (M2, M3, M4, M5, sources at VDD, wells at X), about 11 nS, which reaches R without passing M3 or M8, so Z does not copy it. Its share is that conductance times R, so doubling R doubles it. No conveyor change within the specification removed it (``doc/attempts/current_gain_2k.md``). current_gain_2k stays unmet and pending, marked out of reach. f0 of the 2 kHz channel at 70 C is met, with no margin.
      - current_gain_2k: 4.20 % at fast_hot (missed, pending). f0_over_temperature_2k: 2299.8 Hz at fast_hot and 0.55 V against 2300 Hz (passed by 0.2 Hz).
-   * - DR-31
+   * - DR-40
      - The resizing of DR-23 raised CCII A's X capacitance from 1.10 to 1.88 pF, and the Z current that charges it damps OUT by about Cx/C2: Q 1.74 and -0.88 dB at slow_cold. The larger pair and Z devices add fixed capacitance at LP and OUT, which compressed the grid's span so that the load row missed by 0.16 %. The slower loop cut the slew ratio to 0.629 at slow_cold, and with the shorter R2 CCII B at 10 nA gave 1.37 % of gain error at fast_hot.
      - high
      - Both channels use 20 and 5 slices, R1 599 um and R2 629.3 um of rhigh per segment (R2/R1 = 1.05), wire loads scaled with the slice count, the base 31.07 um. The pull mirror has six fingers. CCII A takes 22 nA and CCII B 14 nA.

@@ -136,8 +136,53 @@ def has_section(library: Path, section: str) -> bool:
     return re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", text, re.MULTILINE | re.IGNORECASE) is not None
 
 
-def corner_header(corner: Corner, kit: Path) -> str:
-    """Model sections, OSDI models and simulator settings for one corner at the search point."""
+# The parameter that each passive library's spread acts on
+SPREAD_PARAMETERS = {"cornerRES.lib": "rsh_rhigh", "cornerCAP.lib": "cap_carea"}
+
+
+def section_lines(library: Path, section: str) -> list[str]:
+    text = library.read_text(errors="replace").splitlines()
+    start = re.compile(rf"^\s*\.lib\s+{re.escape(section)}\s*$", re.IGNORECASE)
+    end = re.compile(rf"^\s*\.endl\b", re.IGNORECASE)
+    for index, line in enumerate(text):
+        if start.match(line):
+            body = []
+            for inner in text[index + 1:]:
+                if end.match(inner):
+                    return body
+                body.append(inner)
+    raise SetupError(f"{library} has no section {section}")
+
+
+def scaled_section(library: Path, section: str, parameter: str, scale: float) -> list[str]:
+    """A library section written out with one parameter times scale and its includes made absolute."""
+    assignment = re.compile(rf"^\s*\.param\s+{re.escape(parameter)}\s*=\s*(.+?)\s*$", re.IGNORECASE)
+    lines = [f"* {library.name} {section}, {parameter} times {scale:g}"]
+    scaled = 0
+    for line in section_lines(library, section):
+        match = assignment.match(line)
+        words = line.split()
+        if match:
+            lines.append(f".param {parameter} = {{({match.group(1)})*{scale!r}}}")
+            scaled += 1
+        elif words and words[0].lower() == ".include" and len(words) == 2:
+            lines.append(f".include {library.parent / words[1]}")
+        elif line.strip():
+            lines.append(line)
+    if scaled != 1:
+        raise SetupError(f"{library} section {section} sets {parameter} {scaled} times, not once")
+    return lines
+
+
+def corner_header(corner: Corner, kit: Path, scales: dict[str, float] | None = None) -> str:
+    """Model sections, OSDI models and simulator settings for one corner at the search point.
+
+    scales multiplies the spread parameter of a passive library, keyed by the library's file name
+    (rhigh's sheet resistance for cornerRES.lib, the MIM area capacitance for cornerCAP.lib)."""
+    scales = dict(scales or {})
+    unknown = sorted(set(scales) - set(SPREAD_PARAMETERS))
+    if unknown:
+        raise SetupError(f"no spread parameter is known for {', '.join(unknown)}")
     lines = [f"* {corner.name}, {corner.description()}"]
     for name, section in corner.sections():
         library = kit / MODELS / name
@@ -145,7 +190,13 @@ def corner_header(corner: Corner, kit: Path) -> str:
             raise SetupError(f"{library} is missing")
         if not has_section(library, section):
             raise SetupError(f"{library} has no section {section}")
-        lines.append(f".lib {library} {section}")
+        scale = scales.get(name, 1.0)
+        if scale != 1.0:
+            if not (scale > 0):
+                raise SetupError(f"the scale of {name} must be positive, not {scale:g}")
+            lines += scaled_section(library, section, SPREAD_PARAMETERS[name], scale)
+        else:
+            lines.append(f".lib {library} {section}")
 
     osdi = sorted((kit / OSDI).glob("*.osdi"))
     if not osdi:

@@ -2,11 +2,13 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
 
 from . import NenwakeFilterError
+from .window import BOUNDS, Choice, choose, ratios_for
 from .measure import REJECT_HIGH_HZ, REJECT_LOW_HZ, BandPass, band_pass
 from .spice import (
     DEFAULT_INCLUDES,
@@ -24,10 +26,6 @@ from .spice import (
     write_deck,
 )
 
-# Aim the code a little under 4 kHz. rhigh's TC lifts f0 by about 12 % at 70 C but
-# lowers it only 6.5 % at 0 C, so a code landing at the top of a 4.7 % step would
-# leave 70 C at the 4600 Hz limit.
-TARGET_HZ = 3985.0
 SWEEP = "ac dec 200 500 40k"
 DECADE_SWEEP = re.compile(r"^ac\s+dec\s+(\d+)\s+(\S+)\s+(\S+)$", re.IGNORECASE)
 SUFFIXES = {"": 1.0, "k": 1e3, "meg": 1e6}
@@ -71,12 +69,11 @@ def narrowed_sweep(sweep: str, band_hz) -> str:
 
 @dataclass(frozen=True)
 class Channel:
-    """One channel of a top: its output, its trim bits, its target and the band it is judged on."""
+    """One channel of a top: its output, its trim bits and the band it is judged on."""
 
     label: str
     output: str
     first_bit: int
-    target_hz: float
     sweep: str
     reject_hz: tuple[float, float]
 
@@ -92,9 +89,8 @@ class Channel:
         return f"{stem}_{self.label}" if self.label else stem
 
 
-# The 2 kHz channel aims at half the 4 kHz target for the same temperature reason.
-CHANNEL_4K = Channel("", "out", 0, TARGET_HZ, SWEEP, (REJECT_LOW_HZ, REJECT_HIGH_HZ))
-CHANNEL_2K = Channel("2k", "out2", TRIM_BITS, TARGET_HZ / 2, "ac dec 200 250 20k", (500.0, 8000.0))
+CHANNEL_4K = Channel("", "out", 0, SWEEP, (REJECT_LOW_HZ, REJECT_HIGH_HZ))
+CHANNEL_2K = Channel("2k", "out2", TRIM_BITS, "ac dec 200 250 20k", (500.0, 8000.0))
 
 
 def arguments(command: str, description: str, argv=None, includes=DEFAULT_INCLUDES) -> argparse.Namespace:
@@ -133,10 +129,16 @@ def read_response(simulator: Ngspice, name: str, channel: Channel = CHANNEL_4K) 
 
 
 def search(
-    simulator: Ngspice, channel: Channel = CHANNEL_4K, codes=(0,), align: bool = True, full: bool = False
+    simulator: Ngspice,
+    channel: Channel = CHANNEL_4K,
+    codes=(0,),
+    align: bool = True,
+    full: bool = False,
+    process: str | None = None,
 ) -> tuple[int, dict[int, BandPass]]:
     """Sweep every code of one channel at the search point, the other channels held at codes, and pick
-    the code nearest the channel's target f0.
+    the code that keeps both f0 rows with the largest margin, from each code's ratios at the process
+    corner (SIGNOFF_PROCESS unless process is given).
 
     IN is aligned once for all codes, because the code only switches capacitor banks. With align off,
     the search keeps the alignment that the previous search left at the same point. The sweeps span
@@ -163,9 +165,22 @@ def search(
     for code in range(2 ** TRIM_BITS):
         results[code] = read_response(simulator, f"{stem}_ac_{code:02d}.dat", channel)
         progress(f"code {code:2d}: f0 {results[code].f0_hz:.1f} Hz")
-    picked = min(results, key=lambda code: abs(results[code].f0_hz - channel.target_hz))
-    progress(f"picked code {picked}")
-    return picked, results
+    choice = pick(results, channel, process)
+    progress(f"picked code {choice.code}, {choice.window_text()}, margin {choice.margin_pct:+.2f} % at {choice.binding.describe()}")
+    if not choice.fits:
+        progress(choice.miss_text())
+    return choice.code, results
+
+
+def pick(results: dict[int, BandPass], channel: Channel, process: str | None = None) -> Choice:
+    """The code of the trim window rule for this channel at the process corner."""
+    if process is None:
+        process = os.environ.get("SIGNOFF_PROCESS", "").strip()
+    if not process:
+        raise SetupError("the trim window needs the process corner, and SIGNOFF_PROCESS is not set")
+    label = channel.label or "4k"
+    ratios = ratios_for(process, label)
+    return choose([results[code].f0_hz for code in range(2 ** TRIM_BITS)], ratios, BOUNDS[label])
 
 
 def sweep_at_condition(simulator: Ngspice, condition: Condition, codes, channels=(CHANNEL_4K,), align: bool = True) -> dict:
@@ -194,7 +209,7 @@ def measure_at_condition(simulator: Ngspice, condition: Condition, code: int) ->
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
     deck = write_deck(condition, includes, "trim.sp", "nenwakefilter trim testbench", saved=ONE_CHANNEL.signals)
     with Ngspice(deck, condition.folder / "trim.log") as simulator:
-        code, results = search(simulator)
+        code, results = search(simulator, process=condition.process)
         if condition.is_search_point:
             trimmed = results[code]
         else:

@@ -10,18 +10,18 @@ TONE_4K_HZ = 4000.0
 TONE_2K_HZ = 2000.0
 
 
-def search_both(simulator: Ngspice):
+def search_both(simulator: Ngspice, process: str | None = None):
     """Pick the 4 kHz code with the 2 kHz channel at code 0, then the 2 kHz code with the 4 kHz code held.
     Both searches run at the same point, so the second keeps the alignment of the first."""
-    code_4k, results_4k = search(simulator, CHANNEL_4K, (0, 0))
-    code_2k, results_2k = search(simulator, CHANNEL_2K, (code_4k, 0), align=False)
+    code_4k, results_4k = search(simulator, CHANNEL_4K, (0, 0), process=process)
+    code_2k, results_2k = search(simulator, CHANNEL_2K, (code_4k, 0), align=False, process=process)
     return (code_4k, code_2k), {CHANNEL_4K: results_4k, CHANNEL_2K: results_2k}
 
 
 def run(condition: Condition, includes) -> list[tuple[str, float]]:
     deck = write_deck(condition, includes, "trim_2k.sp", "nenwakefilter two-tone trim testbench", top=TWO_TONE, saved=TWO_TONE.signals)
     with Ngspice(deck, condition.folder / "trim_2k.log") as simulator:
-        codes, searches = search_both(simulator)
+        codes, searches = search_both(simulator, condition.process)
 
         # Measure with both codes held. At the search point the 2 kHz search has swept them already.
         if condition.is_search_point:

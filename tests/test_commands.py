@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from nenwakefilter import trim
+from nenwakefilter import window
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = "tests/cases/standin_filter.spice"
@@ -85,12 +85,10 @@ def command(name, environ, include=STANDIN):
     return result.returncode, figures, result.stderr
 
 
-def expected_code(f0_untrimmed: float) -> int:
-    """Code nearest the trim target when only the trim capacitance scales f0, as in the stand-in."""
-    def f0(code):
-        return f0_untrimmed * BASE_CAPACITANCE / (BASE_CAPACITANCE + code * LSB_CAPACITANCE)
-
-    return min(range(16), key=lambda code: abs(f0(code) - trim.TARGET_HZ))
+def expected_code(f0_untrimmed: float, label: str = "4k") -> int:
+    """Code of the trim window at tt when only the trim capacitance scales f0, as in the stand-in."""
+    values = [f0_untrimmed * BASE_CAPACITANCE / (BASE_CAPACITANCE + code * LSB_CAPACITANCE) for code in range(16)]
+    return window.choose(values, window.ratios_for("tt", label), window.BOUNDS[label]).code
 
 
 def lone_resistor_ratio(folder: Path, environ) -> float:
@@ -180,6 +178,20 @@ def test_trim_measures_at_the_condition_temperature(tmp_path):
     assert hot["f0_hz"] / typical["f0_hz"] == pytest.approx(ratio, rel=2e-3)
     log = (tmp_path / "hot" / "run" / "trim.log").read_text()
     assert "Doing analysis at TEMP = 70.000000" in log
+
+
+def test_trim_prints_its_window(tmp_path):
+    code, figures, errors = command("trim", environment(tmp_path))
+    assert code == 0
+    assert re.search(r"picked code 7, window \d+\.\d to \d+\.\d Hz at 27 C and 0.5 V, margin \+", errors)
+
+
+@pytest.mark.parametrize("process, message", [("", "SIGNOFF_PROCESS is not set"), ("xx", "no process corner 'xx'")])
+def test_trim_without_its_ratios_fails(tmp_path, process, message):
+    print(f"trim with SIGNOFF_PROCESS={process!r}")
+    code, figures, errors = command("trim", environment(tmp_path, extra={"SIGNOFF_PROCESS": process}))
+    assert code != 0 and figures == []
+    assert message in errors
 
 
 def test_trim_low_supply_keeps_code(tmp_path):
@@ -325,7 +337,7 @@ def test_trim_2k_picks_both_codes(tmp_path):
 
     # The doubled capacitors halve f0 at every code, so both searches land on code 7
     assert values["code_4k"] == 7 == expected_code(values["f0_untrimmed_4k_hz"])
-    assert values["code"] == 7
+    assert values["code"] == 7 == expected_code(values["f0_untrimmed_hz"], "2k")
     assert values["f0_4k_hz"] == pytest.approx(3999.0, rel=2e-3)
     assert values["f0_hz"] == pytest.approx(values["f0_4k_hz"] / 2, rel=2e-3)
     assert values["f0_untrimmed_hz"] == pytest.approx(values["f0_untrimmed_4k_hz"] / 2, rel=2e-3)

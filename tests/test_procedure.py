@@ -50,10 +50,12 @@ EXPECTED_SECTIONS = {
 }
 LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"]
 
-# Codes nearest the trim target and their f0 in the stand-in simulator, whose OUT2 sits at half the
-# f0 of OUT at every code, so both channels pick the same code
+# Codes of the trim window and their f0 in the stand-in simulator, whose OUT2 sits at half the f0 of
+# OUT at every code. The 2 kHz channel rises more at 70 C, so at ss its code 0 (2050 Hz) would reach
+# about 2330 Hz there, and code 1 misses 1940 Hz by less.
 STANDIN_CODES = {"tt": 6, "ss": 0, "ff": 11, "sf": 5, "fs": 6}
 STANDIN_F0 = {"tt": 3927.3, "ss": 4100.0, "ff": 3970.4, "sf": 4038.1, "fs": 4000.0}
+STANDIN_2K = {"ss": (1, 1929.4)}
 STANDIN_UNTRIMMED = {"tt": 5400.0, "ss": 4100.0, "ff": 6700.0, "sf": 5300.0, "fs": 5500.0}
 
 
@@ -216,9 +218,11 @@ def test_procedure_prints_every_corner(tmp_path):
         untrimmed, code, trimmed, q, gain = float(row[4]), int(row[5]), float(row[6]), float(row[7]), float(row[8])
         scale = 1 if channel == "4 kHz" else 0.5
         print(f"{name}, {channel}: code {code}, f0 {trimmed} Hz")
-        assert code == STANDIN_CODES[name]
+        expected = STANDIN_2K.get(name, None) if channel == "2 kHz" else None
+        expected_code, expected_f0 = expected or (STANDIN_CODES[name], STANDIN_F0[name] * scale)
+        assert code == expected_code
         assert untrimmed == pytest.approx(STANDIN_UNTRIMMED[name] * scale, abs=0.5)
-        assert trimmed == pytest.approx(STANDIN_F0[name] * scale, abs=0.5)
+        assert trimmed == pytest.approx(expected_f0, abs=0.5)
         assert q == pytest.approx(2.0, abs=0.01)
         assert gain == pytest.approx(0.0, abs=0.01)
     assert "ss: picked code 0" in result.stderr
