@@ -1,6 +1,7 @@
 # Trim of both channels of the two-tone top
 
 import sys
+from dataclasses import replace
 
 from .measure import attenuation_db
 from .spice import TRIM_BITS, TWO_TONE, TWO_TONE_INCLUDES, Condition, Ngspice, progress, resolve_includes, run_command, write_deck
@@ -18,17 +19,14 @@ def search_both(simulator: Ngspice, process: str | None = None):
     return (code_4k, code_2k), {CHANNEL_4K: results_4k, CHANNEL_2K: results_2k}
 
 
-def run(condition: Condition, includes) -> list[tuple[str, float]]:
-    deck = write_deck(condition, includes, "trim_2k.sp", "nenwakefilter two-tone trim testbench", top=TWO_TONE, saved=TWO_TONE.signals)
-    with Ngspice(deck, condition.folder / "trim_2k.log") as simulator:
-        codes, searches = search_both(simulator, condition.process)
-
-        # Measure with both codes held. At the search point the 2 kHz search has swept them already.
-        if condition.is_search_point:
-            sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K,), align=False)
-            sweeps[CHANNEL_2K] = read_sweep(simulator, f"{CHANNEL_2K.file('search')}_ac_{codes[CHANNEL_2K.index]:02d}.dat")
-        else:
-            sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K, CHANNEL_2K))
+def measure_both(simulator: Ngspice, condition: Condition, codes, searches) -> list[tuple[str, float]]:
+    """Both channels' figures at the condition with both codes held, after a search at the search point."""
+    if condition.is_search_point:
+        # The 2 kHz search has swept both codes at this point already
+        sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K,), align=False)
+        sweeps[CHANNEL_2K] = read_sweep(simulator, f"{CHANNEL_2K.file('search')}_ac_{codes[CHANNEL_2K.index]:02d}.dat")
+    else:
+        sweeps = sweep_at_condition(simulator, condition, codes, (CHANNEL_4K, CHANNEL_2K))
 
     four = response_figures("condition_ac.dat", *sweeps[CHANNEL_4K], CHANNEL_4K)
     two = response_figures("condition_2k_ac.dat", *sweeps[CHANNEL_2K], CHANNEL_2K)
@@ -56,6 +54,25 @@ def run(condition: Condition, includes) -> list[tuple[str, float]]:
         ("atten_4k_in_2k_db", atten_4k_in_2k),
         ("atten_2k_in_4k_db", atten_2k_in_4k),
     ]
+
+
+def run(condition: Condition, includes) -> list[tuple[str, float]]:
+    deck = write_deck(condition, includes, "trim_2k.sp", "nenwakefilter two-tone trim testbench", top=TWO_TONE, saved=TWO_TONE.signals)
+    with Ngspice(deck, condition.folder / "trim_2k.log") as simulator:
+        codes, searches = search_both(simulator, condition.process)
+        return measure_both(simulator, condition, codes, searches)
+
+
+def run_points(condition: Condition, includes, points) -> dict[tuple[float, float], dict[str, float]]:
+    """The figures of run at several points from one search, the search point first when it is listed."""
+    deck = write_deck(condition, includes, "trim_2k.sp", "nenwakefilter two-tone trim testbench", top=TWO_TONE, saved=TWO_TONE.signals)
+    ordered = sorted(points, key=lambda point: replace(condition, temp=point[0], vdd=point[1]).is_search_point, reverse=True)
+    found = {}
+    with Ngspice(deck, condition.folder / "trim_2k.log") as simulator:
+        codes, searches = search_both(simulator, condition.process)
+        for temp, vdd in ordered:
+            found[temp, vdd] = dict(measure_both(simulator, replace(condition, temp=temp, vdd=vdd), codes, searches))
+    return found
 
 
 def main(argv=None) -> int:

@@ -4,7 +4,6 @@ import argparse
 import datetime
 import json
 import math
-import os
 import subprocess
 import sys
 import time
@@ -16,8 +15,9 @@ import numpy as np
 
 from . import NenwakeFilterError
 from .codesweep import POINTS, Die, run_die
-from .procedure import ROOT, Corner, corner_environment, corner_header, find_kit
-from .spice import SEARCH_TEMP, SEARCH_VDD, SetupError, progress, read_figures
+from . import trim_2k
+from .procedure import CELLS, ROOT, Corner, corner_header, find_kit
+from .spice import DEFAULT_CLOAD, SEARCH_TEMP, SEARCH_VDD, TWO_TONE_INCLUDES, Condition, SetupError, progress, resolve_includes
 from .window import BOUNDS, CODES, RATIOS, choose, point_key
 
 FOLDER = Path("build/trim_yield")
@@ -321,42 +321,31 @@ def check_dies(fit: Fit) -> list[tuple[str, Die]]:
     return dies + list(CASES)
 
 
-def bench_run(die: Die, point, kit: Path, folder: Path) -> dict[str, float]:
-    """The trim_2k bench on the die at one point, through its own header."""
-    temp, vdd = point
-    run = folder / f"{die.label()}_{point_key(point)}"
+def bench_run(die: Die, kit: Path, folder: Path) -> dict:
+    """The trim_2k bench's search and measurements on the die at every point, through its own header."""
+    run = folder / die.label()
     run.mkdir(parents=True, exist_ok=True)
     header = run / "header.spice"
     header.write_text(corner_header(Corner("tt", "tt"), kit, die.scales()))
-    netlist = folder / "cells.spice"
-    environ = corner_environment(Corner("tt", "tt"), header, netlist, run)
-    environ.update(SIGNOFF_VDD=repr(vdd), SIGNOFF_TEMP=repr(temp))
-    result = subprocess.run(
-        [sys.executable, "-m", "nenwakefilter.trim_2k"], cwd=ROOT, env=environ, stdin=subprocess.DEVNULL,
-        capture_output=True, text=True,
+    condition = Condition(
+        header=header, netlist=folder / "cells.spice", folder=run, corner="tt", process="tt",
+        vdd=SEARCH_VDD, temp=SEARCH_TEMP, seed=None, cload=DEFAULT_CLOAD,
     )
-    (run / "bench.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise YieldError(f"trim_2k on {die.label()} at {point_key(point)} failed (see {run / 'bench.err'})")
-    return read_figures(result.stdout)
+    progress(f"self-check: trim_2k on {die.label()}")
+    return trim_2k.run_points(condition, resolve_includes(TWO_TONE_INCLUDES), POINTS)
 
 
 def self_check(fit: dict, ratio_tables: dict, kit: Path, folder: Path, jobs: int) -> list[dict]:
     dies = check_dies(fit["4k"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text("".join(f".include {ROOT / name}\n" for name in ("build/extracted/ccii.spice", "ip/bias.spice", "ip/capbank.spice")))
-    tasks = [(name, die, point) for name, die in dies for point in POINTS]
+    (folder / "cells.spice").write_text("".join(f".include {ROOT / name}\n" for name in CELLS))
     progress(f"self-check: the trim_2k bench on {len(dies)} dies at {len(POINTS)} points, {jobs} at a time")
-
-    def task(entry):
-        name, die, point = entry
-        return entry, bench_run(die, point, kit, folder)
-
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(task, tasks))
+        measured = list(pool.map(lambda entry: bench_run(entry[1], kit, folder), dies))
+    results = {die: found for (_, die), found in zip(dies, measured)}
     rows = []
     for name, die in dies:
-        figures = {point: found for (each, other, point), found in results if other == die}
+        figures = results[die]
         for label, code_name, f0_name in (("4k", "code_4k", "f0_4k_hz"), ("2k", "code", "f0_hz")):
             codes = {int(figures[point][code_name]) for point in POINTS}
             if len(codes) != 1:
@@ -447,7 +436,7 @@ def report(spreads: dict, fits: dict, ratio_tables: dict, checks: list[dict], co
         "",
         "## Check against the trim bench",
         "",
-        "The trim_2k bench, with its own search and code rule, was run on the dies below at tt, at each of the seven points, through a header with the die's passives. "
+        "The trim_2k bench's search, code rule and measurement (`run_points` of `nenwakefilter/trim_2k.py`, one search and then the seven points in one ngspice process) were run on the dies below at tt, through a header with the die's passives. "
         "The fit must give the same code and verdict as the bench.",
         "",
         "| Die | r | c | Channel | Bench code | Fit code | Bench margin | Fit margin | Bench verdict | Agrees |",
