@@ -15,12 +15,12 @@ RBZB ibzb 0 10G
 * gain: Y swept through the source impedance, X into its filter resistor to VCM, Z into C2
 VY ysrc 0 {vdd/2}
 RYA ysrc ya 20k
-XGA vdd 0 ibga ya xa za ccii
+XGA vdd 0 ibga ya xa za conveyor
 XR1 xa vcm 0 load_r1
 CZA za 0 10p
 XRZA za vcm 0 load_r1
 RYB ysrc yb 20k
-XGB vdd 0 ibgb yb xb zb ccii
+XGB vdd 0 ibgb yb xb zb conveyor
 XR2 xb vcm 0 load_r2
 CZB zb 0 10p
 XRZB zb vcm 0 load_r1
@@ -31,12 +31,12 @@ RBCA ibca 0 10G
 XIBCB ibcb sink_b
 RBCB ibcb 0 10G
 RYCA ysrc yca 20k
-XCA vdd 0 ibca yca xca zca ccii
+XCA vdd 0 ibca yca xca zca conveyor
 VXCA xca xcal 0
 XR1C xcal vcm 0 load_r1
 VZCA zca vcm 0
 RYCB ysrc ycb 20k
-XCB vdd 0 ibcb ycb xcb zcb ccii
+XCB vdd 0 ibcb ycb xcb zcb conveyor
 VXCB xcb xcbl 0
 XR2C xcbl vcm 0 load_r2
 VZCB zcb vcm 0
@@ -44,9 +44,9 @@ VZCB zcb vcm 0
 * Rz: Z held by a swept source, X loaded as above
 VYZ yz 0 {vdd/2}
 VZ zz 0 {vdd/2}
-XZA vdd 0 ibza yz xza zz ccii
+XZA vdd 0 ibza yz xza zz conveyor
 XR1Z xza vcm 0 load_r1
-XZB vdd 0 ibzb yz xzb zzb ccii
+XZB vdd 0 ibzb yz xzb zzb conveyor
 XR2Z xzb vcm 0 load_r2
 VZB zzb zz 0
 

@@ -21,5 +21,10 @@ XR a b sub rhigh w=0.5u l=599u
 XR a b sub rhigh w=0.5u l=629.3u
 .ends load_r2
 
+* conveyor under test, named by the body
+.subckt conveyor VDD VSS IB Y X Z
+XDUT VDD VSS IB Y X Z ccii
+.ends conveyor
+
 .include follower.inc
 .end

@@ -22,5 +22,10 @@ XRA a m sub rhigh w=0.5u l=629.3u
 XRB m b sub rhigh w=0.5u l=629.3u
 .ends load_r2
 
+* the 2 kHz channel's own conveyor
+.subckt conveyor VDD VSS IB Y X Z
+XDUT VDD VSS IB Y X Z ccii_half
+.ends conveyor
+
 .include follower.inc
 .end

@@ -53,10 +53,10 @@ EXCITATIONS = {
     "z": ["vz_a", "vz_b"],
 }
 
-# Conveyors and filter resistor ends that the model's equations stand for, as ip/channel.spice connects them
+# Conveyor ports and filter resistor ends that the model's equations stand for, as ip/channel.spice connects them
 TOPOLOGY = {
-    "XA": (("VDD", "VSS", "IBA", "LP", "XA", "OUT"), "ccii"),
-    "XB": (("VDD", "VSS", "IBB", "VCM", "XB", "LP"), "ccii"),
+    "XA": ("VDD", "VSS", "IBA", "LP", "XA", "OUT"),
+    "XB": ("VDD", "VSS", "IBB", "VCM", "XB", "LP"),
 }
 RESISTOR_ENDS = {"1": ("IN", "XA"), "2": ("OUT", "XB")}
 LOAD_MODELS = ("capbank", "cparasitic")
@@ -91,6 +91,7 @@ class ModelBench:
     tone_hz: float
     noise_band: tuple[float, float]
     held: dict[str, Channel] = field(default_factory=dict)
+    conveyor: str = "ccii"
 
     @property
     def block_sweep(self) -> str:
@@ -205,16 +206,16 @@ def resistor_chain(elements: dict[str, Element], resistor: str, names: tuple[str
 def check_topology(elements: dict[str, Element], bench: ModelBench = MODEL_4K) -> dict[str, list[Element]]:
     """Compare the channel with the model's equations and return the loads on each node, those between
     resistor segments included."""
-    for name, (nodes, model) in TOPOLOGY.items():
+    inner = [node for resistor, names in bench.resistors.items() for node in resistor_chain(elements, resistor, names)]
+    for name, nodes in TOPOLOGY.items():
         element = elements.get(name)
         if element is None:
             raise ModelError(f"channel has no {name}")
-        if element.nodes != nodes or element.model != model:
+        if element.nodes != nodes or element.model != bench.conveyor:
             raise ModelError(
                 f"channel connects {name} as {' '.join(element.nodes)} {element.model}, "
-                f"the model expects {' '.join(nodes)} {model}"
+                f"the model expects {' '.join(nodes)} {bench.conveyor}"
             )
-    inner = [node for resistor, names in bench.resistors.items() for node in resistor_chain(elements, resistor, names)]
     segments = {name for names in bench.resistors.values() for name in names}
 
     loads: dict[str, list[Element]] = {node: [] for node in (*LOAD_NODES, *inner)}
@@ -325,7 +326,7 @@ def block_deck(
             "",
             f"* CCII {conveyor.upper()}",
             f"VY_{conveyor} y_{conveyor} vcm dc 0 ac 0",
-            f"XC_{conveyor} vdd 0 ib{conveyor} y_{conveyor} x_{conveyor} z_{conveyor} ccii",
+            f"XC_{conveyor} vdd 0 ib{conveyor} y_{conveyor} x_{conveyor} z_{conveyor} {bench.conveyor}",
             f"VSX_{conveyor} x_{conveyor} xl_{conveyor} dc 0",
             *chain_lines(f"XRL_{conveyor}", f"xl_{conveyor}", "vcm", segments[resistor], loads, mapping),
             f"IX_{conveyor} vcm xl_{conveyor} dc 0 ac 0",
@@ -765,7 +766,9 @@ def transistor_slew_deck(
 
     # Z returns to VCM through R1, as in the slew deck
     def instance(tag, conveyor, y, x, z):
-        return "\n".join([f"XS_{tag} vdd 0 {bias[tag]} {y} {x} {z} ccii", *chain_lines(f"XRZ_{tag}", z, "vcm", return_path, loads, mapping)])
+        return "\n".join(
+            [f"XS_{tag} vdd 0 {bias[tag]} {y} {x} {z} {bench.conveyor}", *chain_lines(f"XRZ_{tag}", z, "vcm", return_path, loads, mapping)]
+        )
 
     lines = deck_head(condition, "nenwakefilter model slew testbench, transistors", references, bench.top.options)
     lines += [*cells, ""]

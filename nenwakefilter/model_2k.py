@@ -14,7 +14,7 @@ def search_two_tone(simulator: Ngspice) -> tuple[tuple[int, ...], dict[int, Band
     return codes, searches[CHANNEL_2K]
 
 
-# Both slew orders run at 12 and 5 nA, so each order takes a bias cell of its own
+# Both slew orders run at 11 and 7 nA, so each order takes a bias cell of its own
 MODEL_2K = ModelBench(
     name="model_2k",
     subckt="channel2k",
@@ -29,6 +29,7 @@ MODEL_2K = ModelBench(
     tone_hz=TONE_2K_HZ,
     noise_band=(500.0, 5000.0),
     held={"4k": CHANNEL_4K},
+    conveyor="ccii_half",
 )
 
 

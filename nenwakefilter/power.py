@@ -31,6 +31,7 @@ class Top:
     includes: tuple[str, ...]
     codes: dict[str, int]
     conveyors: dict[str, str]
+    cells: tuple[str, ...] = (CELL,)
 
 
 # tt picks code 6 in both channels
@@ -49,6 +50,7 @@ TOPS = {
             "ccii_a_2k": "xdut.xch2.xa",
             "ccii_b_2k": "xdut.xch2.xb",
         },
+        cells=(CELL, "ccii_half"),
     ),
 }
 
@@ -57,30 +59,31 @@ class PowerError(NenwakeFilterError):
     """The supply split cannot be measured or does not add up."""
 
 
-def sensed_cells(netlist: str) -> str:
-    """The signed-off cells with the conveyor renamed and wrapped in a supply sense source."""
-    opening = re.compile(rf"^(\.subckt\s+){CELL}(\s)", re.IGNORECASE | re.MULTILINE)
-    closing = re.compile(rf"^(\.ends\s+){CELL}\s*$", re.IGNORECASE | re.MULTILINE)
-    if len(opening.findall(netlist)) != 1:
-        raise PowerError(f"the cell netlist must define {CELL} exactly once")
-    text = opening.sub(rf"\g<1>{CELL}_core\g<2>", netlist)
-    text = closing.sub(rf"\g<1>{CELL}_core", text)
-    wrapper = [
-        "",
-        "* supply sense around each conveyor, part of the testbench",
-        f".subckt {CELL} VDD VSS IB Y X Z",
-        f"V{SENSE} VDD VDDCORE 0",
-        f"XCORE VDDCORE VSS IB Y X Z {CELL}_core",
-        f".ends {CELL}",
-        "",
-    ]
+def sensed_cells(netlist: str, cells: tuple[str, ...] = (CELL,)) -> str:
+    """The signed-off cells with each conveyor cell renamed and wrapped in a supply sense source."""
+    text = netlist
+    wrapper = ["", "* supply sense around each conveyor, part of the testbench"]
+    for cell in cells:
+        opening = re.compile(rf"^(\.subckt\s+){cell}(\s)", re.IGNORECASE | re.MULTILINE)
+        closing = re.compile(rf"^(\.ends\s+){cell}\s*$", re.IGNORECASE | re.MULTILINE)
+        if len(opening.findall(text)) != 1:
+            raise PowerError(f"the cell netlist must define {cell} exactly once")
+        text = opening.sub(rf"\g<1>{cell}_core\g<2>", text)
+        text = closing.sub(rf"\g<1>{cell}_core", text)
+        wrapper += [
+            f".subckt {cell} VDD VSS IB Y X Z",
+            f"V{SENSE} VDD VDDCORE 0",
+            f"XCORE VDDCORE VSS IB Y X Z {cell}_core",
+            f".ends {cell}",
+            "",
+        ]
     return text.rstrip("\n") + "\n" + "\n".join(wrapper)
 
 
 def write_deck(condition: Condition, top: str) -> Path:
     design = TOPS[top]
     cells = condition.folder / "cells_sensed.spice"
-    cells.write_text(sensed_cells(condition.netlist.read_text()))
+    cells.write_text(sensed_cells(condition.netlist.read_text(), design.cells))
     parameters = " ".join(f"{name}={value}" for name, value in design.codes.items())
     lines = [
         f"* supply power testbench of {top}",
