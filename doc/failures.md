@@ -82,3 +82,9 @@ The larger pair and Z devices add fixed capacitance at LP and OUT that does not 
 
 ## CCII B against the shorter R2
 With R2 at 1.99 Mohm CCII B at 10 nA gave a nominal gain error of 1.37 % at fast_hot and up to 2.85 % under mismatch. CCII B now takes 14 nA and CCII A 22 nA, which keeps the power about where it was, and the 2 kHz channel takes half of each.
+
+## Half conveyor with half the Miller area
+With every width of ccii halved at the same length for the 2 kHz channel, the push pair's gate-to-well capacitance halved with the loop's transconductances, so the follower kept its speed while the pole of X with the 10 pF load of the stability testbench fell to half. The overshoot into R and 10 pF rose to 34.7 % at slow_cold on the schematic, over the 25 % row, and the narrower NMOS mirror gave one mismatch sample of 2.09 % at fast_hot. The push pair of ccii_half now keeps 0.71 of ccii's gate area (14.2u/12.9u), which gives 17.7 % at most.
+
+## Half conveyor with the push and mirror areas of ccii
+Keeping ccii's gate areas on M3, M4, M5, M6 and M7 at half the width quartered the push pair's W/L and kept the mirror's at half the current. E fell by about 20 mV and D by about 40 mV, so E reached 0.10 V at slow_cold, where M7 leaves saturation, and D 0.10 V at fast_hot. The follower's gain error rose to 1.73 % at slow_cold and 3.14 % at fast_hot, and every mismatch sample at fast_hot passed 2 %. The mirror of ccii_half now has half of ccii's width at the same length, and the push pair sits between the two sizings.
