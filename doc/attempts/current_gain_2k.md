@@ -65,3 +65,7 @@ The variants of current and resistor are recorded in `doc/attempts/current_gain_
 No change to the conveyor within the specification brings the 2 kHz conveyors' current-gain error at fast_hot to the 4 kHz channel's 2.55 %. The error is the forward current of the source-to-well junctions at X times R. Without a compensation capacitor, the width of M3 and M4 is fixed by their gate area (the Miller capacitance) and their W/L (the range of E), and M5 and M2 hold only 25 % of the width. The fallback to the 4 kHz channel's currents makes the error larger, not smaller, because the junction term does not depend on the current. Halving R instead of doubling it fixes β but moves the follower gain error over its row at half the current.
 
 The row current_gain_2k stays pending, with 4.28 % on the resized conveyor. The 2 kHz channel's f0 at 70 °C will rise about 1.6 % more than the 4 kHz channel's, which the 2 kHz trim grid must be placed to absorb (for example with a lower trim target), or which f0_over_temperature_2k will show.
+
+## Outcome
+
+The row is met on the half-current conveyor `ccii_half` (`ip/ccii_half.spice`), which halves the junction width at X with the current, so that g·R of the 2 kHz conveyors comes back near the 4 kHz conveyors'. On its schematic the current-gain error is 2.72 % at fast_hot (run `build/runs/a3_follower` of the record `doc/attempts/trim_window_2k.md`). The row is no longer marked out of reach.
