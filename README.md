@@ -102,7 +102,7 @@ The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. Th
 
 Every other port is as in the one-channel top. Note that the two channels' R1 load IN in parallel (1.98 and 3.96 MΩ), which is negligible beside the 20 kΩ source.
 
-The bench `trim_2k` picks the 4 kHz code nearest 3985 Hz with the 2 kHz channel at code 0, then the 2 kHz code nearest 1992.5 Hz with the 4 kHz code held, both at 27 °C and 0.5 V. It then measures both channels with both codes held at the condition's temperature and supply. OUT carries 0.5 pF, and OUT2 takes the row's load (0.5 pF unless a row gives one). The 2 kHz figures keep the names of the trim bench (`f0_hz`, `q`, `gain_db`, `reject_db` at 0.5 and 8 kHz, `code`, `f0_untrimmed_hz`, `f0_code15_hz`). The 4 kHz figures carry `4k` in their names (`f0_4k_hz`, `q_4k`, `gain_4k_db`, `code_4k` and so on). `atten_4k_in_2k_db` is the 2 kHz channel's gain at its f0 over its gain at 4 kHz, and `atten_2k_in_4k_db` the reverse. The bench `tone_2k` trims both channels the same way and passes 100 mVpp tones at 2 and 4 kHz together into IN, with IN's DC at VCM − 25 mV and at VCM + 25 mV. It prints the gain of OUT2 at 2 kHz as `passband_db`, that of OUT at 4 kHz beside it, and the 4 kHz amplitude on VCM as `vcm_ripple_uv`. Run either one at one corner with:
+The bench `trim_2k` picks the 4 kHz code with the 2 kHz channel at code 0, then the 2 kHz code with the 4 kHz code held, both at 27 °C and 0.5 V and by the window rule of the trim procedure (see Using the project). It then measures both channels with both codes held at the condition's temperature and supply. OUT carries 0.5 pF, and OUT2 takes the row's load (0.5 pF unless a row gives one). The 2 kHz figures keep the names of the trim bench (`f0_hz`, `q`, `gain_db`, `reject_db` at 0.5 and 8 kHz, `code`, `f0_untrimmed_hz`, `f0_code15_hz`). The 4 kHz figures carry `4k` in their names (`f0_4k_hz`, `q_4k`, `gain_4k_db`, `code_4k` and so on). `atten_4k_in_2k_db` is the 2 kHz channel's gain at its f0 over its gain at 4 kHz, and `atten_2k_in_4k_db` the reverse. The bench `tone_2k` trims both channels the same way and passes 100 mVpp tones at 2 and 4 kHz together into IN, with IN's DC at VCM − 25 mV and at VCM + 25 mV. It prints the gain of OUT2 at 2 kHz as `passband_db`, that of OUT at 4 kHz beside it, and the 4 kHz amplitude on VCM as `vcm_ripple_uv`. Run either one at one corner with:
 
 ```
 signoff sim -j 2 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --out build/sim_trim_2k_tt
@@ -163,7 +163,9 @@ Run the trim procedure with:
 make trim
 ```
 
-It draws and extracts the conveyor, then searches both trim codes of the two-tone top at 27 °C and 0.5 V with 0.5 pF on OUT and on OUT2 at each of the five process corners, as the trim_2k bench does (see Two-tone top). The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code of both channels, with its name in front. When all have finished, one table is printed with a row for each channel at each corner. The untrimmed f0 is the one at code 0, and the picked code is the one whose f0 lies nearest 3985 Hz in the 4 kHz channel and nearest 1992.5 Hz in the 2 kHz channel. The 4 kHz target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C but lowers it by only 6.5 % at 0 °C, so a code at the top of a 4.7 % step would leave the 70 °C end at its 4600 Hz limit. Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
+It draws and extracts the conveyor, then searches both trim codes of the two-tone top at 27 °C and 0.5 V with 0.5 pF on OUT and on OUT2 at each of the five process corners, as the trim_2k bench does (see Two-tone top). The ss and ff transistors are simulated with the slow (wcs) and fast (bcs) resistor, capacitor and HBT models, as in the signed corners, and sf and fs with the typical ones. The corner headers are built from the PDK under `$PDK_ROOT`. Every corner runs in its own process, five at a time (`make trim JOBS=2` runs two), and prints its progress, including f0 at every code of both channels, with its name in front. When all have finished, one table is printed with a row for each channel at each corner. The untrimmed f0 is the one at code 0.
+
+The code must keep two rows with one setting: f0 within ±3 % at 27 °C and every supply, and within ±15 % at 0 and 70 °C at both supply ends. For each code the procedure carries its f0 at 27 °C and 0.5 V to those seven points with that code's own ratios, which come from code sweeps of the two-tone top with typical passives at the same transistor corner (`nenwakefilter/trim_ratios.toml`, written by `make trim-yield`), never from a measurement of the part at another temperature. It picks the code whose predicted f0 keeps the largest margin to every bound, and prints the window of f0 at 27 °C and 0.5 V that the picked code may take, with its margin and the bound that sets it. Where no code fits, it picks the code that misses least and prints the row it misses and by how much. The window is about 5.4 % wide at tt (3883 to 4091 Hz in the 4 kHz channel), narrower than the grid's first steps, so some dies have no code (see Trim yield). Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
 
 The table below was printed by `make trim` on commit 8edea2d on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 82 s and the whole command 84 s on this 8-core machine.
 

@@ -91,7 +91,7 @@ The signed corners are tt (0.5 V, 27 °C), slow_cold (ss transistors with wcs pa
 
 ## Trim procedure
 
-The code is set once at test. You run the procedure with `make trim`. At 27 °C and 0.5 V with 0.5 pF on OUT, it measures the untrimmed f0 (code 0), sweeps all 16 codes and picks the one whose f0 lies nearest 3985 Hz. The target sits a little under 4 kHz because rhigh's temperature coefficient lifts f0 by about 12 % at 70 °C and lowers it by only 6.5 % at 0 °C. The procedure runs the five process corners side by side, with the slow (wcs) passives at ss and the fast (bcs) ones at ff, and builds each corner's model header from the PDK under `$PDK_ROOT`.
+The code is set once at test. You run the procedure with `make trim`. At 27 °C and 0.5 V with 0.5 pF on OUT, it measures the untrimmed f0 (code 0) and sweeps all 16 codes. Each code's f0 is carried to 27 °C at 0.45 and 0.55 V and to 0 and 70 °C at both supply ends by that code's own ratios at the same transistor corner, taken from code sweeps of the design with typical passives (`nenwakefilter/trim_ratios.toml`). The procedure picks the code that keeps both f0 rows with the largest margin, and prints the window it used. Where no code fits, it names the row that the closest code misses and by how much. The procedure runs the five process corners side by side, with the slow (wcs) passives at ss and the fast (bcs) ones at ff, and builds each corner's model header from the PDK under `$PDK_ROOT`.
 
 The table below was printed by `make trim` on commit 8edea2d on 2026-12-25 (schematic, ccii extracted). It took 84 s with five corners at a time.
 
@@ -142,7 +142,7 @@ The two-tone top holds one bias cell and two channels on it. The 4 kHz channel i
 | T0 to T3 | input | static trim code of the 4 kHz channel, T3 is the MSB, code 0 gives the highest f0 |
 | T4 to T7 | input | static trim code of the 2 kHz channel, T7 is the MSB, code 0 gives the highest f0 |
 
-The two channels' R1 load IN in parallel (1.98 and 3.96 MΩ), which is negligible beside the 20 kΩ source. You trim the 4 kHz channel first with the 2 kHz channel at code 0, and then the 2 kHz channel nearest 1992.5 Hz with the 4 kHz code held, both at 27 °C and 0.5 V.
+The two channels' R1 load IN in parallel (1.98 and 3.96 MΩ), which is negligible beside the 20 kΩ source. You trim the 4 kHz channel first with the 2 kHz channel at code 0, and then the 2 kHz channel with the 4 kHz code held, both at 27 °C and 0.5 V and by the same window rule.
 
 ![Both channels of the two-tone top](datasheet_two_tone.png)
 

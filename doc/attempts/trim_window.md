@@ -50,3 +50,12 @@ The rise of f0 from 27 °C and 0.5 V to 70 °C and 0.55 V at tt is 12.4 % in the
 Between the two points at tt, √(βA·βB) rises 2.5 % in the 4 kHz channel and 4.8 % in the 2 kHz channel. rhigh's temperature coefficients (TC1 −2300 ppm/K, TC2 2.1 ppm/K²) give 1/0.905, a rise of 10.5 %. Together they would give 13.3 % and 15.8 %, against the 12.4 % and 13.9 % that the channels show, so other terms of the conveyors (Rz, the follower delay and the junction capacitances) take back about 0.9 % and 1.7 %. These were not separated.
 
 The window for a typical die at tt is the tightest of 3880 Hz at 0.45 V (3883 Hz at 0.5 V), 4120 Hz at 0.55 V (4114 Hz) and 4600 Hz at 70 °C and 0.55 V (4091 Hz): 3883 to 4091 Hz, 5.4 % wide. For the 2 kHz channel it is 1943 to 2018 Hz, 3.8 % wide. The grid steps 6.2 % at code 0 and 4.0 % at code 9, so a 2 kHz die near the top of a step has no code.
+
+## Attempts
+
+Three ways to bring the 2 kHz channel's rise down to the 4 kHz channel's were judged, each on the whole row set.
+
+| Attempt | What and why | Run | Result |
+|---|---|---|---|
+| Half-current conveyor | A conveyor `ccii_half` with every device at half of ccii's W/L for half the current, so that the junction width at X halves with the current and g·R returns to the 4 kHz channel's. | `doc/attempts/trim_window_2k.md` | Kept. The 2 kHz channel's f0 rise is 12.56 % at tt against 12.39 % in the 4 kHz channel, and current_gain_2k is met (schematic of `ccii_half`). |
+| The 4 kHz channel's R with twice the capacitance | R1 and R2 of the 4 kHz channel at the half currents (11 and 7 nA) with 40 and 10 slices, so that g·R is that of the 4 kHz channel. The follower testbench of the 2 kHz conveyors was run with one resistor segment each. | `build/w/r4k` (extracted ccii) | Rejected. The follower's gain error is 2.82 % at fast_hot (0.23 % at tt, 0.75 % at slow_cold), over its 2 % row, because the loop's gain falls with the current while R no longer rises to make up for it. It would also double the 2 kHz channel's MIM area. β's rise at tt is 2.4 %. |
