@@ -82,3 +82,6 @@ The larger pair and Z devices add fixed capacitance at LP and OUT that does not 
 
 ## CCII B against the shorter R2
 With R2 at 1.99 Mohm CCII B at 10 nA gave a nominal gain error of 1.37 % at fast_hot and up to 2.85 % under mismatch. CCII B now takes 14 nA and CCII A 22 nA, which keeps the power about where it was, and the 2 kHz channel takes half of each.
+
+## Pair current held against LP for THD
+On the resized conveyor the stretch row thd reads 1.30 % at tt. Its second harmonic comes from CCII A's follower delay, which scales as one over the pair's current, and that current falls by a factor of about 1.35 for every 50 mV that LP rises. A quarter of MB1, MJ and MC was moved into the X well, so the pair's current follows LP a quarter less, and M6 and M7 were lengthened to 64 µm to keep the delay. These figures come from the channel and the conveyor with ccii extracted (runs `build/runs/thd_split`, `thd_split_code5`, `follower_split`, `follower_2k_split` and `trim_split` of the THD worktree). THD fell to 0.95 % at code 6, but the trim then picks code 5 at tt, where it reads 1.12 %. The follower gain error's mean plus three sigma reached 2.17 % at fast_hot and the 2 kHz conveyors' gain error 2.15 %, because D no longer moves with E, and f0_trimmed_load fell to 3874.7 Hz at slow_cold. No fix was kept. The gain accuracy of the non-tailed pair relies on the same current swing that makes the harmonic, and the delay falls only with more pair current, which the two-tone power budget does not allow, or with a larger mirror, which costs overshoot. The figures and the reasoning are in THD of the channel at f0 (Figures of the attempt, and Result).
