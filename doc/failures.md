@@ -88,3 +88,6 @@ With every width of ccii halved at the same length for the 2 kHz channel, the pu
 
 ## Half conveyor with the push and mirror areas of ccii
 Keeping ccii's gate areas on M3, M4, M5, M6 and M7 at half the width quartered the push pair's W/L and kept the mirror's at half the current. E fell by about 20 mV and D by about 40 mV, so E reached 0.10 V at slow_cold, where M7 leaves saturation, and D 0.10 V at fast_hot. The follower's gain error rose to 1.73 % at slow_cold and 3.14 % at fast_hot, and every mismatch sample at fast_hot passed 2 %. The mirror of ccii_half now has half of ccii's width at the same length, and the push pair sits between the two sizings.
+
+## Pair current held against LP for THD
+On the resized conveyor the stretch row thd reads 1.30 % at tt. Its second harmonic comes from CCII A's follower delay, which scales as one over the pair's current, and that current falls by a factor of about 1.35 for every 50 mV that LP rises. A quarter of MB1, MJ and MC was moved into the X well, so the pair's current follows LP a quarter less, and M6 and M7 were lengthened to 64 µm to keep the delay. These figures come from the channel and the conveyor with ccii extracted (runs `build/runs/thd_split`, `thd_split_code5`, `follower_split`, `follower_2k_split` and `trim_split` of the THD worktree). THD fell to 0.95 % at code 6, but the trim then picks code 5 at tt, where it reads 1.12 %. The follower gain error's mean plus three sigma reached 2.17 % at fast_hot and the 2 kHz conveyors' gain error 2.15 %, because D no longer moves with E, and f0_trimmed_load fell to 3874.7 Hz at slow_cold. No fix was kept. The gain accuracy of the non-tailed pair relies on the same current swing that makes the harmonic, and the delay falls only with more pair current, which the two-tone power budget does not allow, or with a larger mirror, which costs overshoot. The figures and the reasoning are in THD of the channel at f0 (Figures of the attempt, and Result).
