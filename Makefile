@@ -7,7 +7,7 @@ CONFIG := signoff/nenwakefilter.toml
 BENCH ?= trim
 CORNER ?= tt
 JOBS ?= 5
-GDS := build/gds/ccii.gds
+GDS := build/gds/ccii.gds build/gds/ccii_half.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHON_EXE
 
@@ -65,21 +65,24 @@ model-record: setup gds
 thd-sweep: setup gds
 	python -m nenwakefilter.datasheet thd $(if $(RUN),--run $(RUN))
 
-# draw the conveyor from the kit's PCells
+# draw both conveyors from the kit's PCells
 gds:
 	$(PYTHON_EXE) layout/ccii.py
+	$(PYTHON_EXE) layout/ccii_half.py
 
-# extract the drawn conveyor for the trim procedure
+# extract the drawn conveyors for the trim procedure
 extract: gds
 	signoff extract signoff/ccii.toml ccii
+	signoff extract signoff/ccii_half.toml ccii_half
 
-# LU.b and wide-line spacing of the drawn conveyor
+# LU.b and wide-line spacing of the drawn conveyors
 rules: gds
-	$(PYTHON_EXE) layout/rules.py $(GDS)
+	@status=0; for gds in $(GDS); do $(PYTHON_EXE) layout/rules.py $$gds || status=1; done; exit $$status
 
-# picture of the drawn conveyor, committed with the script
+# pictures of the drawn conveyors, committed with the scripts
 layout-png: gds
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/ccii_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/ccii.gds doc/ccii_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/ccii_half.gds doc/ccii_half_layout.png
 
 # compile the Verilog-A model of the channel
 model:

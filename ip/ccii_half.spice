@@ -44,23 +44,4 @@ XM8C X  C P8  VSS sg13_lv_nmos w=5u l=8u        $ cascode keeps M8 at the same d
 XM9  P9 S VSS VSS sg13_lv_nmos w=1.5u l=4u ng=3 $ Z copy of M8
 XM9C Z  C P9  VSS sg13_lv_nmos w=5u l=8u        $ cascode, the NMOS alone gives only 2 V of Early voltage
 
-* estimated wire loads
-* The cell is not drawn, so these are estimates at about 0.6 of the extracted
-* net capacitances of the drawn ccii, because the device areas halve and the
-* routing shortens less. Junction areas come from the kit's formulas on W and ng.
-XWEX E X cparasitic c=43f                       $ E's track and the push gates over their well at X, 60 fF in ccii
-XWE E VSS cparasitic c=15f
-XWD D VSS cparasitic c=38f                      $ runs along the mirror row
-XWX X VSS cparasitic c=30f
-XWXZ X Z cparasitic c=10f
-XWZ Z VSS cparasitic c=8f
-XWC C VSS cparasitic c=44f                      $ cascode gates and their track
-XWS S VSS cparasitic c=40f
-XWR R VSS cparasitic c=22f
-XWP8 P8 VSS cparasitic c=12f
-XWP9 P9 VSS cparasitic c=11f
-XWVB VB VSS cparasitic c=22f
-XWIB IB VSS cparasitic c=23f
-XWY Y VSS cparasitic c=7f
-
 .ends ccii_half

@@ -7,6 +7,7 @@ import shutil
 import sys
 import tempfile
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -27,7 +28,6 @@ import pya  # noqa: E402,F401
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
-OUTPUT = ROOT / "build" / "gds" / "ccii.gds"
 
 LAYERS = {
     "GatPoly": (5, 0),
@@ -107,6 +107,27 @@ CHANNEL_OF_ROW = {"bias and pair": "A", "mirror": "A", "pull": "B", "pull and ca
 PORT_LABELS = ["VDD", "VSS", "IB", "Y", "X", "Z"]
 NET_LABELS = ["E", "D", "S", "R", "C", "P8", "P9", "VB"]
 
+
+@dataclass(frozen=True)
+class Design:
+    """The tables of one conveyor cell."""
+
+    name: str
+    devices: list
+    rows: list
+    channels: dict
+    channel_of_row: dict
+    drain_pin_left: set
+    port_labels: list
+    net_labels: list
+
+    @property
+    def output(self):
+        return ROOT / "build" / "gds" / f"{self.name}.gds"
+
+
+CCII = Design("ccii", DEVICES, ROWS, CHANNELS, CHANNEL_OF_ROW, DRAIN_PIN_LEFT, PORT_LABELS, NET_LABELS)
+
 # geometry in nm, local y from the Activ edge on the back side
 DEVICE_GAP = 700
 WELL_MARGIN = 600
@@ -132,8 +153,8 @@ PAD = 420
 DUMMY_LENGTH = 4000
 
 
-def say(text):
-    print(f"ccii: {text}", flush=True)
+def say(design, text):
+    print(f"{design.name}: {text}", flush=True)
 
 
 def um(value):
@@ -149,10 +170,11 @@ def text_of(size):
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, design):
+        self.design = design
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("ccii")
+        self.top = self.layout.create_cell(design.name)
         self.layers = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.nets = defaultdict(db.Region)
         self.pcells = {}
@@ -170,7 +192,7 @@ class Drawing:
         if key not in self.pcells:
             cell = self.layout.create_cell(kind, "SG13_dev", parameters)
             if cell is None:
-                raise SystemExit(f"ccii: the kit has no PCell {kind}")
+                raise SystemExit(f"{self.design.name}: the kit has no PCell {kind}")
             self.pcells[key] = cell
         return self.pcells[key]
 
@@ -199,7 +221,7 @@ class Row:
         self.name = name
         self.sign = 1 if facing == "up" else -1
         self.groups = groups
-        self.drain_left = name in DRAIN_PIN_LEFT
+        self.drain_left = name in drawing.design.drain_pin_left
         self.y0 = 0
         self.pins = []
         self.rails = []
@@ -325,13 +347,13 @@ def draw_row(row, x):
     return x
 
 
-def patterns():
-    return [item for _, _, groups in ROWS for _, _, items in groups for item in items if isinstance(item, tuple)]
+def patterns(design):
+    return [item for _, _, groups in design.rows for _, _, items in groups for item in items if isinstance(item, tuple)]
 
 
-def piece_counts():
+def piece_counts(design):
     counts = defaultdict(int)
-    for pattern, first, second in patterns():
+    for pattern, first, second in patterns(design):
         counts[first] += pattern.count("A")
         counts[second] += pattern.count("B")
     return counts
@@ -341,11 +363,11 @@ def cut(entry, count):
     """Return one of count equal pieces of a device, each with a share of its width and fingers."""
     name, kind, w, l, ng, drain, gate, source, bulk = entry
     if ng % count and count % ng:
-        raise SystemExit(f"ccii: {name} has {ng} fingers, which do not cut into {count} pieces")
+        raise ValueError(f"{name} has {ng} fingers, which do not cut into {count} pieces")
     fingers = max(ng // count, 1)
     width = size_of(w)
     if width % (count * fingers * 10):
-        raise SystemExit(f"ccii: {name} ({w}) does not cut into {count} pieces on the 10 nm grid")
+        raise ValueError(f"{name} ({w}) does not cut into {count} pieces on the 10 nm grid")
     return (name, kind, text_of(width // count), l, fingers, drain, gate, source, bulk)
 
 
@@ -369,11 +391,11 @@ def merge_neighbours(pieces):
     return merged
 
 
-def expand(devices):
-    """Return ROWS with every pattern laid out as pieces between two dummies."""
-    counts = piece_counts()
+def expand(design, devices):
+    """Return the row table with every pattern laid out as pieces between two dummies."""
+    counts = piece_counts(design)
     rows = []
-    for name, facing, groups in ROWS:
+    for name, facing, groups in design.rows:
         expanded = []
         for space, well, items in groups:
             entries = []
@@ -383,28 +405,31 @@ def expand(devices):
                     continue
                 pattern, first, second = item
                 names = [first if letter == "A" else second for letter in pattern]
-                pieces = merge_neighbours([cut(devices[name], counts[name]) for name in names])
+                try:
+                    pieces = merge_neighbours([cut(devices[name], counts[name]) for name in names])
+                except ValueError as error:
+                    raise SystemExit(f"{design.name}: {error}")
                 entries += [dummy_beside(pieces[0], well), *pieces, dummy_beside(pieces[-1], well)]
             expanded.append((space, well, entries))
         rows.append((name, facing, expanded))
     return rows
 
 
-def check_groups(devices):
+def check_groups(design, devices):
     """Refuse a table in which a device is unplaced, placed twice, or sits outside a well of its bulk."""
-    plain = [item for _, _, groups in ROWS for _, _, items in groups for item in items if isinstance(item, str)]
-    cut_up = {name for _, first, second in patterns() for name in (first, second)}
+    plain = [item for _, _, groups in design.rows for _, _, items in groups for item in items if isinstance(item, str)]
+    cut_up = {name for _, first, second in patterns(design) for name in (first, second)}
     problems = [f"{name} is not in the device table" for name in plain + sorted(cut_up) if name not in devices]
     if problems:
-        raise SystemExit("ccii: " + "; ".join(problems))
+        raise SystemExit(f"{design.name}: " + "; ".join(problems))
     problems = [f"{name} is not placed" for name in devices if name not in plain and name not in cut_up]
     problems += [f"{name} is placed twice" for name in set(plain) if plain.count(name) > 1 or name in cut_up]
-    for pattern, first, second in patterns():
+    for pattern, first, second in patterns(design):
         if set(pattern) != {"A", "B"}:
             problems.append(f"pattern {pattern} of {first} and {second} is not made of A and B")
         if devices[first][1] != devices[second][1]:
             problems.append(f"{first} and {second} are of different kinds")
-    for _, _, groups in ROWS:
+    for _, _, groups in design.rows:
         for _, well, items in groups:
             names = [name for item in items for name in ([item] if isinstance(item, str) else item[1:])]
             for name in names:
@@ -412,13 +437,13 @@ def check_groups(devices):
                 if (kind == "pmos") != bool(well) or bulk != (well or "VSS"):
                     problems.append(f"{name} ({kind}, bulk {bulk}) sits in the {well or 'substrate'}")
     if problems:
-        raise SystemExit("ccii: " + "; ".join(problems))
+        raise SystemExit(f"{design.name}: " + "; ".join(problems))
 
 
 def centroid_offsets(drawing):
     """Return the distance between the centres of each cut pair, x and y, in um."""
     offsets = {}
-    for _, first, second in patterns():
+    for _, first, second in patterns(drawing.design):
         means = []
         for name in (first, second):
             points = drawing.centres[name]
@@ -427,18 +452,18 @@ def centroid_offsets(drawing):
     return offsets
 
 
-def stack_rows(rows):
+def stack_rows(design, rows):
     """Give each row its place from the bottom up and return the track heights of each channel."""
     channels = {}
     y = -RAIL[0]
     for index, row in enumerate(reversed(rows)):
         front = max(front_of(well, entries) for _, well, entries in row.groups)
-        channel = CHANNEL_OF_ROW[row.name]
+        channel = design.channel_of_row[row.name]
         if row.sign > 0:
             row.y0 = y + (ROW_GAP - RAIL[0] if index else 0)
             y = row.y0 + front
         else:
-            tracks = CHANNELS[channel]
+            tracks = design.channels[channel]
             top = y + TRACK_MARGIN + (len(tracks) - 1) * TRACK_PITCH
             channels[channel] = {net: top - step * TRACK_PITCH for step, net in enumerate(tracks)}
             row.y0 = top + TRACK_MARGIN + front
@@ -468,10 +493,10 @@ def draw_wiring(drawing, rows, channels, link_x, spans):
 
     # drop a Metal3 stub from each pin to its track
     for row in rows:
-        channel = CHANNEL_OF_ROW[row.name]
+        channel = drawing.design.channel_of_row[row.name]
         for net, x, y, layer in row.pins:
             if net not in channels[channel]:
-                raise SystemExit(f"ccii: net {net} of row {row.name} has no track in channel {channel}")
+                raise SystemExit(f"{drawing.design.name}: net {net} of row {row.name} has no track in channel {channel}")
             track = channels[channel][net]
             drawing.via(x, y, layer, "Metal3", net)
             drawing.via(x, track, "Metal2", "Metal3", net)
@@ -506,53 +531,57 @@ def check_spacing(drawing):
     return problems
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the ccii conveyor from the kit's PCells.")
-    parser.add_argument("gds", nargs="?", default=str(OUTPUT), help="GDS file to write")
-    output = Path(parser.parse_args().gds)
-    devices = {entry[0]: entry for entry in DEVICES}
-    check_groups(devices)
+def draw(design, output):
+    """Draw one conveyor from its tables and write it to output."""
+    devices = {entry[0]: entry for entry in design.devices}
+    check_groups(design, devices)
 
     # place the rows and their channels
-    drawing = Drawing()
-    rows = [Row(drawing, name, facing, groups) for name, facing, groups in expand(devices)]
-    channels = stack_rows(rows)
+    drawing = Drawing(design)
+    rows = [Row(drawing, name, facing, groups) for name, facing, groups in expand(design, devices)]
+    channels = stack_rows(design, rows)
     right_edge = 0
     for row in rows:
         right_edge = max(right_edge, draw_row(row, 2 * BAR_WIDTH))
         order = " | ".join(" ".join(entry[0] for entry in entries) for _, _, entries in row.groups)
-        say(f"row {row.name}, {len(row.pins)} pins: {order}")
+        say(design, f"row {row.name}, {len(row.pins)} pins: {order}")
 
     # report how far each cut pair's centres lie apart
     for (first, second), (dx, dy) in centroid_offsets(drawing).items():
-        say(f"centres of {first} and {second}: {dx:+.3f} um in x, {dy:+.3f} um in y")
+        say(design, f"centres of {first} and {second}: {dx:+.3f} um in x, {dy:+.3f} um in y")
 
     # wire the supplies and the signal nets
-    links = [net for net in CHANNELS["A"] if net in CHANNELS["B"]]
+    links = [net for net in design.channels["A"] if net in design.channels["B"]]
     link_x = {net: right_edge + 1000 + index * LINK_PITCH for index, net in enumerate(links)}
     vss_bar = BAR_WIDTH // 2
     supplies = draw_supplies(drawing, rows, channels, vss_bar, right_edge + 1000 + len(links) * LINK_PITCH + vss_bar)
     spans = defaultdict(list, {("A", "VSS"): [vss_bar]})
     draw_wiring(drawing, rows, channels, link_x, spans)
-    say(f"{sum(len(tracks) for tracks in CHANNELS.values())} tracks, links for {', '.join(links)}")
+    say(design, f"{sum(len(tracks) for tracks in design.channels.values())} tracks, links for {', '.join(links)}")
 
     # label the ports and the inner nets
     for net, (x, y) in supplies.items():
         drawing.label("Metal1", net, x, y)
-    for net in PORT_LABELS + NET_LABELS:
+    for net in design.port_labels + design.net_labels:
         if net not in supplies:
             channel = "A" if net in channels["A"] else "B"
             drawing.label("Metal2", net, min(spans[channel, net]), channels[channel][net])
 
     problems = check_spacing(drawing)
     if problems:
-        raise SystemExit("ccii: nets too close: " + ", ".join(problems))
+        raise SystemExit(f"{design.name}: nets too close: " + ", ".join(problems))
 
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))
     box = drawing.top.dbbox()
     pieces = sum(len(entries) for row in rows for _, _, entries in row.groups)
-    say(f"{len(DEVICES)} devices in {pieces} PCells, {box.width():.2f} x {box.height():.2f} um, written to {output}")
+    say(design, f"{len(design.devices)} devices in {pieces} PCells, {box.width():.2f} x {box.height():.2f} um, written to {output}")
+
+
+def main(design=CCII):
+    parser = argparse.ArgumentParser(description=f"Draw the {design.name} conveyor from the kit's PCells.")
+    parser.add_argument("gds", nargs="?", default=str(design.output), help="GDS file to write")
+    draw(design, Path(parser.parse_args().gds))
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ KIT = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 MODELS = Path("libs.tech/ngspice/models")
 OSDI = Path("libs.tech/ngspice/osdi")
-CELLS = ("build/extracted/ccii.spice", "ip/ccii_half.spice", "ip/bias.spice", "ip/capbank.spice")
+CELLS = ("build/extracted/ccii.spice", "build/extracted/ccii_half.spice", "ip/bias.spice", "ip/capbank.spice")
 FOLDER = Path("build/trim")
 COMMAND = "trim_2k"
 

@@ -387,7 +387,7 @@ def report(spreads: dict, fits: dict, ratio_tables: dict, checks: list[dict], co
         f"The trim code is picked at {SEARCH_TEMP:g} °C and {SEARCH_VDD:g} V and must then keep both f0 rows of its channel: within ±3 % at 27 °C and every supply, and within ±15 % at 0 and 70 °C at both supply ends. "
         "This record takes every die of the passive spread through the 4-bit grid and the trim procedure, for both channels at tt, ss and ff transistors. "
         f"It was written by `make trim-yield` (`nenwakefilter/trimyield.py`) on commit {commit}, {date}, from the runs in `{folder}`, in {seconds / 60:.0f} min. "
-        "Every figure comes from the two-tone top with the conveyor extracted from its layout and the bias and capbank cells from their schematics.",
+        "Every figure comes from the two-tone top with both conveyors extracted from their layouts and the bias and capbank cells from their schematics.",
         "",
         "## Method",
         "",

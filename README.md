@@ -82,6 +82,7 @@ A change of trim code needs 15 to 20 ms to settle, because a bank that is switch
 | Cell | File | Ports |
 |---|---|---|
 | ccii | ip/ccii.spice | VDD VSS IB Y X Z |
+| ccii_half | ip/ccii_half.spice | VDD VSS IB Y X Z |
 | bias | ip/bias.spice | VDD VSS IBIAS IBA0 IBB0 IBA1 IBB1 VCM |
 | capbank | ip/capbank.spice | TOP VDD VSS T0 T1 T2 T3 |
 | channel | ip/channel.spice | VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3 |
@@ -391,6 +392,25 @@ Magic counts the gate area of each PMOS as poly over its well, at about 90 aF/µ
 
 The conveyor's rows in the channel configuration (current gain, Rz, slew, stability and the gain error under mismatch) are in the Results table. The two circuit faults were checked on patched copies of commit 1f8594d, each drawn with `make gds` at the same time as the other: two pull fingers give a slew ratio of 0.575 at tt and the narrow Z copy a current-gain error of 19.4 % at fast_hot.
 
+### Conveyor of the 2 kHz channel
+
+`layout/ccii_half.py` holds the device and row tables of ccii_half and draws it with the machinery of `layout/ccii.py`, into `build/gds/ccii_half.gds`. `make gds` draws both conveyors, and `make rules`, `make extract` and `make layout-png` take both. The rows, wells and channels are those of ccii. M12 is drawn as its two stacked fingers, M12A and M12B, in the upper pull row, and their middle net N12 has a track of its own in channel B.
+
+![Layout of ccii_half](doc/ccii_half_layout.png)
+
+The cell is 229.7 µm wide and 43.4 µm high (9,952 µm²). It is wider than ccii, because the pair, bias and push devices are longer at half the W/L.
+
+| Pair | Order | Piece W/L (µm) | Dummy W/L (µm) | Centre of the second against the first |
+|---|---|---|---|---|
+| M3/M4 | ABBA | 7.1/12.9 | 7.1/4 | 0 |
+| M6/M7 | AB | 1.6/51.2 | 1.6/4 | 52.58 µm in x |
+| M8/M9 | ABA over BAB | 0.5/4 | 0.5/4 | 4.29 µm in y |
+| M8C/M9C | ABBA | 2.5/8 | 2.5/4 | 0 |
+
+Three fingers of M8 and three of M9 cannot share a centre in two rows. The upper pull row holds two fingers of M8 and one of M9, the lower row the reverse, so the centres coincide in x and lie a third of the row distance apart in y. Note that the cascodes cut into 2.5 µm pieces carry a narrow-width shift that lowers rz_b_2k at slow_cold from 184 R to 163 R against whole 5 µm devices.
+
+`signoff/ccii_half.toml` signs the cell off on its own (DRC, LVS, extraction and the gain-error row of follower_2k on the extracted cell). No locked limits file exists for ccii_half, so that configuration states its own corners, which are those of ccii.
+
 ## Layout rules
 
 `layout/rules.py` measures the kit's latch-up rule LU.b and its wide-line spacing rules on a GDS. It needs a Python with the `klayout` module, which the project environment does not have, so it runs under `PYTHON_EXE` (default `/opt/eda/bin/python3`). Draw the conveyor and check it with:
@@ -427,4 +447,4 @@ Each violation is printed with its location, followed by a summary row for each 
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings and the runs that cover them. The records under `doc/attempts/` hold the attempts on a row that stays unmet. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` is the picture of the drawn conveyor, written by `make layout-png`. The `doc/datasheet_*.png` plots and `doc/datasheet_runs.md` are written by `make datasheet`, and `doc/thd_sweep.md` by `make thd-sweep`.
+`doc/design_review.rst` holds the review findings and the runs that cover them. The records under `doc/attempts/` hold the attempts on a row that stays unmet. `doc/failures.md` records each design failure with its cause and fix. `doc/crossings.md` is written by `make crossings` and holds the figures of its last run. `doc/ccii_layout.png` and `doc/ccii_half_layout.png` are the pictures of the drawn conveyors, written by `make layout-png`. The `doc/datasheet_*.png` plots and `doc/datasheet_runs.md` are written by `make datasheet`, and `doc/thd_sweep.md` by `make thd-sweep`.
