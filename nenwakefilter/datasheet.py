@@ -155,11 +155,11 @@ def configuration(run: Run, benches: list[dict], project: dict, limits: dict) ->
     return path
 
 
-def extracted_cells(out: Path, project: dict) -> list[str]:
-    """Cells that the run simulated from their layout, confirmed in the netlists that signoff wrote."""
+def extracted_cells(out: Path, project: dict, cells: list[str]) -> list[str]:
+    """Cells of a bench that the run simulated from their layout, confirmed in the netlists that signoff wrote."""
     found = []
     for cell in project.get("cell", []):
-        if "layout" not in cell:
+        if "layout" not in cell or cell["name"] not in cells:
             continue
         netlist = ROOT / out / "netlists" / f"{cell['name']}.spice"
         if not netlist.is_file() or "extracted" not in netlist.read_text()[:200].lower():
@@ -168,11 +168,12 @@ def extracted_cells(out: Path, project: dict) -> list[str]:
     return found
 
 
-def cells_text(extracted: list[str]) -> str:
-    schematic = [cell for cell in CELLS if cell not in extracted]
+def cells_text(extracted: list[str], cells: list[str] = CELLS) -> str:
+    schematic = [cell for cell in cells if cell not in extracted]
     if not extracted:
         return "every cell from its schematic"
-    return f"{' and '.join(extracted)} extracted from its layout, {' and '.join(schematic)} from their schematics"
+    layouts = "its layout" if len(extracted) == 1 else "their layouts"
+    return f"{' and '.join(extracted)} extracted from {layouts}, {' and '.join(schematic)} from their schematics"
 
 
 def simulate(config: Path, bench: str, corner: dict, out: Path, rows: list[dict]) -> tuple[Path, dict[str, float]]:
@@ -271,10 +272,12 @@ def curves(options) -> int:
     sheets = {name: results[name][0] for name in CORNERS}
     values = {name: results[name][1] for name in CORNERS}
     slew_folder = results["slew"][0]
-    extracted = extracted_cells(run.folder / "sheet_tt", project)
-    for other in ("slew", "sheet_2k_tt"):
-        if extracted_cells(run.folder / other, project) != extracted:
-            raise DatasheetError(f"the {other} run and the channel runs simulated different cells")
+    extracted = extracted_cells(run.folder / "sheet_tt", project, CELLS)
+    two_tone_extracted = extracted_cells(run.folder / "sheet_2k_tt", project, SHEET_2K_BENCH["cell"])
+    if [cell for cell in two_tone_extracted if cell in CELLS] != extracted:
+        raise DatasheetError("the sheet_2k_tt run and the channel runs simulated different cells")
+    if extracted_cells(run.folder / "slew", project, ["ccii"]) != [cell for cell in extracted if cell == "ccii"]:
+        raise DatasheetError("the slew run and the channel runs simulated different cells")
     source = "Channel with " + cells_text(extracted)
     conveyor = "Conveyor extracted from its layout" if "ccii" in extracted else "Conveyor from its schematic"
 
@@ -291,7 +294,7 @@ def curves(options) -> int:
     two_tone_folder, two_tone = results["two_tone"]
     table = read_two_channel(two_tone_folder / "two_channel.dat")
     peaks = two_channel_f0(table)
-    two_tone_source = f"Two-tone top nenwakefilter2 with {cells_text(extracted)}"
+    two_tone_source = f"Two-tone top nenwakefilter2 with {cells_text(two_tone_extracted, SHEET_2K_BENCH['cell'])}"
     labels = {}
     for channel in CHANNEL_TONES_HZ:
         code = int(two_tone[f"code_{channel}"])
@@ -456,7 +459,7 @@ def thd_sweep(options) -> int:
     started = time.monotonic()
     folder, figures = simulate(config, "thdsweep", corners["tt"], run.folder / "thdsweep", sheet_rows(config))
     seconds = time.monotonic() - started
-    extracted = extracted_cells(run.folder / "thdsweep", project)
+    extracted = extracted_cells(run.folder / "thdsweep", project, THD_BENCH["cell"])
     points = read_thd_table(folder / "thd_sweep.dat")
     code = int(figures["code"])
 

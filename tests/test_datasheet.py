@@ -31,7 +31,7 @@ from nenwakefilter.curves import (
     write_temperature_curve,
     write_two_channel,
 )
-from nenwakefilter.datasheet import DatasheetError, thd_record_run
+from nenwakefilter.datasheet import DatasheetError, cells_text, extracted_cells, thd_record_run
 from nenwakefilter.thdsweep import tone_point
 from test_commands import STANDIN, TWO_TONE_STANDIN, environment, lone_resistor_ratio, octave_loss
 
@@ -268,6 +268,26 @@ def test_thd_record_round_trip(tmp_path):
     assert [point.amplitude_mvpp for point in back] == [20, 200]
     assert back[1].thd_pct == 2.5
     assert "| 200 | 190 | 2.500 | 2.400 | 0.400 | missed |" in path.read_text()
+
+
+def test_extracted_cells_of_each_bench(tmp_path):
+    project = {"cell": [{"name": "ccii", "layout": "a.gds"}, {"name": "ccii_half", "layout": "b.gds"}, {"name": "bias"}]}
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "ccii.spice").write_text("* ccii, extracted by Magic\n")
+    (netlists / "bias.schematic.spice").write_text("* bias\n")
+    assert extracted_cells(tmp_path, project, ["ccii", "bias", "capbank"]) == ["ccii"]
+
+    # a drawn cell of the bench without its extracted netlist
+    with pytest.raises(DatasheetError, match="ccii_half"):
+        extracted_cells(tmp_path, project, ["ccii", "ccii_half", "bias"])
+    (netlists / "ccii_half.spice").write_text("* ccii_half\n.subckt ccii_half VDD VSS IB Y X Z\n")
+    with pytest.raises(DatasheetError, match="ccii_half"):
+        extracted_cells(tmp_path, project, ["ccii_half", "ccii"])
+
+    assert cells_text(["ccii", "ccii_half"], ["ccii", "ccii_half", "bias", "capbank"]) == (
+        "ccii and ccii_half extracted from their layouts, bias and capbank from their schematics"
+    )
 
 
 def test_thd_record_case():

@@ -101,3 +101,38 @@ The 2 kHz channel's rise now lies within 0.2 % of the 4 kHz channel's at all thr
 The wire loads of `ccii_half` are estimates, at about 0.6 of the extracted net capacitances of the drawn `ccii`, with 43 fF between E and X against 60 fF. The junction areas come from the kit's formulas: when `as` is not given, `sg13_lv_pmos` and `sg13_lv_nmos` compute `as`, `ad`, `ps` and `pd` from W and ng (an operating point of `ccii_half` lists `as` = 4.83 µm² and `ps` = 29.8 µm for M3). Every figure of `ccii_half` here is from its schematic, and the rows must be checked again once it is drawn and extracted.
 
 The gain error of `ccii_half` at slow_cold is 0.83 %, against 0.60 % for attempt 1 and 0.38 % for `ccii` at the same currents. `ccii` at half the current runs its push pair at half the current density, which lifts E, while attempt 1 keeps E of the 4 kHz conveyors (0.56 % there) and attempt 3 lowers it by 5 to 7 mV more. Q and the gain at f0 of the 2 kHz channel moved up (Q 1.896 against 1.828 at slow_cold, 2.126 against 2.083 at fast_hot), and both stay inside their rows.
+
+## Layout
+
+`ccii_half` is drawn by `layout/ccii_half.py` with the rows, wells and channels of `ccii`. The cell is 229.7 × 43.4 µm (9,952 µm²). The script printed these centre offsets of the second device of each pair against the first:
+
+| Pair | Order | Offset |
+|---|---|---|
+| M3/M4 | ABBA | 0 |
+| M6/M7 | AB, whole devices | 52.58 µm in x |
+| M8/M9 | ABA over BAB | 4.29 µm in y |
+| M8C/M9C | ABBA | 0 |
+
+Three and three fingers cannot share a centre in two rows, so M8 and M9 keep a third of the row distance between their centres in y. `signoff run -j 3 signoff/ccii_half.toml` gave SIGNOFF PASS on commit 5431b35, with DRC clean, LVS matched, extraction done and the gain-error row met (0.84 % at slow_cold). `layout/rules.py` found no LU.b or wide-line spacing violation (farthest N+ point 3.5 µm from a tie). The extracted cell carries 420 fF of wiring capacitance against 435 fF in `ccii` and 325 fF in the estimates that it replaces, with 48 fF between E and X (43 fF estimated).
+
+The rows were run again on commit 5431b35 with both conveyors extracted, the follower rows with `signoff sim signoff/nenwakefilter.toml follower_2k --corner tt,slow_cold,fast_hot -j 3` (run `build/runs/draw_follower_2k`) and the channel rows with `trim_2k` at the same corners and `--samples 0` (run `build/runs/draw_trim_2k`). The schematic column repeats the figures of the section above.
+
+| Row | Limit | Schematic, worst | Extracted, worst | Where (extracted) |
+|---|---|---|---|---|
+| follower_gain_error_2k | at most 2 % | 0.83 % | 0.84 % | slow_cold |
+| follower_gain_error_mismatch_2k, 30 samples at each corner | at most 2 % | 1.54 % | 1.53 % | slow_cold, sample 12 |
+| rz_a_2k | at least 40 R | 115.5 R | 111.4 R | slow_cold |
+| rz_b_2k | at least 150 R | 184.4 R | 163.2 R | slow_cold |
+| current_gain_2k | at most 4 % | 2.72 % | 2.76 % | fast_hot |
+| f0_trimmed_2k | 1940 to 2060 Hz | 1951.1 to 2053.4 Hz | 1948.6 to 2051.3 Hz | tt at 0.45 V |
+| f0_over_temperature_2k | 1700 to 2300 Hz | 1831.5 to 2292.9 Hz | 1829.3 to 2290.4 Hz | fast_hot at 70 °C and 0.55 V |
+| f0_trimmed_load_2k | 1940 to 2060 Hz | 1943.1 to 2057.6 Hz | 1940.5 to 2055.6 Hz | slow_cold with 0.9 pF |
+| gain_at_f0_2k | −1 to 1 dB | −0.239 to 0.637 dB | −0.312 to 0.594 dB | fast_hot |
+| q_2k | 1.7 to 2.3 | 1.896 to 2.126 | 1.879 to 2.114 | slow_cold |
+| function_corners_2k | at least 14 dB | 16.26 dB | 16.17 dB | slow_cold |
+| cross_attenuation_4k_in_2k | at least 8 dB | 8.58 dB | 8.55 dB | fast_hot |
+| cross_attenuation_2k_in_4k | at least 8 dB | 8.16 dB | 8.16 dB | slow_cold |
+
+Every row is met. The extracted wiring is larger than the estimate, so f0 drops by about 2 Hz at every corner. The 0.9 pF end of f0_trimmed_load_2k at slow_cold now keeps only 0.5 Hz (0.02 %) from its limit, and the grid's base must be placed again before any further capacitance is added to the 2 kHz channel.
+
+rz_b_2k falls from 184.4 R to 163.2 R because the cascodes M8C and M9C are cut into two 2.5 µm pieces for their ABBA order. A schematic with each cascode split into two parallel 2.5u/8u devices gives 163.1 R at slow_cold (run `build/runs/draw_trial_split_cascode`), so the cause is the narrow pieces and not the wiring. Drawing each cascode whole, as M6 and M7 are, would give the schematic's 184 R back at the cost of their common centre. The follower rows on the schematic without its wire loads, at slow_cold and fast_hot (run `build/runs/draw_follower_2k_schematic`), equal those of the section above, since every follower figure is taken at DC.
