@@ -11,15 +11,15 @@ I n 0 11n
 I n 0 7n
 .ends sink_b
 
-* R1 and R2 of the 2 kHz channel, each two segments of the 4 kHz resistor
+* R1 and R2 of the 2 kHz channel, each two segments
 .subckt load_r1 a b sub
-XRA a m sub rhigh w=0.5u l=599u
-XRB m b sub rhigh w=0.5u l=599u
+XRA a m sub rhigh w=0.5u l=598.4u
+XRB m b sub rhigh w=0.5u l=598.4u
 .ends load_r1
 
 .subckt load_r2 a b sub
-XRA a m sub rhigh w=0.5u l=629.3u
-XRB m b sub rhigh w=0.5u l=629.3u
+XRA a m sub rhigh w=0.5u l=628.67u
+XRB m b sub rhigh w=0.5u l=628.67u
 .ends load_r2
 
 * the 2 kHz channel's own conveyor

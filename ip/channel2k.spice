@@ -3,15 +3,17 @@
 .subckt channel2k VDD VSS IN OUT VCM IBA IBB T0 T1 T2 T3
 
 * input resistor and summing conveyor
-* Each resistor is two segments of its 4 kHz counterpart, so the ratio between
-* the channels is set by matching and not by the rhigh head resistance.
-XR1A IN R1M VSS rhigh w=0.5u l=599u          $ first half of R1, the 4 kHz R1 (1.94 Mohm)
-XR1B R1M XA VSS rhigh w=0.5u l=599u          $ second half, R1 = 3.88 Mohm for half the f0 at the same capacitors
+* Each resistor is two segments of about its 4 kHz counterpart, so the ratio
+* between the channels is set by matching and not by the rhigh head resistance.
+* The segments are 0.1 % shorter than the 4 kHz ones, because ccii_half loads
+* OUT and LP differently and the shared slice base centres only one channel.
+XR1A IN R1M VSS rhigh w=0.5u l=598.4u        $ first half of R1
+XR1B R1M XA VSS rhigh w=0.5u l=598.4u        $ second half, R1 = 3.87 Mohm for half the f0 at the same capacitors
 XA VDD VSS IBA LP XA OUT ccii_half             $ 11 nA from IBA1, the half-width conveyor keeps R/Rz and about the 4 kHz share of the X junctions in beta
 
 * damping resistor and integrating conveyor
-XR2A OUT R2M VSS rhigh w=0.5u l=629.3u         $ first half of R2, the 4 kHz R2
-XR2B R2M XB VSS rhigh w=0.5u l=629.3u          $ second half, keeps R2/R1 at 1.05 as in the 4 kHz channel
+XR2A OUT R2M VSS rhigh w=0.5u l=628.67u      $ first half of R2, shortened with R1
+XR2B R2M XB VSS rhigh w=0.5u l=628.67u      $ second half, keeps R2/R1 at 1.05 as in the 4 kHz channel
 XB VDD VSS IBB VCM XB LP ccii_half
 
 * C1 on OUT, twenty slices
