@@ -94,7 +94,7 @@ The conveyor's input pair is non-tailed, with M1's bulk at Y and M2's bulk at X 
 
 ## Two-tone top
 
-The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices and the same conveyors. Both conveyors run at half the current (11 nA from IBA1, 7 nA from IBB1), which keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared. IBA1 is five fingers of the reference's unit device and IBB1 three, each plus a stacked pair of single fingers, which carries half a finger. In the one-channel top both sinks are open and draw nothing.
+The two-tone top `nenwakefilter2` holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel`, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments of 598.4 and 628.67 µm, 0.1 % shorter than the 4 kHz channel's resistors, so the ratio between the channels is set by matching, and it uses the same 20 and 5 capbank slices. Its conveyors are the cell `ccii_half`, which has half of ccii's W/L in every device and runs at half the current (11 nA from IBA1, 7 nA from IBB1). That keeps the node voltages, R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both, and it halves the junction width at X with the current, so the forward current of those junctions lifts f0 at 70 °C about as much as in the 4 kHz channel (doc/attempts/trim_window_2k.md). The 0.1 % of resistor length centres the 2 kHz grid on the extracted ccii_half, whose loads on OUT and LP differ from ccii's. IN, VCM and IBIAS are shared. IBA1 is five fingers of the reference's unit device and IBB1 three, each plus a stacked pair of single fingers, which carries half a finger. In the one-channel top both sinks are open and draw nothing.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -114,7 +114,7 @@ The grid is linear in capacitance, with steps of 6.2 % of f0 at code 0 down to 3
 
 ## Two-tone top
 
-The two-tone top holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel` of the one-channel top, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments equal to the 4 kHz channel's resistor (3.96 MΩ for R1), so the ratio between the channels is set by matching. It uses the same 20 and 5 capbank slices and the same conveyors, at half the current (12 nA from IBA1 and 5 nA from IBB1). This keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both. IN, VCM and IBIAS are shared.
+The two-tone top holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel` of the one-channel top, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments 0.1 % shorter than the 4 kHz channel's resistor (3.87 MΩ for R1 at tt), so the ratio between the channels is set by matching. It uses the same 20 and 5 capbank slices. Its conveyors are the cell ccii_half, with half of ccii's W/L in every device, at half the current (11 nA from IBA1 and 7 nA from IBB1). This keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both, and keeps the conveyors' share of f0's rise at 70 °C near the 4 kHz channel's. IN, VCM and IBIAS are shared.
 
 ```
                        +-------------------------------------+
