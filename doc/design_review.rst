@@ -115,7 +115,7 @@ The plan was reviewed against the specification before design work, and a second
    * - THD
      - The stretch row thd missed at tt: 1.08 % for 100 mVpp at 4 kHz with code 5 picked, in the run of commit e6a4121.
      - low
-     - No circuit fix. The second harmonic dominates and is made in CCII A's follower. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the damping, is modulated at twice the signal frequency. With the trim aimed at 3985 Hz (DR-12) tt picks code 6, and the row is met.
+     - No circuit fix. The second harmonic dominates and is made in CCII A's follower. The bulk-driven pair's current follows LP's level, so the follower's delay, and with it the damping, is modulated at twice the signal frequency. With the trim aimed at 3985 Hz (DR-12) tt picked code 6, and the row was met. The resizing of DR-23 lengthened the delay, and the row has read 1.30 % since (DR-33).
      - THD bench at tt, run of commit e6a4121 (code 5): H2 1.81 % and H3 0.16 % at X of CCII A, H2 0.62 % at LP, H2 1.07 % and H3 0.08 % at OUT. Run ``signoff run -j 6 signoff/nenwakefilter.toml`` of commit 1c58039 (code 6): 0.91 % (passed, a stretch row). ``make thd-sweep`` (``doc/thd_sweep.md``): over 1 % from 120 mVpp.
    * - DR-21
      - A 100 mV step on Y with X into 10 pF and no resistive load, as the slew row asks, rings: X overshoots about 40 % for CCII A and 30 % for CCII B and settles within about 35 us at tt.
@@ -187,3 +187,63 @@ DR-23 to DR-30 come from a review of the drawn conveyor and of the plan of the 2
      - high
      - Both channels use 20 and 5 slices, R1 599 um and R2 629.3 um of rhigh per segment (R2/R1 = 1.05), wire loads scaled with the slice count, the base 31.07 um. The pull mirror has six fingers. CCII A takes 22 nA and CCII B 14 nA.
      - trim rows: Q 1.83 to 2.09, gain -0.51 to +0.56 dB, f0_trimmed_load 3884.4 and 4114.3 Hz, f0_over_temperature up to 4576.9 Hz (passed). slew_ratio 0.693 at slow_cold, stability 18.3 % at most (passed).
+
+Review of the two-tone top and of the trim across the passive spread
+--------------------------------------------------------------------
+
+DR-31 to DR-34 come from a run of the landed design from a clean clone and from a reading of its records, DR-35 to DR-39 from a reading of the plan for the trim window, the yield record and the drawn capacitor bank. DR-34, DR-37 and DR-38 belong to the drawing of the capacitor bank and stay open until it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR-31
+     - tt transistors with rhigh 1.3056 times typical. No code keeps both f0 rows of the 4 kHz channel: code 0 gives 4121.8 Hz at 27 C and 0.55 V and 4645.9 Hz at 70 C and 0.55 V, code 1 gives 3875.6 Hz at 27 C and 0.5 V.
+     - high
+     - The code is picked from both rows (window rule of the trim procedure), and the trim yield is recorded over the passive spread. The die lies in the band between codes 0 and 1 that a 4-bit linear grid cannot trim (DR-39).
+     - Code sweep ``build/repro/dr31`` on commit af3529f, tables in ``doc/attempts/trim_window.md`` (reproduced). ``doc/trim_yield.md`` holds the die in its check against the trim bench, as a loss.
+   * - DR-32
+     - Every ngspice run of trim_2k and tone_2k kept every vector, 2.04 GB at its peak, and CI runs eight at once.
+     - medium
+     - The trim and tone benches save only V(IN), V(VCM) and the outputs.
+     - trim_2k at tt, 70 C and 0.55 V (three conditions) through ``/usr/bin/time -v signoff sim -j 1``: 2.04 GB before (``build/w/mem0``), 0.11 GB after (``build/w/mem1``), the same figures (passed). The peak memory is kept in the README's bench table.
+   * - DR-33
+     - The stretch row thd reads 1.30 % at tt and no list named it.
+     - medium
+     - The row stands in ``signoff/pending`` under ``thd_stretch`` with its figure. One attempt in CCII A's input stage held a quarter of the pair's current against LP's level: THD fell to 0.95 % at code 6 but the follower's gain error under mismatch reached 2.17 % (mean plus three sigma at fast_hot) and four other rows missed, so it was not kept (``doc/attempts/thd.md``).
+     - thd bench at tt, runs ``build/runs/thd_before`` and ``build/runs/thd_split`` of the attempt's record (open, stretch).
+   * - DR-34
+     - The datasheet and README quote figures and curves from runs before the last bias and resistor change, and the README repeats the datasheet.
+     - medium
+     - Open. Every figure and curve is regenerated on the final commit once the capacitor bank is drawn.
+     - Open.
+   * - DR-35
+     - 2 kHz channel, tt, MIM 3.5 % low: code 6 gives 2304.7 Hz at 70 C and 0.55 V, code 7 gives 1935.5 Hz at 27 C and 0.5 V. The 2 kHz conveyors' share of the rise is twice the 4 kHz conveyors', because g·R doubles with R.
+     - high
+     - The 2 kHz channel runs on ``ccii_half``, with half of ccii's W/L in every device at half the current, so the junction width at X halves with the current (``doc/attempts/trim_window_2k.md``). Its f0 rise at tt fell from 13.94 to 12.56 % (4 kHz channel 12.39 %), and current_gain_2k is met (2.76 % at fast_hot, extracted).
+     - Code sweep ``build/repro/dr35`` on commit af3529f (reproduced). ``doc/trim_yield.md`` holds the die in its check against the trim bench.
+   * - DR-36
+     - The conveyors' share of the rise had a target without a mechanism.
+     - high
+     - The mechanism was shown on the follower testbenches: β of both conveyors of both channels at 27 C and 0.5 V and at 70 C and 0.55 V, at tt and ff. At tt √(βA·βB) rises 2.5 % in the 4 kHz channel and 4.8 % in the 2 kHz channel on ccii, 2.9 % on ccii_half. Three ways to lower it were judged on every row: ccii_half (kept), the 4 kHz channel's resistors with twice the capacitance at half the current (follower gain error 2.82 % at fast_hot, rejected) and less forward bias on the junctions at X (``doc/attempts/x_forward_bias.md``).
+     - Follower testbench runs ``build/w/beta``, ``build/runs/a3_beta`` and ``build/w/r4k``, tables in ``doc/attempts/trim_window.md`` and ``doc/attempts/trim_window_2k.md``.
+   * - DR-37
+     - An off bank's floating plate keeps its capacitance to substrate on the filter node, which shrinks the extracted span by 0.6 to 1.6 %.
+     - high
+     - Open, with the drawing of the capacitor bank.
+     - Open.
+   * - DR-38
+     - capbank_dnl divides by the slice's own average step, so a span loss shared by every bank cancels out of it.
+     - medium
+     - Open. The locked row is 0.1 LSB, and project rows for the extracted span and each channel's largest f0 step come with the drawn slice.
+     - Open.
+   * - DR-39
+     - Even with no conveyor share, the 27 C row limits the window to about 6 %, under the grid's first step of 6.2 %, so the band between codes 0 and 1 near RC 1.30 at tt cannot be trimmed.
+     - medium
+     - The window is the tightest of the bounds at 27 C at both supplies and at 0 and 70 C at both supplies, each carried back by the code's own ratios. The yield record names every band that no code can trim, and the datasheet quotes it.
+     - ``make trim-yield`` (``doc/trim_yield.md``).

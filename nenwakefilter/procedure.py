@@ -163,7 +163,7 @@ def scaled_section(library: Path, section: str, parameter: str, scale: float) ->
         match = assignment.match(line)
         words = line.split()
         if match:
-            lines.append(f".param {parameter} = {{({match.group(1)})*{scale!r}}}")
+            lines.append(f".param {parameter} = {{({match.group(1)})*{float(scale)!r}}}")
             scaled += 1
         elif words and words[0].lower() == ".include" and len(words) == 2:
             lines.append(f".include {library.parent / words[1]}")

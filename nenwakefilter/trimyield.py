@@ -39,6 +39,10 @@ NOMINAL = Die()
 CASES = (("rhigh 1.3056 times typical", Die(1.3056, 1.0)), ("MIM 3.5 % low", Die(1.0, 0.965)))
 
 
+# Code sweeps read back from the run folder instead of simulated
+REUSED: list[str] = []
+
+
 class YieldError(NenwakeFilterError):
     """A code sweep or a bench run of the yield record that failed or cannot be read."""
 
@@ -55,6 +59,7 @@ def sweep(process: str, die: Die, folder: Path, kit: Path, full: bool) -> dict:
     cache = folder / "sweeps" / f"{key}.json"
     if cache.is_file():
         progress(f"{key}: from {cache}")
+        REUSED.append(key)
         return decode(json.loads(cache.read_text()))
     started = time.monotonic()
     progress(f"{key}: sweeping")
@@ -114,7 +119,10 @@ def write_ratios(tables: dict, path: Path, commit: str, folder: Path) -> None:
             for key, values in rows.items():
                 lines.append(f'"{key}" = [{", ".join(f"{value:.6f}" for value in values)}]')
             lines.append("")
-    path.write_text("\n".join(lines))
+    # Replace the table in one step, so that a bench running beside this never reads half of it
+    partial = path.with_suffix(".partial")
+    partial.write_text("\n".join(lines))
+    partial.replace(path)
 
 
 # Fit over the spread
@@ -314,7 +322,7 @@ def check_dies(fit: Fit) -> list[tuple[str, Die]]:
     picked = int(np.argmin(np.abs(nominal - 3990.0)))
     dies = []
     for code in (0, 2, 4, 7, 9):
-        product = nominal[code] / nominal[picked]
+        product = float(nominal[code] / nominal[picked])
         resistance = min(max(product, SPAN_R[0]), SPAN_R[1])
         capacitance = min(max(product / resistance, SPAN_C[0]), SPAN_C[1])
         dies.append((f"RC {product:.4f}", Die(round(resistance, 4), round(capacitance, 4))))
@@ -386,8 +394,9 @@ def report(spreads: dict, fits: dict, ratio_tables: dict, checks: list[dict], co
         "",
         f"The trim code is picked at {SEARCH_TEMP:g} °C and {SEARCH_VDD:g} V and must then keep both f0 rows of its channel: within ±3 % at 27 °C and every supply, and within ±15 % at 0 and 70 °C at both supply ends. "
         "This record takes every die of the passive spread through the 4-bit grid and the trim procedure, for both channels at tt, ss and ff transistors. "
-        f"It was written by `make trim-yield` (`nenwakefilter/trimyield.py`) on commit {commit}, {date}, from the runs in `{folder}`, in {seconds / 60:.0f} min. "
-        "Every figure comes from the two-tone top with both conveyors extracted from their layouts and the bias and capbank cells from their schematics.",
+        f"It was written by `make trim-yield` (`nenwakefilter/trimyield.py`) on commit {commit}, {date}, from the runs in `{folder}`, in {seconds / 60:.0f} min"
+        + (f", reusing {len(REUSED)} code sweeps that an earlier invocation stored in that folder. " if REUSED else ". ")
+        + "Every figure comes from the two-tone top with both conveyors extracted from their layouts and the bias and capbank cells from their schematics.",
         "",
         "## Method",
         "",

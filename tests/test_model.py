@@ -256,7 +256,7 @@ def test_channel2k_of_the_project():
     print(wires)
     assert banks == {"OUT": 20, "LP": 5, "IN": 0, "XA": 0, "XB": 0, "R1M": 0, "R2M": 0}
     assert wires["R1M"] == ["XWR1M"] and wires["R2M"] == ["XWR2M"]
-    assert [elements[name].parameters for name in MODEL_2K.resistors["2"]] == ["w=0.5u l=629.3u"] * 2
+    assert [elements[name].parameters for name in MODEL_2K.resistors["2"]] == ["w=0.5u l=628.67u"] * 2
 
 
 def test_segments_named_in_the_wrong_order_fail():
@@ -298,12 +298,12 @@ def test_chain_lines_known_answer():
     lines = chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"], elements["XR1B"]], loads, {"VSS": "0"})
     print("\n".join(lines))
     assert lines == [
-        "XR_1_1 rd_1 xr_1_m1 0 rhigh w=0.5u l=599u",
+        "XR_1_1 rd_1 xr_1_m1 0 rhigh w=0.5u l=598.4u",
         "XR_1_1_xwr1m xr_1_m1 0 cparasitic c=5f",
-        "XR_1_2 xr_1_m1 rs_1 0 rhigh w=0.5u l=599u",
+        "XR_1_2 xr_1_m1 rs_1 0 rhigh w=0.5u l=598.4u",
     ]
     single = chain_lines("XR_1", "rd_1", "rs_1", [elements["XR1A"]], loads, {"VSS": "0"})
-    assert single == ["XR_1 rd_1 rs_1 0 rhigh w=0.5u l=599u"]
+    assert single == ["XR_1 rd_1 rs_1 0 rhigh w=0.5u l=598.4u"]
 
 
 def test_chain_load_on_an_undriven_node_fails():

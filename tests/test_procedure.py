@@ -20,6 +20,7 @@ from nenwakefilter.procedure import (
     parse_result,
     table,
 )
+from nenwakefilter import window
 from nenwakefilter.spice import SetupError, SimulationError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,12 +51,18 @@ EXPECTED_SECTIONS = {
 }
 LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"]
 
-# Codes of the trim window and their f0 in the stand-in simulator, whose OUT2 sits at half the f0 of
-# OUT at every code. The 2 kHz channel rises more at 70 C, so at ss its code 0 (2050 Hz) would reach
-# about 2330 Hz there, and code 1 misses 1940 Hz by less.
-STANDIN_CODES = {"tt": 6, "ss": 0, "ff": 11, "sf": 5, "fs": 6}
-STANDIN_F0 = {"tt": 3927.3, "ss": 4100.0, "ff": 3970.4, "sf": 4038.1, "fs": 4000.0}
-STANDIN_2K = {"ss": (1, 1929.4)}
+# f0 at code 0 in the stand-in simulator, whose f0 falls as 1/(1 + code/16) and whose OUT2 sits at
+# half the f0 of OUT at every code
+STANDIN_CODE0 = {"tt": 5400.0, "ss": 4100.0, "ff": 6700.0, "sf": 5300.0, "fs": 5500.0}
+
+
+def standin_choice(name: str, label: str) -> tuple[int, float]:
+    """The code of the trim window for the stand-in's f0 at every code, from the committed ratios."""
+    values = [STANDIN_CODE0[name] / (1 + code / 16) / (2 if label == "2k" else 1) for code in range(16)]
+    choice = window.choose(values, window.ratios_for(name, label), window.BOUNDS[label])
+    return choice.code, values[choice.code]
+
+
 STANDIN_UNTRIMMED = {"tt": 5400.0, "ss": 4100.0, "ff": 6700.0, "sf": 5300.0, "fs": 5500.0}
 
 
@@ -218,8 +225,7 @@ def test_procedure_prints_every_corner(tmp_path):
         untrimmed, code, trimmed, q, gain = float(row[4]), int(row[5]), float(row[6]), float(row[7]), float(row[8])
         scale = 1 if channel == "4 kHz" else 0.5
         print(f"{name}, {channel}: code {code}, f0 {trimmed} Hz")
-        expected = STANDIN_2K.get(name, None) if channel == "2 kHz" else None
-        expected_code, expected_f0 = expected or (STANDIN_CODES[name], STANDIN_F0[name] * scale)
+        expected_code, expected_f0 = standin_choice(name, "4k" if channel == "4 kHz" else "2k")
         assert code == expected_code
         assert untrimmed == pytest.approx(STANDIN_UNTRIMMED[name] * scale, abs=0.5)
         assert trimmed == pytest.approx(expected_f0, abs=0.5)
