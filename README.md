@@ -187,6 +187,18 @@ The untrimmed f0 and the code of the 4 kHz channel come from its search with the
 
 The table covers the search point alone. The signed trim and trim_2k benches also measure the picked codes over supply and temperature, and `make bench BENCH=trim_2k CORNER=slow_cold` runs one of them through `signoff sim` at one signed corner.
 
+### Trim yield
+
+Record the trim yield over the kit's passive spread with:
+
+```
+make trim-yield
+```
+
+It sweeps every code of both channels of the two-tone top at the seven points of the two f0 rows, for the typical die and for the edges of the span (rhigh sheet resistance 0.75 and 1.25, MIM area capacitance 0.9 and 1.1 times typical, swept apart), at tt, ss and ff transistors, and the typical die at sf and fs. From the typical dies it writes the ratio table that the code rule reads (`nenwakefilter/trim_ratios.toml`). It interpolates f0 over the span, takes every die through the code rule, and writes `doc/trim_yield.md` with the share of dies and of the span that keep both rows, the worst die and every band that no code can trim. Last, it runs the trim bench's search and measurement on seven dies at tt and requires the same code and verdict as the interpolation. Its sweeps are stored under `build/trim_yield/sweeps/` and reused by a later run in the same folder, so delete that folder after any change to the circuit. A whole run took about 40 min with seven simulations at a time.
+
+At tt the procedure keeps both rows on 99.4 % of the 4 kHz dies and 98.8 % of the 2 kHz dies under the kit's statistical spread (`doc/trim_yield.md`, extracted conveyors). The lost dies lie in narrow bands of the RC product at the tops of the first four grid steps, which are wider than the window of about 5.4 % that the two rows leave.
+
 Run the tests of the measurement package:
 
 ```
@@ -223,6 +235,8 @@ The CPU time of one run of each bench was measured on commit a0d1b6c on 2026-12-
 | nenwakefilter | capbank_off | 1.3 s | 0 | 0 s |
 | ccii | follower | 3.2 s | 3 | 10 s |
 | | every bench | | | 5397 s (90 min) |
+
+The trim and tone benches save only V(IN), V(VCM) and the outputs. The largest ngspice process of a trim_2k run at tt (three conditions, `/usr/bin/time -v signoff sim -j 1 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --at temp=70 --at vdd=0.55`, commit af3529f) held 0.11 GB at its peak, against 2.04 GB when every vector was kept (same figures), so eight benches at once stay near 1 GB in all.
 
 The 90 min of CPU time spread over 8 cores come to about 11 min, before the tests, the drawing and the layout checks. The trim_2k figure is on the high side, because its 30 samples run at the search point, which costs less than the mean of its tt conditions. With the earlier search (49.5 s a trim run and 144 s a trim_2k run, from the runs of Measurement package), trim and trim_2k alone came to about 11 700 s of CPU time in a CI run, against 4265 s now. xstage, model_record and capbank_off are read by no row and are not run in CI.
 

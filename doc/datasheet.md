@@ -112,6 +112,18 @@ Note that the gain at f0 of ss with wcs passives is −0.79 dB at the search poi
 
 The grid is linear in capacitance, with steps of 6.2 % of f0 at code 0 down to 3.3 % at code 15, so a trimmed f0 lies within about ±2.4 % of the target at a typical corner. Both ends of the grid are in use at the kit's passive corners. The grid covers an RC product of the passives from about 0.675 to 1.375 times the typical one (res and cap both bcs to both wcs). The capacitor base is placed so that the load row keeps equal slack at slow_cold with 0.9 pF and at fast_hot with 0.1 pF on OUT, which leaves 0.11 % at slow_cold (3884.4 Hz) and 0.14 % at fast_hot (4114.3 Hz) in the run of commit d6b5a44. A channel whose RC product lies outside that band cannot be trimmed to within ±3 % of 4 kHz.
 
+### Trim yield
+
+A die whose passives sit between the signed corners still needs one code that keeps both f0 rows. `make trim-yield` takes every die of the kit's passive span (rhigh sheet resistance 0.75 to 1.25 and MIM area capacitance 0.9 to 1.1 times typical, swept apart) through the grid and the procedure, for both channels at tt, ss and ff transistors, and writes `doc/trim_yield.md`. Its figures come from code sweeps of the two-tone top with both conveyors extracted and the bias and capbank cells from their schematics, interpolated over the span, and the record checks the interpolation against the trim bench on seven dies (every code and verdict agreed).
+
+| Transistors | 4 kHz dies kept | 2 kHz dies kept | 4 kHz span kept | 2 kHz span kept |
+|---|---|---|---|---|
+| tt | 99.39 % | 98.82 % | 97.57 % | 96.39 % |
+| ss | 99.72 % | 99.17 % | 98.29 % | 97.05 % |
+| ff | 99.55 % | 98.95 % | 97.90 % | 96.57 % |
+
+Dies are weighed with the kit's statistical spread (rhigh sheet σ 8.33 %, MIM area σ 3.3 %), and the span counts every die alike. Almost every lost die has no code at all, because the window at 27 °C and 0.5 V (about 5.4 % wide at tt) is narrower than the grid's steps at the slow end (6.2, 5.9, 5.5 and 5.3 % at codes 0 to 3). At tt these dies lie in four bands of the RC product, one at the top of each of those steps: 1.305 to 1.322 (between codes 0 and 1, which no 4-bit linear grid that reaches both load ends can close), 1.231 to 1.243, 1.165 to 1.172 and 1.105 to 1.110. The 2 kHz channel's bands are a little wider than the 4 kHz channel's, because its conveyors still lift f0 about 0.2 % more at 70 °C. The record lists the bands at every transistor corner.
+
 ## Two-tone top
 
 The two-tone top holds one bias cell and two channels on it. The 4 kHz channel is the cell `channel` of the one-channel top, unchanged, on IBA0, IBB0 and T0 to T3, and drives OUT. The 2 kHz channel `channel2k` drives OUT2 from its own code on T4 to T7. Its R1 and R2 are each two rhigh segments 0.1 % shorter than the 4 kHz channel's resistor (3.87 MΩ for R1 at tt), so the ratio between the channels is set by matching. It uses the same 20 and 5 capbank slices. Its conveyors are the cell ccii_half, with half of ccii's W/L in every device, at half the current (11 nA from IBA1 and 7 nA from IBB1). This keeps R/Rz and ω0·τ of the 4 kHz channel, so the same R2/R1 and C1/C2 centre both, and keeps the conveyors' share of f0's rise at 70 °C near the 4 kHz channel's. IN, VCM and IBIAS are shared.
