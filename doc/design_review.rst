@@ -230,7 +230,7 @@ DR-31 to DR-34 come from a run of the landed design from a clean clone and from 
    * - DR-36
      - The conveyors' share of the rise had a target without a mechanism.
      - high
-     - The mechanism was shown on the follower testbenches: β of both conveyors of both channels at 27 C and 0.5 V and at 70 C and 0.55 V, at tt and ff. At tt √(βA·βB) rises 2.5 % in the 4 kHz channel and 4.8 % in the 2 kHz channel on ccii, 2.9 % on ccii_half. Three ways to lower it were judged on every row: ccii_half (kept), the 4 kHz channel's resistors with twice the capacitance at half the current (follower gain error 2.82 % at fast_hot, rejected) and less forward bias on the junctions at X (``doc/attempts/x_forward_bias.md``).
+     - The mechanism was shown on the follower testbenches: β of both conveyors of both channels at 27 C and 0.5 V and at 70 C and 0.55 V, at tt and ff. At tt √(βA·βB) rises 2.5 % in the 4 kHz channel and 4.8 % in the 2 kHz channel on ccii, 2.9 % on ccii_half. Two ways to lower it were judged on every row: ccii_half (kept) and the 4 kHz channel's resistors with twice the capacitance at half the current (follower gain error 2.82 % at fast_hot, rejected). A third, less forward bias on the junctions at X through a higher common-mode level, was in trial runs and is not recorded, so the 4 kHz channel keeps its share of the rise (2.5 % in √(βA·βB) at tt).
      - Follower testbench runs ``build/w/beta``, ``build/runs/a3_beta`` and ``build/w/r4k``, tables in ``doc/attempts/trim_window.md`` and ``doc/attempts/trim_window_2k.md``.
    * - DR-37
      - An off bank's floating plate keeps its capacitance to substrate on the filter node, which shrinks the extracted span by 0.6 to 1.6 %.

@@ -23,37 +23,37 @@ The output is the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / 
 
 ## Results
 
-The figures below come from the run `signoff run -j 7 signoff/nenwakefilter.toml` of commit d6b5a44 on 2026-12-25 (report in `build/signoff/nenwakefilter/spec/table.md`), except model_f0_2k, which comes from `signoff sim -j 3 signoff/nenwakefilter.toml model_2k --corner tt,slow_cold,fast_hot` of commit 2007a41, after its block and slew decks were made to start with gmin stepping. Every row is met except current_gain_2k, which stands in `signoff/pending` as out of reach (see `doc/attempts/current_gain_2k.md`), and the stretch row thd. That run ended in SIGNOFF FAIL because the 2 kHz model bench stopped on a solver warning and a fault build was broken by two drawings started at once; both are mended in commit 2007a41, and the verdict of `.ci/run` is given under Using the project. "Extracted" is the conveyor extracted from its layout, alone in its bench. "Schematic, ccii extracted" is the whole channel with both conveyors extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice`. signoff labels those rows "on the schematic" because the two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
+The figures below come from the run `signoff run -j 4 signoff/nenwakefilter.toml` of commit f68eb1d, whose circuit is that of this release, with the trim ratio table that commit 727d345 holds, on 2026-12-25, which ended in SIGNOFF PASS with 44 of 44 rows met and both faults caught (report in `build/signoff/nenwakefilter/spec/table.md`). The stretch row thd is missed and stands in `signoff/pending` under `thd_stretch`. The margin is the distance of the worst figure from its limit. "Extracted" is a conveyor extracted from its layout, alone in its bench. "Schematic, both conveyors extracted" is the whole channel with ccii and ccii_half extracted and the bias cell and the capacitor slices from their schematics, with junction areas and the estimated wire loads of `ip/channel.spice` and `ip/channel2k.spice`. signoff labels those rows "on the schematic" because the two cells are not drawn. The three signed corners are tt, slow_cold (ss, wcs passives, 0.45 V, 0 °C) and fast_hot (ff, bcs passives, 0.55 V, 70 °C).
 
-| Row | Limit | tt | Worst, where | Source | Status |
-|---|---|---|---|---|---|
-| f0_trimmed | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
-| f0_over_temperature | 3400 to 4600 Hz | 3664.1 to 4388.4 | 4576.9, fast_hot temp=70 vdd=0.55 | schematic, ccii extracted | met |
-| gain_at_f0 | -1 to 1 dB | -0.09581 | 0.56, fast_hot | schematic, ccii extracted | met |
-| q | 1.7 to 2.3 | 1.926 | 1.832, slow_cold | schematic, ccii extracted | met |
-| q_mismatch | 1.7 to 2.3 | 1.844 to 2.019 | 1.844, tt sample 3 | schematic, ccii extracted | met |
-| slew_ratio | at least 0.6 | 0.7215 | 0.6933, slow_cold | extracted | met |
-| slew_each_edge | at least 2 V/ms | 9.354 | 8.319, fast_hot | extracted | met |
-| follower_gain_error | at most 2 % | 0.3009 | 0.5632, slow_cold | extracted | met |
-| follower_gain_error_mismatch | at most 2 % | 0.1077 to 0.7952 | 0.7952, tt sample 13 | extracted | met |
-| output_noise | at most 250 uV | 150.6 | 150.6, tt | schematic, ccii extracted | met |
-| power | at most 400 nW | 361.7 | 361.7, tt | schematic, ccii extracted | met |
-| thd | at most 1 % | 1.3 | 1.3, tt | schematic, ccii extracted | missed (stretch) |
-| f0_low_supply | 3800 to 4200 Hz | 3901.3 | 3901.3, tt vdd=0.4 | schematic, ccii extracted | met (stretch) |
-| function_typical | -1 to 1 dB | -0.3528 to 0.06746 | -0.3528, tt | schematic, ccii extracted | met |
-| function_corners | at least 14 dB | 17.02 | 15.98, slow_cold | schematic, ccii extracted | met |
-| stability | at most 25 % | 16.12 | 18.28, slow_cold | extracted | met |
-| startup | at most 5 ms | 0.8084 | 1.234, slow_cold | schematic, ccii extracted | met |
-| model_f0 | at most 2 % | 0.3354 | 1.069, fast_hot | model against the channel | met |
-| f0_trimmed_load | 3880 to 4120 Hz | 3923.4 to 4069.8 | 3884.4, slow_cold cload=9e-13 temp=27 vdd=0.5 | schematic, ccii extracted | met |
-| follower_gain_error_mismatch_corners | at most 2 % | 0.1077 to 0.7952 | 1.155, fast_hot sample 9 | extracted | met |
-| follower_gain_error_3sigma | at most 2 % | 1.07 | 1.378, fast_hot, 3sigma of 30 samples | extracted | met |
-| rz_a | at least 40 R | 184.2 | 103.3, slow_cold | extracted | met |
-| rz_b | at least 150 R | 292.8 | 180.3, slow_cold | extracted | met |
-| current_gain | at most 4 % | 0.6158 | 2.435, fast_hot | extracted | met |
-| vcm_ripple | at most 100 uV | 1.671 | 1.671, tt | schematic, ccii extracted | met |
+| Row | Limit | tt | Worst, where | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| f0_trimmed | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | 14.79 Hz (0.36 %) | schematic, both conveyors extracted | met |
+| f0_over_temperature | 3400 to 4600 Hz | 3664.1 to 4388.4 | 4576.9, fast_hot temp=70 vdd=0.55 | 23.15 Hz (0.50 %) | schematic, both conveyors extracted | met |
+| gain_at_f0 | -1 to 1 dB | -0.095814 | 0.56003, fast_hot | 0.43997 dB | schematic, both conveyors extracted | met |
+| q | 1.7 to 2.3 | 1.926 | 1.8319, slow_cold | 0.13186 | schematic, both conveyors extracted | met |
+| q_mismatch | 1.7 to 2.3 | 1.8441 to 2.0195 | 1.8441, tt sample 3 | 0.14412 | schematic, both conveyors extracted | met |
+| slew_ratio | at least 0.6 | 0.72148 | 0.69329, slow_cold | 0.093286 | extracted | met |
+| slew_each_edge | at least 2 V/ms | 9.3543 | 8.3187, fast_hot | 6.3187 V/ms | extracted | met |
+| follower_gain_error | at most 2 % | 0.3009 | 0.5632, slow_cold | 1.4368 % | extracted | met |
+| follower_gain_error_mismatch | at most 2 % | 0.1077 to 0.7952 | 0.7952, tt sample 13 | 1.2048 % | extracted | met |
+| output_noise | at most 250 uV | 150.56 | 150.56, tt | 99.444 uV | schematic, both conveyors extracted | met |
+| power | at most 400 nW | 361.65 | 361.65, tt | 38.346 nW | schematic, both conveyors extracted | met |
+| thd | at most 1 % | 1.2997 | 1.2997, tt | -0.29972 % | schematic, both conveyors extracted | missed (stretch) |
+| f0_low_supply | 3800 to 4200 Hz | 3901.3 | 3901.3, tt vdd=0.4 | 101.3 Hz (2.67 %) | schematic, both conveyors extracted | met (stretch) |
+| function_typical | -1 to 1 dB | -0.35275 to 0.067463 | -0.35275, tt | 0.64725 dB | schematic, both conveyors extracted | met |
+| function_corners | at least 14 dB | 17.021 | 15.975, slow_cold | 1.9751 dB | schematic, both conveyors extracted | met |
+| stability | at most 25 % | 16.118 | 18.281, slow_cold | 6.7189 % | extracted | met |
+| startup | at most 5 ms | 0.80844 | 1.2342, slow_cold | 3.7658 ms | schematic, both conveyors extracted | met |
+| model_f0 | at most 2 % | 0.3354 | 1.0687, fast_hot | 0.93127 % | schematic, both conveyors extracted | met |
+| f0_trimmed_load | 3880 to 4120 Hz | 3923.4 to 4069.8 | 3884.4, slow_cold cload=9e-13 temp=27 vdd=0.5 | 4.4 Hz (0.11 %) | schematic, both conveyors extracted | met |
+| follower_gain_error_mismatch_corners | at most 2 % | 0.1077 to 0.7952 | 1.1549, fast_hot sample 9 | 0.84514 % | extracted | met |
+| follower_gain_error_3sigma | at most 2 % | -0.18617 to 1.0702 | 1.3776, fast_hot, 3sigma of 30 samples | 0.6224 % | extracted | met |
+| rz_a | at least 40 R | 184.22 | 103.31, slow_cold | 63.309 R | extracted | met |
+| rz_b | at least 150 R | 292.77 | 180.35, slow_cold | 30.345 R | extracted | met |
+| current_gain | at most 4 % | 0.61583 | 2.4346, fast_hot | 1.5654 % | extracted | met |
+| vcm_ripple | at most 100 uV | 1.6709 | 1.6709, tt | 98.329 uV | schematic, both conveyors extracted | met |
 
-Note the thin margins. f0 after trim with 0.9 pF at slow_cold is 0.11 % inside its limit and with 0.1 pF at fast_hot 0.14 %, because the 4-bit grid has no span to spare. THD of a 100 mVpp tone is 1.30 % at tt, over the 1 % stretch limit (0.91 % before the conveyor was resized). Both planted circuit faults were checked on patched copies of commit 1f8594d: two pull fingers give a slew ratio of 0.575 at tt, and the narrow Z copy a current-gain error of 19.4 % at fast_hot.
+Note the thin margins. f0 after trim with 0.9 pF at slow_cold is 0.11 % inside its limit and with 0.1 pF at fast_hot 0.14 % (0.12 and 0.11 % in the 2 kHz channel), because the 4-bit grid has no span to spare, and cross_attenuation_2k_in_4k has 0.16 dB. THD of a 100 mVpp tone is 1.30 % at tt, over the 1 % stretch limit (0.91 % before the conveyor was resized, `doc/attempts/thd.md`). Both planted circuit faults were checked on patched copies of commit 1f8594d: two pull fingers give a slew ratio of 0.575 at tt, and the narrow Z copy a current-gain error of 19.4 % at fast_hot. In the run above both were caught again.
 
 ### Second channel
 
@@ -115,44 +115,44 @@ The plot shows both channels at tt, 27 °C and 0.5 V with their picked codes, dr
 
 The table below holds every 2 kHz row of the specification and every project row of the two-tone top, from the same runs as the Results table.
 
-| Row | Limit | tt | Worst, where | Source | Status |
-|---|---|---|---|---|---|
-| f0_trimmed_2k | 1940 to 2060 Hz | 1950.5 to 1958.0 | 2055.6, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
-| f0_over_temperature_2k | 1700 to 2300 Hz | 1831.3 to 2226.1 | 2299.8, fast_hot temp=70 vdd=0.55 | schematic, ccii extracted | met |
-| gain_at_f0_2k | -1 to 1 dB | -0.1573 | -0.5352, slow_cold | schematic, ccii extracted | met |
-| q_2k | 1.7 to 2.3 | 1.917 | 1.828, slow_cold | schematic, ccii extracted | met |
-| q_mismatch_2k | 1.7 to 2.3 | 1.837 to 2.056 | 1.837, tt sample 9 | schematic, ccii extracted | met |
-| function_typical_2k | -1 to 1 dB | -0.4019 to 0.04272 | -0.4019, tt | schematic, ccii extracted | met |
-| function_corners_2k | at least 14 dB | 16.99 | 15.96, slow_cold | schematic, ccii extracted | met |
-| follower_gain_error_2k | at most 2 % | 0.5474 | 0.5474, tt | extracted | met |
-| follower_gain_error_mismatch_2k | at most 2 % | 0.2229 to 1.104 | 1.387, fast_hot sample 24 | extracted | met |
-| rz_a_2k | at least 40 R | 195.9 | 128.2, slow_cold | extracted | met |
-| rz_b_2k | at least 150 R | 294.7 | 203.9, slow_cold | extracted | met |
-| current_gain_2k | at most 4 % | 0.6194 | 4.196, fast_hot | extracted | missed |
-| power_two_tone | at most 550 nW | 542 | 542, tt | schematic, ccii extracted | met |
-| startup_two_tone | at most 5 ms | 1.565 | 2.451, slow_cold | schematic, ccii extracted | met |
-| noise_2k | at most 250 uV | 147.9 | 147.9, tt | schematic, ccii extracted | met |
-| f0_trimmed_two_tone | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | schematic, ccii extracted | met |
-| f0_trimmed_load_2k | 1940 to 2060 Hz | 1963.5 to 2036.7 | 2059.2, fast_hot cload=1e-13 temp=27 vdd=0.5 | schematic, ccii extracted | met |
-| cross_attenuation_4k_in_2k | at least 8 dB | 9.966 | 8.377, fast_hot | schematic, ccii extracted | met |
-| cross_attenuation_2k_in_4k | at least 8 dB | 9.39 | 8.165, slow_cold | schematic, ccii extracted | met |
-| model_f0_2k | at most 2 % | 0.3087 | 1.148, fast_hot | model against the channel | met |
-| vcm_ripple_two_tone | at most 100 uV | 1.88 | 1.88, tt | schematic, ccii extracted | met |
+| Row | Limit | tt | Worst, where | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| f0_trimmed_2k | 1940 to 2060 Hz | 1950.5 to 1956.2 | 2053.4, fast_hot temp=27 vdd=0.55 | 6.62 Hz (0.32 %) | schematic, both conveyors extracted | met |
+| f0_over_temperature_2k | 1700 to 2300 Hz | 1833.3 to 2197.9 | 2292.6, fast_hot temp=70 vdd=0.55 | 7.36 Hz (0.32 %) | schematic, both conveyors extracted | met |
+| gain_at_f0_2k | -1 to 1 dB | 0.055132 | 0.59683, fast_hot | 0.40317 dB | schematic, both conveyors extracted | met |
+| q_2k | 1.7 to 2.3 | 1.9648 | 1.8789, slow_cold | 0.17888 | schematic, both conveyors extracted | met |
+| q_mismatch_2k | 1.7 to 2.3 | 1.845 to 2.0303 | 1.845, tt sample 17 | 0.14501 | schematic, both conveyors extracted | met |
+| function_typical_2k | -1 to 1 dB | -0.12698 to 0.17674 | 0.17674, tt | 0.82326 dB | schematic, both conveyors extracted | met |
+| function_corners_2k | at least 14 dB | 17.193 | 16.181, slow_cold | 2.1812 dB | schematic, both conveyors extracted | met |
+| follower_gain_error_2k | at most 2 % | 0.2387 | 0.836, slow_cold | 1.164 % | extracted | met |
+| follower_gain_error_mismatch_2k | at most 2 % | 0.0338 to 1.0266 | 1.5322, slow_cold sample 12 | 0.4678 % | extracted | met |
+| rz_a_2k | at least 40 R | 171.88 | 111.49, slow_cold | 71.492 R | extracted | met |
+| rz_b_2k | at least 150 R | 243.66 | 163.41, slow_cold | 13.41 R | extracted | met |
+| current_gain_2k | at most 4 % | 0.68196 | 2.7591, fast_hot | 1.2409 % | extracted | met |
+| power_two_tone | at most 550 nW | 537.42 | 537.42, tt | 12.582 nW | schematic, both conveyors extracted | met |
+| startup_two_tone | at most 5 ms | 1.751 | 2.4713, slow_cold | 2.5287 ms | schematic, both conveyors extracted | met |
+| noise_2k | at most 250 uV | 154.63 | 154.63, tt | 95.375 uV | schematic, both conveyors extracted | met |
+| f0_trimmed_two_tone | 3880 to 4120 Hz | 3901.2 to 3910.1 | 4105.2, fast_hot temp=27 vdd=0.55 | 14.78 Hz (0.36 %) | schematic, both conveyors extracted | met |
+| f0_trimmed_load_2k | 1940 to 2060 Hz | 1962.6 to 2035.7 | 2057.7, fast_hot cload=1e-13 temp=27 vdd=0.5 | 2.32 Hz (0.11 %) | schematic, both conveyors extracted | met |
+| cross_attenuation_4k_in_2k | at least 8 dB | 10.165 | 8.5342, fast_hot | 0.5342 dB | schematic, both conveyors extracted | met |
+| cross_attenuation_2k_in_4k | at least 8 dB | 9.3902 | 8.1645, slow_cold | 0.16448 dB | schematic, both conveyors extracted | met |
+| model_f0_2k | at most 2 % | 0.25945 | 0.96996, fast_hot | 1.03 % | schematic, both conveyors extracted | met |
+| vcm_ripple_two_tone | at most 100 uV | 1.7833 | 1.7833, tt | 98.217 uV | schematic, both conveyors extracted | met |
 
-The 2 kHz channel's f0 at fast_hot, 70 °C and 0.55 V is 2299.8 Hz against its 2300 Hz limit. Its conveyors' current gain rises about 0.35 % more over temperature than the 4 kHz conveyors' (DR-30 in `doc/design_review.rst`), and the trim grid has no slack at code 15 to absorb it, so this row is met with no margin. Each channel attenuates the other's tone by at least 8.2 dB.
+The 2 kHz channel's f0 at fast_hot, 70 °C and 0.55 V is 2292.6 Hz against its 2300 Hz limit (2299.8 Hz on ccii at half the current, before ccii_half). Its conveyors' share of f0's rise is now near the 4 kHz conveyors' (`doc/attempts/trim_window.md`), and current_gain_2k is met with 2.76 % at fast_hot. Each channel attenuates the other's tone by at least 8.16 dB.
 
 At tt both channels pick code 6, at slow_cold code 0 and at fast_hot code 15.
 
 | Figure | One-channel top | Two-tone top | Source |
 |---|---|---|---|
-| Total power at 0.5 V, 27 °C, tt | 361.7 nW, limit 400 nW | 542.0 nW, budget 550 nW | schematic, ccii extracted |
+| Total power at 0.5 V, 27 °C, tt | 361.7 nW, limit 400 nW | 537.4 nW, budget 550 nW | schematic, both conveyors extracted |
 | MIM area of the slices | 47,242 µm² (25 slices) | 94,484 µm² (50 slices) | counted from the netlists |
 | MIM area of the VCM decoupling | 6,659 µm² | 6,659 µm² | counted from the netlists |
 | MIM area in all | 53,901 µm² | 101,143 µm² | counted from the netlists |
 
-At tt the two-tone top draws 1084.0 nA: 10 nA of reference, 434.1 nA and 276.6 nA in CCII A and CCII B of the 4 kHz channel, 219.3 nA and 138.5 nA in those of the 2 kHz channel, and 5.5 nA in the rest. Of the 2 kHz channel's output noise, 17.2 % of the power comes from 1/f sources at tt. The MIM area is the plate area (W × L) of every cap_cmim device, counted from `ip/*.spice` by `python -m nenwakefilter.mimarea nenwakefilter nenwakefilter2`, which `make datasheet` also writes into `doc/datasheet_runs.md`.
+At tt the two-tone top draws 1074.8 nA: 10 nA of reference, 434.1 nA and 276.6 nA in CCII A and CCII B of the 4 kHz channel, 213.0 nA and 135.6 nA in those of the 2 kHz channel, and 5.5 nA in the rest (run above). Of the 2 kHz channel's output noise, 20.0 % of the power comes from 1/f sources at tt (run above). The MIM area is the plate area (W × L) of every cap_cmim device, counted from `ip/*.spice` by `python -m nenwakefilter.mimarea nenwakefilter nenwakefilter2`, which `make datasheet` also writes into `doc/datasheet_runs.md`.
 
-current_gain_2k is the one row that stays unmet, with 4.20 % at fast_hot, and it stands in `signoff/pending` marked out of reach (DR-30).
+current_gain_2k was the one row that stayed unmet on ccii at half the current (4.20 % at fast_hot, DR-30). On ccii_half it is met (DR-35).
 
 ## Using the project
 

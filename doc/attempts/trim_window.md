@@ -53,7 +53,7 @@ The window for a typical die at tt is the tightest of 3880 Hz at 0.45 V (3883 Hz
 
 ## Attempts
 
-Three ways to bring the 2 kHz channel's rise down to the 4 kHz channel's were judged, each on the whole row set.
+Two ways to bring the 2 kHz channel's rise down to the 4 kHz channel's were judged, each on the whole row set. A third, less forward bias on the junctions at X in both channels through a higher common-mode level, was in trial runs and is not recorded here.
 
 | Attempt | What and why | Run | Result |
 |---|---|---|---|
