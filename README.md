@@ -168,20 +168,20 @@ It draws and extracts the conveyor, then searches both trim codes of the two-ton
 
 The code must keep two rows with one setting: f0 within ±3 % at 27 °C and every supply, and within ±15 % at 0 and 70 °C at both supply ends. For each code the procedure carries its f0 at 27 °C and 0.5 V to those seven points with that code's own ratios, which come from code sweeps of the two-tone top with typical passives at the same transistor corner (`nenwakefilter/trim_ratios.toml`, written by `make trim-yield`), never from a measurement of the part at another temperature. It picks the code whose predicted f0 keeps the largest margin to every bound, and prints the window of f0 at 27 °C and 0.5 V that the picked code may take, with its margin and the bound that sets it. Where no code fits, it picks the code that misses least and prints the row it misses and by how much. The window is about 5.4 % wide at tt (3883 to 4091 Hz in the 4 kHz channel), narrower than the grid's first steps, so some dies have no code (see Trim yield). Each run is kept in `build/trim/CORNER/` with its header, deck, ngspice log and sweeps. If the PDK or ngspice is missing, or a simulation fails or writes output that cannot be read, the command prints a one-line error for each failed corner and exits non-zero without printing a table.
 
-The table below was printed by `make trim` on commit 8edea2d on 2026-12-25, with the conveyor extracted from its layout and the bias and capbank cells from their schematics. The five corners took 82 s and the whole command 84 s on this 8-core machine.
+The table below was printed by `make trim` on commit 166fca7 on 2026-12-25, with both conveyors extracted from their layouts and the bias and capbank cells from their schematics. The five corners took 121 s on this 8-core machine while other simulations ran beside them.
 
 | Corner | Transistors | Passives | Channel | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
 |--------|-------------|----------|---------|-------------------|------|-----------------|-------|-----------------|
 | tt     | tt          | typical  | 4 kHz   | 5368.8            | 6    | 3904.2          | 1.926 | -0.10           |
-| tt     | tt          | typical  | 2 kHz   | 2685.9            | 6    | 1953.8          | 1.917 | -0.16           |
-| ss     | ss          | wcs      | 4 kHz   | 3908.2            | 0    | 3908.2          | 1.838 | -0.49           |
-| ss     | ss          | wcs      | 2 kHz   | 1954.3            | 0    | 1954.3          | 1.832 | -0.53           |
+| tt     | tt          | typical  | 2 kHz   | 2683.4            | 6    | 1953.0          | 1.965 | +0.06           |
+| ss     | ss          | wcs      | 4 kHz   | 3908.2            | 0    | 3908.2          | 1.837 | -0.49           |
+| ss     | ss          | wcs      | 2 kHz   | 1954.2            | 0    | 1954.2          | 1.890 | -0.27           |
 | ff     | ff          | bcs      | 4 kHz   | 7942.9            | 15   | 4098.4          | 2.044 | +0.42           |
-| ff     | ff          | bcs      | 2 kHz   | 3972.0            | 15   | 2051.2          | 2.034 | +0.35           |
-| sf     | sf          | typical  | 4 kHz   | 5369.4            | 6    | 3904.5          | 1.931 | -0.07           |
-| sf     | sf          | typical  | 2 kHz   | 2685.8            | 6    | 1953.8          | 1.924 | -0.13           |
+| ff     | ff          | bcs      | 2 kHz   | 3964.5            | 15   | 2049.7          | 2.069 | +0.51           |
+| sf     | sf          | typical  | 4 kHz   | 5369.3            | 6    | 3904.5          | 1.931 | -0.07           |
+| sf     | sf          | typical  | 2 kHz   | 2682.6            | 6    | 1952.4          | 1.973 | +0.10           |
 | fs     | fs          | typical  | 4 kHz   | 5369.2            | 6    | 3904.4          | 1.922 | -0.12           |
-| fs     | fs          | typical  | 2 kHz   | 2686.5            | 6    | 1954.2          | 1.912 | -0.18           |
+| fs     | fs          | typical  | 2 kHz   | 2684.5            | 6    | 1953.7          | 1.959 | +0.02           |
 
 The untrimmed f0 and the code of the 4 kHz channel come from its search with the 2 kHz channel at code 0, and the trimmed figures of both channels from sweeps with both codes held.
 

@@ -93,20 +93,20 @@ The signed corners are tt (0.5 V, 27 °C), slow_cold (ss transistors with wcs pa
 
 The code is set once at test. You run the procedure with `make trim`. At 27 °C and 0.5 V with 0.5 pF on OUT, it measures the untrimmed f0 (code 0) and sweeps all 16 codes. Each code's f0 is carried to 27 °C at 0.45 and 0.55 V and to 0 and 70 °C at both supply ends by that code's own ratios at the same transistor corner, taken from code sweeps of the design with typical passives (`nenwakefilter/trim_ratios.toml`). The procedure picks the code that keeps both f0 rows with the largest margin, and prints the window it used. Where no code fits, it names the row that the closest code misses and by how much. The procedure runs the five process corners side by side, with the slow (wcs) passives at ss and the fast (bcs) ones at ff, and builds each corner's model header from the PDK under `$PDK_ROOT`.
 
-The table below was printed by `make trim` on commit 8edea2d on 2026-12-25 (schematic, ccii extracted). It took 84 s with five corners at a time.
+The table below was printed by `make trim` on commit 166fca7 on 2026-12-25 (schematic, both conveyors extracted). It took 121 s with five corners at a time.
 
 | Corner | Transistors | Passives | Channel | Untrimmed f0 (Hz) | Code | Trimmed f0 (Hz) | Q     | Gain at f0 (dB) |
 |--------|-------------|----------|---------|-------------------|------|-----------------|-------|-----------------|
 | tt     | tt          | typical  | 4 kHz   | 5368.8            | 6    | 3904.2          | 1.926 | -0.10           |
-| tt     | tt          | typical  | 2 kHz   | 2685.9            | 6    | 1953.8          | 1.917 | -0.16           |
-| ss     | ss          | wcs      | 4 kHz   | 3908.2            | 0    | 3908.2          | 1.838 | -0.49           |
-| ss     | ss          | wcs      | 2 kHz   | 1954.3            | 0    | 1954.3          | 1.832 | -0.53           |
+| tt     | tt          | typical  | 2 kHz   | 2683.4            | 6    | 1953.0          | 1.965 | +0.06           |
+| ss     | ss          | wcs      | 4 kHz   | 3908.2            | 0    | 3908.2          | 1.837 | -0.49           |
+| ss     | ss          | wcs      | 2 kHz   | 1954.2            | 0    | 1954.2          | 1.890 | -0.27           |
 | ff     | ff          | bcs      | 4 kHz   | 7942.9            | 15   | 4098.4          | 2.044 | +0.42           |
-| ff     | ff          | bcs      | 2 kHz   | 3972.0            | 15   | 2051.2          | 2.034 | +0.35           |
-| sf     | sf          | typical  | 4 kHz   | 5369.4            | 6    | 3904.5          | 1.931 | -0.07           |
-| sf     | sf          | typical  | 2 kHz   | 2685.8            | 6    | 1953.8          | 1.924 | -0.13           |
+| ff     | ff          | bcs      | 2 kHz   | 3964.5            | 15   | 2049.7          | 2.069 | +0.51           |
+| sf     | sf          | typical  | 4 kHz   | 5369.3            | 6    | 3904.5          | 1.931 | -0.07           |
+| sf     | sf          | typical  | 2 kHz   | 2682.6            | 6    | 1952.4          | 1.973 | +0.10           |
 | fs     | fs          | typical  | 4 kHz   | 5369.2            | 6    | 3904.4          | 1.922 | -0.12           |
-| fs     | fs          | typical  | 2 kHz   | 2686.5            | 6    | 1954.2          | 1.912 | -0.18           |
+| fs     | fs          | typical  | 2 kHz   | 2684.5            | 6    | 1953.7          | 1.959 | +0.02           |
 
 Note that the gain at f0 of ss with wcs passives is −0.79 dB at the search point, 0.21 dB inside the ±1 dB row, before the supply and temperature of slow_cold are applied.
 
