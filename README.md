@@ -236,7 +236,7 @@ The CPU time of one run of each bench was measured on commit a0d1b6c on 2026-12-
 | ccii | follower | 3.2 s | 3 | 10 s |
 | | every bench | | | 5397 s (90 min) |
 
-The trim and tone benches save only V(IN), V(VCM) and the outputs. The largest ngspice process of a trim_2k run at tt (three conditions, `/usr/bin/time -v signoff sim -j 1 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --at temp=70 --at vdd=0.55`, commit af3529f) held 0.11 GB at its peak, against 2.04 GB when every vector was kept (same figures), so eight benches at once stay near 1 GB in all.
+The trim and tone benches save only V(IN), V(VCM) and the outputs. The largest ngspice process of a trim_2k run at tt (three conditions, `/usr/bin/time -v signoff sim -j 1 signoff/nenwakefilter.toml trim_2k --corner tt --samples 0 --at temp=70 --at vdd=0.55`, commit af3529f) held 0.11 GB at its peak, against 2.04 GB when every vector was kept (same figures). A tone_2k run at tt (`/usr/bin/time -v signoff sim -j 1 signoff/nenwakefilter.toml tone_2k --corner tt --samples 0`, commit 030a2e8) held 0.11 GB as well, so eight benches at once stay near 1 GB in all.
 
 The 90 min of CPU time spread over 8 cores come to about 11 min, before the tests, the drawing and the layout checks. The trim_2k figure is on the high side, because its 30 samples run at the search point, which costs less than the mean of its tt conditions. With the earlier search (49.5 s a trim run and 144 s a trim_2k run, from the runs of Measurement package), trim and trim_2k alone came to about 11 700 s of CPU time in a CI run, against 4265 s now. xstage, model_record and capbank_off are read by no row and are not run in CI.
 

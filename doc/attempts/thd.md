@@ -24,7 +24,7 @@ The delay follows LP's level. A deck of CCII A alone (extracted cell from `build
 |---|---|---|---|---|---|
 | Delay at 4 kHz (µs) | 1.46 | 1.92 | 2.59 | 3.52 | 4.84 |
 
-The delay rises by a factor of about 1.35 for every 50 mV, an exponent of about 6 per volt. That is gmb/I of the bulk-driven pair in weak inversion, whose current falls as its bulks rise (130.9, 73.7 and 41.0 nA a side at −100, 0 and +100 mV on the schematic). The loop's delay is the Miller term C/gmb less the lead of the NMOS mirror's pole at D, and both scale as one over the pair current. With the delay written as τ0·exp(a·v), the error e = −τ(v)·dv/dt holds a second harmonic of a·A/2 times the error at f0. With a = 6.2 per volt and A = 91 mV this predicts 1.64 mV at X, against 1.65 mV simulated.
+The delay rises by a factor of about 1.35 for every 50 mV, an exponent of about 6 per volt. That is gmb/I of the bulk-driven pair in weak inversion, whose current falls as its bulks rise (130.9, 73.7 and 41.0 nA a side at −100, 0 and +100 mV on the schematic). The loop's delay is the Miller term C/gmb less the phase advance of the NMOS mirror's pole at D, and both scale as one over the pair current. With the delay written as τ0·exp(a·v), the error e = −τ(v)·dv/dt holds a second harmonic of a·A/2 times the error at f0. With a = 6.2 per volt and A = 91 mV this predicts 1.64 mV at X, against 1.65 mV simulated.
 
 The second harmonic is therefore a·τ0 times the tone, so THD falls only if the delay at f0 falls or the pair's current follows LP less. The resizing raised the Miller area of M3 and M4 by 1.6 and lowered CCII A's bias from 24 to 22 nA (Design failures, Larger NMOS mirror without more Miller area, and CCII B against the shorter R2). Both lengthen the delay, and THD rose from 0.91 to 1.30 %. Each route back has its cost.
 

@@ -59,3 +59,15 @@ Two ways to bring the 2 kHz channel's rise down to the 4 kHz channel's were judg
 |---|---|---|---|
 | Half-current conveyor | A conveyor `ccii_half` with every device at half of ccii's W/L for half the current, so that the junction width at X halves with the current and g·R returns to the 4 kHz channel's. | `doc/attempts/trim_window_2k.md` | Kept. The 2 kHz channel's f0 rise is 12.56 % at tt against 12.39 % in the 4 kHz channel, and current_gain_2k is met (schematic of `ccii_half`). |
 | The 4 kHz channel's R with twice the capacitance | R1 and R2 of the 4 kHz channel at the half currents (11 and 7 nA) with 40 and 10 slices, so that g·R is that of the 4 kHz channel. The follower testbench of the 2 kHz conveyors was run with one resistor segment each. | `build/w/r4k` (extracted ccii) | Rejected. The follower's gain error is 2.82 % at fast_hot (0.23 % at tt, 0.75 % at slow_cold), over its 2 % row, because the loop's gain falls with the current while R no longer rises to make up for it. It would also double the 2 kHz channel's MIM area. β's rise at tt is 2.4 %. |
+
+## Yield before and after
+
+The same interpolation as `doc/trim_yield.md` was run on the code sweeps of the landed design (ccii in both channels, runs `build/trim_yield_pre`, commit e3d47d9), with the window rule of the trim procedure. Its check against the trim bench was not completed, so these figures come from the interpolation alone. Shares are of dies under the kit's statistical spread.
+
+| Transistors | 4 kHz, landed | 2 kHz, landed | 4 kHz, final | 2 kHz, final |
+|---|---|---|---|---|
+| tt | 99.41 % | 82.46 % | 99.39 % | 98.82 % |
+| ss | 99.71 % | 87.77 % | 99.72 % | 99.17 % |
+| ff | 99.56 % | 91.86 % | 99.55 % | 98.95 % |
+
+The final figures are those of `doc/trim_yield.md`. The DR-31 die (rhigh 1.3056 times typical) lies in the band between codes 0 and 1 in both designs and misses by 0.15 %. The DR-35 die (MIM 3.5 % low) missed by 0.20 % in the 2 kHz channel of the landed design and keeps both rows with 1.08 % to spare on ccii_half.
