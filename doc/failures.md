@@ -82,3 +82,12 @@ The larger pair and Z devices add fixed capacitance at LP and OUT that does not 
 
 ## CCII B against the shorter R2
 With R2 at 1.99 Mohm CCII B at 10 nA gave a nominal gain error of 1.37 % at fast_hot and up to 2.85 % under mismatch. CCII B now takes 14 nA and CCII A 22 nA, which keeps the power about where it was, and the 2 kHz channel takes half of each.
+
+## Raised VCM and the 2 kHz gain error at fast_hot
+VCM was raised by a W/L ratio of 4 in its stack (22 mV at tt, 35 mV at fast_hot), with the conveyor's VB divider moved alike, to take forward bias off the junctions at X. The 2 kHz conveyors' gain error at fast_hot rose from 0.51 to 1.61 %, and to 2.52 % in the mismatch run (extracted, `build/runs/a1`). At that corner M1 sits at the edge of saturation, and its triode loss cancels the gain that the swing of E adds through the drain conductance of M7 and M1. The raised VCM lowers E by about 9 mV and the cancellation is lost. No fix was kept (Forward bias of the junctions at X).
+
+## VCM start-up with equal decoupling halves
+With VCM above VDD/2, equal capacitors to VDD and VSS start VCM at VDD/2 after the supply ramp, and the stack's 12 pA at slow_cold took 6.76 ms to move it the last 19 mV (schematic with the conveyor extracted, `build/runs/a1`). Splitting the 10 pF as 5.4 pF to VDD and 4.6 pF to VSS, the ratio of VCM to VDD at slow_cold, brought start-up back to 2.06 ms (`build/runs/a3`). The split was not kept, because the raised VCM was not.
+
+## Pair current against the two-tone power budget
+Setting VB above VCM (by a W/L ratio of 16 or 8 in the divider against 4 in the VCM stack) cures the 2 kHz gain error at fast_hot by raising the pair current, but it raised power_two_tone to 562.0 and 551.2 nW against its budget of 550 nW, and the overshoot at fast_hot to 22.0 and 19.5 % (power from the schematic with the conveyor extracted, overshoot from the extracted conveyor, `build/runs/a2` and `build/runs/a3`). The two-tone budget leaves about 8 nW, less than the pair current that the cure needs. No fix was kept.
