@@ -91,3 +91,12 @@ Keeping ccii's gate areas on M3, M4, M5, M6 and M7 at half the width quartered t
 
 ## Pair current held against LP for THD
 On the resized conveyor the stretch row thd reads 1.30 % at tt. Its second harmonic comes from CCII A's follower delay, which scales as one over the pair's current, and that current falls by a factor of about 1.35 for every 50 mV that LP rises. A quarter of MB1, MJ and MC was moved into the X well, so the pair's current follows LP a quarter less, and M6 and M7 were lengthened to 64 µm to keep the delay. These figures come from the channel and the conveyor with ccii extracted (runs `build/runs/thd_split`, `thd_split_code5`, `follower_split`, `follower_2k_split` and `trim_split` of the THD worktree). THD fell to 0.95 % at code 6, but the trim then picks code 5 at tt, where it reads 1.12 %. The follower gain error's mean plus three sigma reached 2.17 % at fast_hot and the 2 kHz conveyors' gain error 2.15 %, because D no longer moves with E, and f0_trimmed_load fell to 3874.7 Hz at slow_cold. No fix was kept. The gain accuracy of the non-tailed pair relies on the same current swing that makes the harmonic, and the delay falls only with more pair current, which the two-tone power budget does not allow, or with a larger mirror, which costs overshoot. The figures and the reasoning are in THD of the channel at f0 (Figures of the attempt, and Result).
+
+## Raised VCM and the 2 kHz gain error at fast_hot
+VCM was raised by a W/L ratio of 4 in its stack (22 mV at tt, 35 mV at fast_hot), with the conveyor's VB divider moved alike, to take forward bias off the junctions at X. The 2 kHz conveyors' gain error at fast_hot rose from 0.51 to 1.61 %, and to 2.52 % in the mismatch run (extracted, `build/runs/a1`). At that corner M1 sits at the edge of saturation, and its triode loss cancels the gain that the swing of E adds through the drain conductance of M7 and M1. The raised VCM lowers E by about 9 mV and the cancellation is lost. No fix was kept (Forward bias of the junctions at X).
+
+## VCM start-up with equal decoupling halves
+With VCM above VDD/2, equal capacitors to VDD and VSS start VCM at VDD/2 after the supply ramp, and the stack's 12 pA at slow_cold took 6.76 ms to move it the last 19 mV (schematic with the conveyor extracted, `build/runs/a1`). Splitting the 10 pF as 5.4 pF to VDD and 4.6 pF to VSS, the ratio of VCM to VDD at slow_cold, brought start-up back to 2.06 ms (`build/runs/a3`). The split was not kept, because the raised VCM was not.
+
+## Pair current against the two-tone power budget
+Setting VB above VCM (by a W/L ratio of 16 or 8 in the divider against 4 in the VCM stack) cures the 2 kHz gain error at fast_hot by raising the pair current, but it raised power_two_tone to 562.0 and 551.2 nW against its budget of 550 nW, and the overshoot at fast_hot to 22.0 and 19.5 % (power from the schematic with the conveyor extracted, overshoot from the extracted conveyor, `build/runs/a2` and `build/runs/a3`). The two-tone budget leaves about 8 nW, less than the pair current that the cure needs. No fix was kept.

@@ -53,12 +53,13 @@ The window for a typical die at tt is the tightest of 3880 Hz at 0.45 V (3883 Hz
 
 ## Attempts
 
-Two ways to bring the 2 kHz channel's rise down to the 4 kHz channel's were judged, each on the whole row set. A third, less forward bias on the junctions at X in both channels through a higher common-mode level, was in trial runs and is not recorded here.
+Three ways to lower the conveyors' share of the rise were judged, each on the whole row set.
 
 | Attempt | What and why | Run | Result |
 |---|---|---|---|
 | Half-current conveyor | A conveyor `ccii_half` with every device at half of ccii's W/L for half the current, so that the junction width at X halves with the current and g·R returns to the 4 kHz channel's. | `doc/attempts/trim_window_2k.md` | Kept. The 2 kHz channel's f0 rise is 12.56 % at tt against 12.39 % in the 4 kHz channel, and current_gain_2k is met (schematic of `ccii_half`). |
 | The 4 kHz channel's R with twice the capacitance | R1 and R2 of the 4 kHz channel at the half currents (11 and 7 nA) with 40 and 10 slices, so that g·R is that of the 4 kHz channel. The follower testbench of the 2 kHz conveyors was run with one resistor segment each. | `build/w/r4k` (extracted ccii) | Rejected. The follower's gain error is 2.82 % at fast_hot (0.23 % at tt, 0.75 % at slow_cold), over its 2 % row, because the loop's gain falls with the current while R no longer rises to make up for it. It would also double the 2 kHz channel's MIM area. β's rise at tt is 2.4 %. |
+| Less forward bias at X, both channels | VCM raised 19 to 35 mV above VDD/2 by the VCM stack's W/L, with the conveyors' well bias VB moved with it, in three sizings. | `doc/attempts/x_forward_bias.md` | Rejected. The 4 kHz channel's f0 rise at tt fell from 12.40 to 11.75 %, but each sizing missed a row: the 2 kHz follower mismatch (2.52 %) and start-up (6.76 ms), or power_two_tone (562.0 and 551.2 nW). Its runs were made on ccii in both channels, before ccii_half. |
 
 ## Yield before and after
 
