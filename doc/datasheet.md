@@ -122,7 +122,7 @@ A die whose passives sit between the signed corners still needs one code that ke
 | ss | 99.72 % | 99.17 % | 98.29 % | 97.05 % |
 | ff | 99.55 % | 98.95 % | 97.90 % | 96.57 % |
 
-Dies are weighed with the kit's statistical spread (rhigh sheet σ 8.33 %, MIM area σ 3.3 %), and the span counts every die alike. Almost every lost die has no code at all, because the window at 27 °C and 0.5 V (about 5.4 % wide at tt) is narrower than the grid's steps at the slow end (6.2, 5.9, 5.5 and 5.3 % at codes 0 to 3). At tt these dies lie in four bands of the RC product, one at the top of each of those steps: 1.305 to 1.322 (between codes 0 and 1, which no 4-bit linear grid that reaches both load ends can close), 1.231 to 1.243, 1.165 to 1.172 and 1.105 to 1.110. The 2 kHz channel's bands are a little wider than the 4 kHz channel's, because its conveyors still lift f0 about 0.2 % more at 70 °C. The record lists the bands at every transistor corner.
+Dies are weighed with the kit's statistical spread (rhigh sheet σ 8.33 %, MIM area σ 3.3 %), and the span counts every die alike. Almost every lost die has no code at all, because the window at 27 °C and 0.5 V (about 5.4 % wide at tt) is narrower than the grid's steps at the slow end (6.2, 5.9, 5.5 and 5.3 % at codes 0 to 3). At tt these dies lie in four bands of the RC product, one at the top of each of those steps: 1.305 to 1.322 (between codes 0 and 1, which no 4-bit linear grid that reaches both load ends can close), 1.231 to 1.243, 1.165 to 1.172 and 1.105 to 1.110. The conveyors of both channels still add to f0's rise at 70 °C (√(βA·βB) rises about 2.5 % at tt in the 4 kHz channel and 2.9 % in the 2 kHz channel), and the three attempts to lower that share are recorded in `doc/attempts/trim_window.md`. The 2 kHz channel's bands are therefore a little wider than the 4 kHz channel's. The record lists the bands at every transistor corner.
 
 ## Two-tone top
 
