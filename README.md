@@ -205,7 +205,7 @@ Run the tests of the measurement package:
 make test
 ```
 
-Both commands create the Python environment in `build/venv` on first use. `make model` compiles the Verilog-A model (see Model). `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 383 s for a full run with three simulations at a time. `make datasheet` draws the datasheet's curves into `doc/` from a named run under `build/datasheet/` (`make datasheet RUN=NAME` names it) and writes the run, its commit and the source of every curve to `doc/datasheet_runs.md`. It took 141 s with two simulations at a time. `make model-record` runs the Verilog-A model at every code and at 0, 27 and 70 °C at each signed corner, with its parameters taken from block simulations at each temperature and code, and writes `doc/model_response.md`. Its figures come from the model alone. It took 3 min 44 s with the three corners side by side. `make thd-sweep` measures the THD of 20 to 200 mVpp tones at tt and writes `doc/thd_sweep.md`, which `make datasheet` plots. It took 185 s with two ngspice processes. Neither target is part of CI. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 1536 s on this 8-core machine (clean clone of commit dc135a9 with the shared lock beside it, empty HOME, 2026-12-25), of which the tests took 54 s and the channel configuration's spec 1416 s. Every configuration gave SIGNOFF PASS (ccii, ccii_half and the channel, whose 44 rows were met with the same worst figures as the Results table and whose two faults were caught), and the lock was compared and passed. The earlier run on commit 9a085da took 910 s, before the 2 kHz conveyors were extracted cells of their own and the trim benches picked from both rows.
+Both commands create the Python environment in `build/venv` on first use. `make model` compiles the Verilog-A model (see Model). `make bench BENCH=slew CORNER=fast_hot` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make pending` prints the open items. `make crossings` runs the trim, follower, slew and stability benches at thirteen corners that the specification does not sign, such as ss at 0.45 V and 0 °C with typical passives or ff with wcs passives, and writes every figure, its limit and the misses to `doc/crossings.md`. It gates nothing, is not part of CI, and took 383 s for a full run with three simulations at a time. `make datasheet` draws the datasheet's curves into `doc/` from a named run under `build/datasheet/` (`make datasheet RUN=NAME` names it) and writes the run, its commit and the source of every curve to `doc/datasheet_runs.md`. It took 141 s with two simulations at a time. `make model-record` runs the Verilog-A model at every code and at 0, 27 and 70 °C at each signed corner, with its parameters taken from block simulations at each temperature and code, and writes `doc/model_response.md`. Its figures come from the model alone. It took 3 min 44 s with the three corners side by side. `make thd-sweep` measures the THD of 20 to 200 mVpp tones at tt and writes `doc/thd_sweep.md`, which `make datasheet` plots. It took 185 s with two ngspice processes. Neither target is part of CI. `.ci/run` installs what it needs, runs the tests, draws the conveyor and runs `make rules` on it, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 1536 s on this 8-core machine (clean clone of commit dc135a9 with the shared lock beside it, empty HOME, 2026-12-25), of which the tests took 54 s and the channel configuration's spec 1416 s. Every configuration gave SIGNOFF PASS (ccii, ccii_half and the channel, whose 44 rows were met with the same worst figures as the Results table and whose two faults were caught), and the lock was compared and passed. The earlier run on commit 9a085da took 910 s, before the 2 kHz conveyors became a drawn cell of their own; the added time was not broken down by bench.
 
 ### Bench run times
 
