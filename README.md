@@ -53,7 +53,7 @@ The figures below come from the run `signoff run -j 4 signoff/nenwakefilter.toml
 | current_gain | at most 4 % | 0.61583 | 2.4346, fast_hot | 1.5654 % | extracted | met |
 | vcm_ripple | at most 100 uV | 1.6709 | 1.6709, tt | 98.329 uV | schematic, both conveyors extracted | met |
 
-Note the thin margins. f0 after trim with 0.9 pF at slow_cold is 0.11 % inside its limit and with 0.1 pF at fast_hot 0.14 % (0.12 and 0.11 % in the 2 kHz channel), because the 4-bit grid has no span to spare, and cross_attenuation_2k_in_4k has 0.16 dB. THD of a 100 mVpp tone is 1.30 % at tt, over the 1 % stretch limit (0.91 % before the conveyor was resized, `doc/attempts/thd.md`). Both planted circuit faults were checked on patched copies of commit 1f8594d: two pull fingers give a slew ratio of 0.575 at tt, and the narrow Z copy a current-gain error of 19.4 % at fast_hot. In the run above both were caught again.
+Note the thin margins. f0 after trim with 0.9 pF at slow_cold is 0.11 % inside its limit and with 0.1 pF at fast_hot 0.14 % at 0.5 V (0.12 and 0.11 % in the 2 kHz channel), because the 4-bit grid has no span to spare, and cross_attenuation_2k_in_4k has 0.16 dB. THD of a 100 mVpp tone is 1.30 % at tt, over the 1 % stretch limit (0.91 % before the conveyor was resized, `doc/attempts/thd.md`). Both planted circuit faults were checked on patched copies of commit 1f8594d: two pull fingers give a slew ratio of 0.575 at tt, and the narrow Z copy a current-gain error of 19.4 % at fast_hot. In the run above both were caught again.
 
 ### Second channel
 
@@ -73,7 +73,7 @@ The figures of the 2 kHz channel and of the two-tone top are listed in the secti
 
 The two-tone top adds OUT2 and T4 to T7 (section Two-tone top).
 
-VCM comes from a stack of two diode-connected PMOS devices that carries 0.38 nA at tt and only 12 pA at slow_cold. It cannot return the input source's current, so the source that drives IN must have its own DC level, returned to VSS. The trim grid is placed to cover the load range of OUT at every corner (row f0_trimmed_load), and a load outside 0.1 to 0.9 pF can leave the slow or the fast corner outside ±3 % at the end codes.
+VCM comes from a stack of two diode-connected PMOS devices that carries 0.38 nA at tt and only 12 pA at slow_cold. It cannot return the input source's current, so the source that drives IN must have its own DC level, returned to VSS. f0, Q and gain are taken from V(OUT)/V(IN) at the IN pin. A source resistance adds to R1, so f0 seen from the source is lower. The f0 and gain rows are met with 0.5 pF on OUT and the input's DC at VCM. At the ends of the load and input ranges some corners fail. f0 after trim fails +3 % at the fast corner at 0.55 V with 0.1 pF, and −3 % at the slow and typical corners at 0.45 V with 0.9 pF and the input 25 mV above VCM. f0 fails +15 % at the fast corner at 70 °C and 0.55 V with 0.1 pF and the input 25 mV below VCM, and the gain at f0 exceeds +1 dB at the fast corner at 70 °C and 0.45 V with the input 25 mV above VCM. The 2 kHz channel fails ±3 % at both load ends (the slow corner at 0.45 V with 0.9 pF, the fast corner at 0.55 V with 0.1 pF) and +15 % at the fast corner at 70 °C and 0.55 V with 0.1 pF.
 
 A change of trim code needs 15 to 20 ms to settle, because a bank that is switched off keeps its bottom plate floating and charges it only through the switch leakage. A code that is set before power-up settles with the start-up.
 

@@ -49,6 +49,8 @@ OUT carries the inverted band-pass response, V(OUT)/V(IN) = −(s/(R1·C1)) / (s
 | Load on OUT | 0.1 to 0.9 pF, no DC load |
 | Load on VCM | gates only, under 4 pA |
 
+f0, Q and gain are taken from V(OUT)/V(IN) at the IN pin. A source resistance adds to R1, so f0 seen from the source is lower. The f0 and gain rows are met with 0.5 pF on OUT and the input's DC at VCM. At the ends of the load and input ranges some corners fail. f0 after trim fails +3 % at the fast corner at 0.55 V with 0.1 pF, and −3 % at the slow and typical corners at 0.45 V with 0.9 pF and the input 25 mV above VCM. f0 fails +15 % at the fast corner at 70 °C and 0.55 V with 0.1 pF and the input 25 mV below VCM, and the gain at f0 exceeds +1 dB at the fast corner at 70 °C and 0.45 V with the input 25 mV above VCM. The 2 kHz channel fails ±3 % at both load ends (the slow corner at 0.45 V with 0.9 pF, the fast corner at 0.55 V with 0.1 pF) and +15 % at the fast corner at 70 °C and 0.55 V with 0.1 pF.
+
 VCM comes from a stack of two diode-connected PMOS devices, which carries only 12 pA at slow_cold. It cannot return the input source's current, so the source that drives IN must set its own DC level. A change of trim code takes 15 to 20 ms to settle, because a bank that is switched off keeps its bottom plate floating and charges it only through the switch leakage. A code that is set before power-up settles with the start-up.
 
 ## Performance
@@ -110,7 +112,7 @@ The table below was printed by `make trim` on commit 166fca7 on 2026-12-25 (sche
 
 Note that the gain at f0 of ss with wcs passives is −0.79 dB at the search point, 0.21 dB inside the ±1 dB row, before the supply and temperature of slow_cold are applied.
 
-The grid is linear in capacitance, with steps of 6.2 % of f0 at code 0 down to 3.3 % at code 15, so a trimmed f0 lies within about ±2.4 % of the target at a typical corner. Both ends of the grid are in use at the kit's passive corners. The grid covers an RC product of the passives from about 0.675 to 1.375 times the typical one (res and cap both bcs to both wcs). The capacitor base is placed so that the load row keeps equal slack at slow_cold with 0.9 pF and at fast_hot with 0.1 pF on OUT, which leaves 0.11 % at slow_cold (3884.4 Hz) and 0.14 % at fast_hot (4114.3 Hz) in the run of commit d6b5a44. A channel whose RC product lies outside that band cannot be trimmed to within ±3 % of 4 kHz.
+The grid is linear in capacitance, with steps of 6.2 % of f0 at code 0 down to 3.3 % at code 15, so a trimmed f0 lies within about ±2.4 % of the target at a typical corner. Both ends of the grid are in use at the kit's passive corners. The grid covers an RC product of the passives from about 0.675 to 1.375 times the typical one (res and cap both bcs to both wcs). The capacitor base is placed so that the load row keeps equal slack at slow_cold with 0.9 pF and at fast_hot with 0.1 pF on OUT, which leaves 0.11 % at slow_cold (3884.4 Hz) and 0.14 % at fast_hot (4114.3 Hz) at 0.5 V in the run of commit d6b5a44. A channel whose RC product lies outside that band cannot be trimmed to within ±3 % of 4 kHz.
 
 ### Trim yield
 
@@ -187,7 +189,7 @@ The rows judge the figure at the corner's own temperature and supply. The column
 
 ### Results of the 2 kHz channel
 
-The figures come from the same runs as the Performance table. The first seven rows are the specification's rows at 2 kHz, and the rest are the project's rows of the two-tone top.
+The figures come from the same runs as the Performance table, on ccii at half the current, except current_gain_2k, which comes from the run `signoff run -j 4 signoff/nenwakefilter.toml` of commit f68eb1d on ccii_half, the conveyor of the 2 kHz channel in this release, as in the README. The first seven rows are the specification's rows at 2 kHz, and the rest are the project's rows of the two-tone top.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
@@ -202,7 +204,7 @@ The figures come from the same runs as the Performance table. The first seven ro
 | follower_gain_error_mismatch_2k | at most 2 % | 0.2229 to 1.104 | 1.387, fast_hot sample 24 | extracted | met |
 | rz_a_2k | at least 40 R | 195.9 | 128.2, slow_cold | extracted | met |
 | rz_b_2k | at least 150 R | 294.7 | 203.9, slow_cold | extracted | met |
-| current_gain_2k | at most 4 % | 0.6194 | 4.196, fast_hot | extracted | missed |
+| current_gain_2k | at most 4 % | 0.68196 | 2.7591, fast_hot | extracted | met |
 | power_two_tone | at most 550 nW | 542 | 542, tt | schematic, ccii extracted | met |
 | startup_two_tone | at most 5 ms | 1.565 | 2.451, slow_cold | schematic, ccii extracted | met |
 | noise_2k | at most 250 uV | 147.9 | 147.9, tt | schematic, ccii extracted | met |
@@ -213,7 +215,7 @@ The figures come from the same runs as the Performance table. The first seven ro
 | model_f0_2k | at most 2 % | 0.3087 | 1.148, fast_hot | model against the channel | met |
 | vcm_ripple_two_tone | at most 100 uV | 1.88 | 1.88, tt | schematic, ccii extracted | met |
 
-current_gain_2k misses at fast_hot and stands in the pending list as out of reach (`doc/attempts/current_gain_2k.md`). f0_over_temperature_2k is met by 0.2 Hz at fast_hot, 70 °C and 0.55 V, because the 2 kHz conveyors' current gain rises more with temperature than the 4 kHz conveyors' and the grid has no slack at code 15.
+current_gain_2k missed on ccii at half the current (4.196 % at fast_hot, `doc/attempts/current_gain_2k.md`) and is met on ccii_half. f0_over_temperature_2k is met by 0.2 Hz at fast_hot, 70 °C and 0.55 V, because the 2 kHz conveyors' current gain rises more with temperature than the 4 kHz conveyors' and the grid has no slack at code 15.
 
 ## Curves
 
@@ -271,8 +273,7 @@ Only the conveyor is drawn. Its cell is 196.0 µm by 52.9 µm, and signoff repor
 
 ## Not met or not covered
 
-- The current-gain error of the 2 kHz conveyors (current_gain_2k) is 4.20 % at fast_hot, over its 4 % limit, and stands as out of reach.
 - THD of a 100 mVpp tone at f0 is 1.30 % at tt, over the stretch limit of 1 %.
-- f0 of the 2 kHz channel at 70 °C (f0_over_temperature_2k) and f0 after trim with the extreme loads on OUT and OUT2 are met with 0.01 to 0.14 % to spare.
+- f0 and the gain at f0 fail at the ends of the load and input ranges, as the operating conditions state.
 - The bias cell and the capacitor slices are simulated from their schematics, with estimated wire loads. No layout of either top exists.
 - The model record `doc/model_response.md` was made on the circuit before the resizing and was not run again.
