@@ -215,7 +215,7 @@ The figures come from the same runs as the Performance table, on ccii at half th
 | model_f0_2k | at most 2 % | 0.3087 | 1.148, fast_hot | model against the channel | met |
 | vcm_ripple_two_tone | at most 100 uV | 1.88 | 1.88, tt | schematic, ccii extracted | met |
 
-current_gain_2k missed on ccii at half the current (4.196 % at fast_hot, `doc/attempts/current_gain_2k.md`) and is met on ccii_half. f0_over_temperature_2k is met by 0.2 Hz at fast_hot, 70 °C and 0.55 V, because the 2 kHz conveyors' current gain rises more with temperature than the 4 kHz conveyors' and the grid has no slack at code 15.
+f0_over_temperature_2k is met by 0.2 Hz at fast_hot, 70 °C and 0.55 V, because the 2 kHz conveyors' current gain rises more with temperature than the 4 kHz conveyors' and the grid has no slack at code 15.
 
 ## Curves
 

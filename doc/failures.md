@@ -102,4 +102,4 @@ With VCM above VDD/2, equal capacitors to VDD and VSS start VCM at VDD/2 after t
 Setting VB above VCM (by a W/L ratio of 16 or 8 in the divider against 4 in the VCM stack) cures the 2 kHz gain error at fast_hot by raising the pair current, but it raised power_two_tone to 562.0 and 551.2 nW against its budget of 550 nW, and the overshoot at fast_hot to 22.0 and 19.5 % (power from the schematic with the conveyor extracted, overshoot from the extracted conveyor, `build/runs/a2` and `build/runs/a3`). The two-tone budget leaves about 8 nW, less than the pair current that the cure needs. No fix was kept.
 
 ## Load and input ranges wider than the rows
-The pin tables allowed 0.1 to 0.9 pF on OUT and OUT2 and an input DC level within VCM ± 25 mV, but the f0 and gain rows hold at every supply and temperature only with 0.5 pF and the input at VCM. The capacitor base was balanced for the load rows at 0.5 V alone, and the input's DC level moves f0 and the gain at f0 through CCII A's bulk-driven pair. The load rows run at 0.5 V, the trim benches hold the input at VCM and the tone benches run the input's ends at tt alone, so no bench crosses the load or input ends with the supply ends at the passive corners. The circuit was not changed: the README and the datasheet state where the rows are met and which crossings fail, and that f0, Q and gain are referred to the IN pin.
+The pin tables allow 0.1 to 0.9 pF on OUT and OUT2 and an input DC level within VCM ± 25 mV, and the README said that the trim grid covered OUT's load range at every corner. The f0 and gain rows are met at every supply and temperature with 0.5 pF and the input at VCM, but not at some ends of those ranges. The capacitor base was balanced for the load rows at 0.5 V alone, and the input's DC level moves f0 and the gain at f0 through CCII A's bulk-driven pair. The load rows run at 0.5 V, the trim benches hold the input at VCM and the tone benches run the input's ends at tt alone, so no bench crosses the load or input ends with the supply ends at the passive corners. The circuit was not changed: the README and the datasheet state where the rows are met and which crossings fail, and that f0, Q and gain are referred to the IN pin.
